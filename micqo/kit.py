@@ -1,0 +1,64 @@
+import os
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+GRID = 0.005  # um, the kit's manufacturing grid
+
+# LAYERS (number, datatype)
+LAYERS = {
+    "Activ": (1, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "IND": (27, 0),
+    "IND.pin": (27, 2),
+    "IND.text": (27, 25),
+    "PWell.block": (46, 21),
+    "TEXT": (63, 0),
+    "TopVia2": (133, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
+    "NoRCX": (148, 0),
+    "Activ.nofill": (1, 23),
+    "GatPoly.nofill": (5, 23),
+    "Metal1.nofill": (8, 23),
+    "Metal2.nofill": (10, 23),
+    "Metal3.nofill": (30, 23),
+    "Metal4.nofill": (50, 23),
+    "Metal5.nofill": (67, 23),
+    "TopMetal1.nofill": (126, 23),
+    "TopMetal2.nofill": (134, 23),
+}
+
+
+class KitError(Exception):
+    pass
+
+
+def check_kit(name):
+    if name != KIT:
+        raise KitError(f"unknown kit '{name}': micqo draws for {KIT} only")
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: it must point at the folder that holds ihp-sg13g2")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise KitError(f"PDK_ROOT={root} holds no {KIT}")
+    return path
+
+
+def lvs_deck():
+    return kit_root() / "libs.tech" / "klayout" / "tech" / "lvs"
+
+
+def ngspice_models():
+    return kit_root() / "libs.tech" / "ngspice" / "models"
