@@ -1,0 +1,48 @@
+PYTHON ?= python3.11
+VENV := .venv
+MICQO := $(VENV)/bin/micqo
+REBUILT := build/rebuilt
+
+.PHONY: venv design model netlist views layout extract test signoff demo clean
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+# COMMITTED VIEWS
+design: venv
+	$(MICQO) coils specs/qvco_c_band.toml
+
+model: venv
+	$(MICQO) model
+
+netlist: venv
+	$(MICQO) netlist qvco
+
+# REBUILT VIEWS, compared with the committed ones by signoff
+views: venv
+	$(MICQO) coils specs/qvco_c_band.toml --out $(REBUILT)/designs/qvco.json
+	$(MICQO) --design $(REBUILT)/designs/qvco.json model --out $(REBUILT)/models/coils.spice
+	$(MICQO) --design $(REBUILT)/designs/qvco.json netlist qvco --out $(REBUILT)/netlists
+
+# LAYOUT
+layout: venv
+	$(MICQO) layout qvco
+
+extract: layout
+	$(MICQO) extract qvco
+
+test: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: views extract
+	signoff run signoff/qvco.toml
+
+demo: venv design model netlist views extract
+	$(MICQO) signoff qvco
+
+clean:
+	rm -rf build

@@ -1,0 +1,207 @@
+Design review
+=============
+
+The micqo architecture was reviewed against the micqo requirements before any
+design work started. Every finding below has a case in which the plan fails,
+worked by hand or with short ngspice probes on the npn13G2 models, and the
+micqo architecture now carries every fix. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With the cores biased only through base resistors and no tail source,
+       no R_B works at the typical corner (100 kOhm never starts, 15 to
+       30 kOhm squegs with bursts to 1.65 V, 10 kOhm settles at 1.45 V
+       differential and 10.1 mA). Beta spans 276 to 2937 over the corners,
+       so the base bias drop moves tenfold.
+     - high
+     - A tail mirror of IREF at the coupling coil's centre tap sets the total
+       current, R_E bypassed by C_E holds the split between the cores, and
+       R_B (C1+C2) is kept well below 2Q/w0.
+     - Not covered yet. The amplitude, vce and tune rows at every corner and
+       a 500 ns envelope run at the crossed corners that looks for bursts
+       will cover it.
+   * - DR-2
+     - With the centre tap of the coupling coil grounded, in-phase
+       second-harmonic currents see L(1-k) and anti-phase ones L(1+k), so the
+       in-phase mode wins. Probes locked at 0 or 180 degrees from four start
+       phases.
+     - high
+     - The centre tap feeds the tail, which gives in-phase current no path.
+     - Not covered yet. The iq bench, which fails a lock near 0 or
+       180 degrees, and project rows that start the QVCO from four phases and
+       from an in-phase start at every corner and both VCTRL ends will cover
+       it.
+   * - DR-3
+     - The kit's LVS deck takes the coil parameter d as the inner opening,
+       not the outer diameter. A 200 um coil with two turns (w = 10 um,
+       s = 2.1 um) extracts as d = 155.8 um, and reading d as the outer
+       diameter gives 0.95 nH instead of 1.40 nH, which moves the tank from
+       4.17 to about 5.06 GHz.
+     - high
+     - The kit's meaning of d is used in the design JSON, the netlist and the
+       model.
+     - ``tests/test_coil_lvs.py`` draws each coil, runs the kit's KLayout LVS
+       extraction on it and compares w, s, d and nr_r with the design values
+       within 1 %. The lvs check of signoff covers both coil cells.
+   * - DR-4
+     - The kit deck merges TopMetal1 and TopMetal2 in two dimensions and
+       never checks that a winding is continuous. A cut in a cross-under is
+       bridged by the crossing above it and changes nothing, and a cut that
+       isolates LB removes the whole device, so signoff voids the run instead
+       of failing the quadrature row.
+     - high
+     - Our extraction traces every winding through TopMetal2, TopVia2 and
+       TopMetal1 and leaves a broken winding open. Benches gate their
+       measurements on an amplitude floor and print failing values. The
+       planted cut sits next to LB.
+     - Not covered yet. The winding trace comes with the coil checks, with a
+       test that cuts a cross-under. The secondary fault entry (lvs and the
+       quadrature row) comes with the QVCO.
+   * - DR-5
+     - The superharmonic phase error is e = asin(df/f_L)/2, so a lock range
+       of twice the mismatch still gives 15 degrees. The 2 degree row needs
+       f_L of 14.3 times the I/Q mismatch (1 fF of wiring asymmetry on a
+       1.46 pF tank is 1.4 MHz, so at least 20 MHz), while the area search
+       drives the coupling to the weakest value allowed.
+     - high
+     - The coupling equation requires f_L of at least the worst mismatch
+       divided by sin(2 e_max), with the extracted asymmetry and the worst of
+       the 40 Monte Carlo samples. The winner's lock range is measured by
+       detuning one tank by a known capacitance.
+     - Not covered yet. A lock-range test on the sized design and the
+       quadrature rows will cover it.
+   * - DR-6
+     - The current-sheet expression of Mohan et al. reads 5 to 9 % above a
+       partial-inductance sum (1.396 against 1.303 nH on a 200 um two-turn
+       coil) and gives no half-coil L or k. A 5 % error in L moves the tank
+       by 104 MHz, more than half the 200 MHz span.
+     - medium
+     - The model is a Greenhouse sum with Grover's closed forms, held within
+       2 % for L and 0.02 for k against a numerical Neumann integral over
+       filaments read back from the drawn GDS. The span is centred with 2 %
+       of L as margin.
+     - Partly. The model (``micqo/coil/model.py``) is checked against a hand
+       case in ``tests/test_coil_model.py``. The independent sum over the
+       drawn GDS comes with the coil checks and the tune rows with the QVCO,
+       and neither is covered yet.
+   * - DR-7
+     - About 70 transients per signoff run and about 15 more under the
+       planted faults, at 3 minutes each, need 255 core-minutes (128 minutes
+       on 2 cores) before DRC, LVS and extraction, against 60 minutes for the
+       whole CI. The trnoise comparison adds 5 to 10 minutes on one core.
+     - medium
+     - Every transient is at most 200 ns with a 2 ps maximum step, set by
+       cycle counts, and its run time is recorded. The trnoise run is a CI
+       step of its own, and the whole CI run is measured on two cores
+       (``taskset -c 0,1``) from a cold install.
+     - Partly. The run times of the layout, extraction and signoff run are
+       recorded in the benchmark report. The 2-core measurement of the whole
+       QVCO flow is not covered yet.
+   * - DR-8
+     - The plan dropped the tail source only so that halving the core
+       emitters would fail the amplitude row, and even then the voltage-biased
+       core did not fail (current 20 % lower, amplitude 1.92 to 1.61 V). The
+       requirements forbid weakening a design to catch a fault.
+     - medium
+     - The tail source stays. The fault is planted as half the stripes of the
+       core transistors, because the npn13G2 model ignores le, and it stays a
+       listed miss with its analysis unless high injection fails the
+       amplitude row.
+     - Not covered yet. The emitter fault entry and a project row that holds
+       every HBT's peak collector current within the kit model's valid range
+       will cover it.
+   * - DR-9
+     - The kit grades the npn13G2 emitter-base junction with me = 0.12 and
+       pe = 0.92 plus a fixed cbeo. Nx = 10 gives 22.5 fF at 0 V and 20.6 fF
+       at 1.2 V reverse, a ratio of 1.095 at every corner, while 200 MHz at
+       4.17 GHz needs 1.101 even with no fixed capacitance.
+     - medium
+     - The varactor equation reads cje, pe, me and cbeo from the kit model,
+       and the MOS varactor is chosen when the junction cannot tune.
+     - Not covered yet. A hand-checked case in the varactor equation's tests
+       that reproduces the rejection will cover it.
+   * - DR-10
+     - The noise factor from one .noise run at the operating point misses
+       the noise of a switching pair, whose currents swing far from the DC
+       point. A trnoise run sized from the same data agrees with the Leeson
+       figure by construction, so the 2 dB comparison cannot catch the error.
+     - medium
+     - The trnoise run takes its shot noise from the simulated instantaneous
+       collector currents (behavioural sources scaled by the square root of
+       each current), plus the thermal noise of the tank loss and the base
+       resistances.
+     - Not covered yet. The trnoise comparison at 10 MHz offset and the
+       static case against .noise will cover it.
+
+Second review
+-------------
+
+A second reading of the micqo architecture raised four more cases. They were
+found by reading the plan, and nothing was simulated, so their numbers are
+hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - A closed guard ring is a shorted turn around its coil. A one-turn coil
+       of 90 um mean radius inside a closed 10 um Metal1 ring of 125 um radius
+       (M about 0.17 nH, ring 0.64 nH and 9 Ohm) loses about 8 % of its
+       inductance at 4.17 GHz, and the ring alone limits Q to about 23. The
+       oscillator moves up by about 180 MHz.
+     - high
+     - The ptap guard ring of every coil is drawn with one 10 um break at the
+       top, through Activ, Cont and Metal1, so it carries no loop current
+       (``micqo/layout/coil.py``).
+     - Covered now by the drawn layout of both coils, which passes signoff
+       drc and lvs with the broken ring. The layout check that fails on any closed metal loop
+       around a coil, loops through neighbouring rings included, comes with
+       the coil checks and is not covered yet.
+   * - SR-2
+     - With a shared tail the stronger core takes current from the weaker,
+       and nothing sizes R_E against it. At 0.4 V differential and n = 0.5
+       the equal split is stable only if R_E drops more than about 80 mV
+       (about 45 mV with 2f0 choked), and near that limit 1 mV of Vbe
+       mismatch gives about 20 % difference in current.
+     - high
+     - The sizer's headroom equation will hold a split-stability constraint
+       with margin at every corner, and a project row will check the smaller
+       tank amplitude with core-to-core Vbe mismatch at every corner.
+     - Not covered yet. The sizer and the benches are not built, and the
+       case is on the pending list.
+   * - SR-3
+     - The phase-noise figure leaves out tail and bias noise that the MOS
+       varactors turn into frequency noise. An nmos mirror at 400 pA/sqrt(Hz)
+       with 20 MHz/mA pushing gives -105 dBc/Hz at 1 MHz by itself, and the
+       trnoise comparison at 10 MHz without flicker sources cannot see it.
+     - high
+     - The simulated low-frequency tail and bias noise times the simulated
+       frequency pushing will be added to pn.l_1mhz at each corner and VCTRL,
+       and checked once with a slow modulation of the tail current.
+     - Not covered yet. The phase-noise bench is not built, and the case is
+       on the pending list.
+   * - SR-4
+     - Magnetic coupling between the I and Q tank coils is not modelled while
+       the search minimises area. Two 200 um coils 250 um apart have k of
+       about 0.01, which in quadrature feeds one tank and loads the other by
+       about kQ = 12 % at Q = 12, so 0.33 V becomes 0.29 V.
+     - medium
+     - The mutual inductances between all placed coils will come from the
+       filament sum in both the schematic and the extracted simulations, and
+       coil spacing will become a search variable.
+     - Not covered yet. The QVCO layout is not built, and the case is on the
+       pending list.

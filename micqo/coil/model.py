@@ -1,0 +1,524 @@
+import math
+from dataclasses import dataclass
+from functools import lru_cache
+
+import numpy as np
+from scipy.optimize import brentq
+
+from micqo.coil.geometry import LEAD, PORT, TAN, CoilGeometry
+
+MU0 = 4e-7 * math.pi
+EPS0 = 8.8541878128e-12
+TNOM = 27.0  # C, reference of every resistance and temperature coefficient
+FREQUENCIES = (4.17e9, 8.34e9)  # Hz, the two tanks the coils serve
+
+
+class ModelError(ValueError):
+    pass
+
+
+# PROCESS
+# SG13G2 Process Specification: sheet resistance and its temperature coefficient from section 2.13,
+# TopVia2 from section 2.14, thicknesses from section 2.16, CATOPMET2 from section 2.17, and the
+# isolator permittivity from the cross-section of section 1.1 (Fig. 1.1.1).
+STACK = (  # um, from the silicon surface up
+    ("TSTI", 0.40),
+    ("TILD0", 0.64),
+    ("TMET1", 0.42),
+    ("TILD1", 0.54),
+    ("TMET2", 0.49),
+    ("TILD2", 0.54),
+    ("TMET3", 0.49),
+    ("TILD3", 0.54),
+    ("TMET4", 0.49),
+    ("TILD4", 0.54),
+    ("TMET5", 0.49),
+    ("TILDTM1", 0.85),
+    ("TTM1", 2.00),
+    ("TILTM2", 2.80),
+)
+EPS_OXIDE = 4.1
+EPS_SILICON = 11.9
+VIA_RESISTANCE = 1.1  # Ohm per TopVia2, RTV2
+CATOPMET2 = 13e-18  # F/um2
+SUBSTRATE_RESISTIVITY = 0.5  # Ohm m, RSBLK 50 Ohm cm
+
+# Yue-Wong substrate elements per metal area, G_sub = 1/(rho h) and C_sub = eps_si eps0 / h over an
+# effective depth h; 100 um gives 2e-8 S/um2 and 1.05e-3 fF/um2 at 50 Ohm cm.
+SUBSTRATE_DEPTH = 100e-6  # m
+G_SUB = 1 / (SUBSTRATE_RESISTIVITY * SUBSTRATE_DEPTH) * 1e-12  # S/um2
+C_SUB = EPS_SILICON * EPS0 / SUBSTRATE_DEPTH * 1e-12  # F/um2
+
+
+def _height(below):
+    """Distance from the substrate to the bottom of a layer, including the trench oxide."""
+    total = 0.0
+    for name, thickness in STACK:
+        if name == below:
+            return total
+        total += thickness
+    return total
+
+
+@dataclass(frozen=True)
+class Metal:
+    name: str
+    sheet: float  # Ohm/sq
+    thickness: float  # um
+    tc1: float  # 1/K
+    height: float  # um, oxide below the layer
+
+    @property
+    def resistivity(self):
+        return self.sheet * self.thickness * 1e-6  # Ohm m
+
+
+TOP_METAL1 = Metal("TopMetal1", 0.018, 2.0, 3700e-6, _height("TTM1"))
+TOP_METAL2 = Metal("TopMetal2", 0.011, 3.0, 3800e-6, _height(None))
+METALS = {metal.name: metal for metal in (TOP_METAL1, TOP_METAL2)}  # 6.43 um and 11.23 um of oxide below
+
+
+# WINDING
+@dataclass(frozen=True)
+class Segment:
+    start: tuple  # um
+    end: tuple  # um
+    layer: str
+    width: float  # um
+
+    @property
+    def length(self):
+        return math.dist(self.start, self.end)
+
+    @property
+    def direction(self):
+        return ((self.end[0] - self.start[0]) / self.length, (self.end[1] - self.start[1]) / self.length)
+
+    def mirrored(self):
+        """Mirror image in x = 0, traversed the other way."""
+        return Segment((-self.end[0], self.end[1]), (-self.start[0], self.start[1]), self.layer, self.width)
+
+
+def feed_length(geometry: CoilGeometry):
+    """TopMetal1 feed from the end of the port pin up to the outer turn's centre line."""
+    return LEAD + 2 * PORT + geometry.w / 2
+
+
+def _path(points, layer, width):
+    return [Segment(points[i], points[i + 1], layer, width) for i in range(len(points) - 1)]
+
+
+def _winding(geometry: CoilGeometry, crossing):
+    """Centre line from the LA feed round the outer then the inner turn to the tap, crossing bar on the given layer."""
+    g = geometry
+    w, p = g.w, g.pitch
+    r0 = g.d / 2 + w / 2
+    r1 = r0 + p
+    h0, h1 = r0 * TAN, r1 * TAN
+    feed_x = -(w + g.s)
+    cross = g.cross_inner
+
+    segments = _path([(feed_x, -r1 - feed_length(g)), (feed_x, -r1)], "TopMetal1", w)
+    segments += _path([(feed_x, -r1), (-h1, -r1), (-r1, -h1), (-r1, h1), (-h1, r1), (-cross, r1)], "TopMetal2", w)
+    segments += _path([(-cross, r1), (-p / 2, r1), (p / 2, r0), (cross, r0)], crossing, w)
+    segments += _path([(cross, r0), (h0, r0), (r0, h0), (r0, -h0), (h0, -r0), (0.0, -r0)], "TopMetal2", w)
+    return segments
+
+
+def half_a(geometry: CoilGeometry):
+    """Centre line of half A, LA to LC."""
+    return _winding(geometry, "TopMetal2")
+
+
+def half_b(geometry: CoilGeometry):
+    """Centre line of half B, LC to LB: half A mirrored and reversed, with the crossing on TopMetal1."""
+    return [segment.mirrored() for segment in reversed(_winding(geometry, "TopMetal1"))]
+
+
+VIA_ARRAYS = {"A": 1, "B": 3}  # the feeds, and the two cross-under landings in half B
+
+
+# INDUCTANCE
+def self_inductance(length, width, thickness):
+    """Grover's straight bar of rectangular section, lengths in um, result in H."""
+    l_cm = length * 1e-4
+    section = (width + thickness) * 1e-4
+    return 2 * l_cm * (math.log(2 * l_cm / section) + 0.50049 + section / (3 * l_cm)) * 1e-9
+
+
+def strip_gmd(distance, width):
+    """Geometric mean distance of two thin strips of equal width side by side, centres distance apart."""
+    # Far apart the closed form cancels to noise while the correction falls below 1e-7.
+    if distance < width or width / distance < 1e-3:
+        return distance
+
+    def term(x):
+        return x * x * math.log(x) if x > 0 else 0.0
+
+    log_gmd = (term(distance + width) + term(distance - width) - 2 * term(distance)) / (2 * width * width) - 1.5
+    return math.exp(log_gmd)
+
+
+def _parallel_integral(a1, a2, b1, b2, distance):
+    """Neumann double integral of two parallel filaments over [a1, a2] and [b1, b2], distance apart."""
+    if distance > 0:
+        def primitive(u):
+            return u * math.asinh(u / distance) - math.hypot(u, distance)
+    else:
+        if min(a2, b2) - max(a1, b1) > 1e-9:
+            raise ModelError("overlapping collinear segments")
+
+        def primitive(u):
+            u = abs(u)
+            return u * math.log(u) - u if u > 0 else 0.0
+
+    return primitive(b2 - a1) - primitive(b2 - a2) - primitive(b1 - a1) + primitive(b1 - a2)
+
+
+def _log_plus(a, rest, radius):
+    """ln(a + radius) with radius**2 = a**2 + rest, rationalised when a is negative to keep the digits."""
+    if a >= 0:
+        return math.log(a + radius)
+    return math.log(rest / (radius - a))
+
+
+def _inclined_integral(x1, x2, y1, y2, cosine):
+    """Neumann double integral of two coplanar filaments on lines that meet at the origin.
+
+    x and y run along each filament from the meeting point; the primitive is
+    x ln(y - x c + R) + y ln(x - y c + R) with R**2 = x**2 + y**2 - 2 x y c.
+    """
+    sine2 = 1 - cosine * cosine
+
+    def primitive(x, y):
+        radius = math.sqrt(max(x * x + y * y - 2 * x * y * cosine, 0.0))
+        value = 0.0
+        if x != 0:
+            value += x * _log_plus(y - x * cosine, x * x * sine2, radius)
+        if y != 0:
+            value += y * _log_plus(x - y * cosine, y * y * sine2, radius)
+        return value
+
+    return primitive(x2, y2) - primitive(x1, y2) - primitive(x2, y1) + primitive(x1, y1)
+
+
+def mutual_inductance(first: Segment, second: Segment):
+    """Partial mutual inductance of two segments in one plane, in H, signed by their current directions.
+
+    Parallel bars are taken at the geometric mean distance of their widths, thickness left out; all
+    other pairs as centre-line filaments.
+    """
+    u = first.direction
+    v = second.direction
+    cosine = u[0] * v[0] + u[1] * v[1]
+    cross = u[0] * v[1] - u[1] * v[0]
+    if abs(cosine) < 1e-12:
+        return 0.0
+
+    if abs(cross) < 1e-9:
+        normal = (-u[1], u[0])
+        offset = (second.start[0] - first.start[0], second.start[1] - first.start[1])
+        distance = abs(offset[0] * normal[0] + offset[1] * normal[1])
+        along = [offset[0] * u[0] + offset[1] * u[1]]
+        along.append(along[0] + second.length * (1 if cosine > 0 else -1))
+        gmd = strip_gmd(distance, min(first.width, second.width)) if distance > 0 else 0.0
+        integral = _parallel_integral(0.0, first.length, min(along), max(along), gmd)
+        return math.copysign(1.0, cosine) * integral * 1e-13
+
+    # meeting point of the lines
+    offset = (second.start[0] - first.start[0], second.start[1] - first.start[1])
+    t = (offset[0] * v[1] - offset[1] * v[0]) / cross
+    meet = (first.start[0] + t * u[0], first.start[1] + t * u[1])
+    x1 = (first.start[0] - meet[0]) * u[0] + (first.start[1] - meet[1]) * u[1]
+    y1 = (second.start[0] - meet[0]) * v[0] + (second.start[1] - meet[1]) * v[1]
+    integral = _inclined_integral(x1, x1 + first.length, y1, y1 + second.length, cosine)
+    return cosine * integral * 1e-13
+
+
+def loop_inductance(segments):
+    """Greenhouse sum: self terms plus every ordered pair of mutual terms."""
+    total = 0.0
+    for index, segment in enumerate(segments):
+        total += self_inductance(segment.length, segment.width, METALS[segment.layer].thickness)
+        for other in segments[index + 1:]:
+            total += 2 * mutual_inductance(segment, other)
+    return total
+
+
+def mutual_sum(first, second):
+    return sum(mutual_inductance(a, b) for a in first for b in second)
+
+
+@dataclass(frozen=True)
+class Inductances:
+    l_a: float  # H
+    l_b: float
+    m: float
+    k: float
+    l_diff: float
+
+
+def inductances(geometry: CoilGeometry):
+    # The LC tap lead carries no differential current and is left out of both halves.
+    a = half_a(geometry)
+    b = half_b(geometry)
+    l_a = loop_inductance(a)
+    l_b = loop_inductance(b)
+    m = mutual_sum(a, b)
+    return Inductances(l_a, l_b, m, m / math.sqrt(l_a * l_b), l_a + l_b + 2 * m)
+
+
+# RESISTANCE
+def skin_factor(metal: Metal, frequency):
+    """R_ac / R_dc of a layer carrying current on one side."""
+    depth = math.sqrt(metal.resistivity / (math.pi * frequency * MU0)) * 1e6
+    ratio = metal.thickness / depth
+    return ratio / -math.expm1(-ratio)
+
+
+def layer_squares(segments):
+    squares = {}
+    for segment in segments:
+        squares[segment.layer] = squares.get(segment.layer, 0.0) + segment.length / segment.width
+    return squares
+
+
+def layer_areas(segments):
+    areas = {}
+    for segment in segments:
+        areas[segment.layer] = areas.get(segment.layer, 0.0) + segment.length * segment.width
+    return areas
+
+
+def ac_resistance(segments, vias, frequency):
+    """Series resistance of one half at 27 C: metal with skin crowding, vias without."""
+    metal = sum(METALS[layer].sheet * count * skin_factor(METALS[layer], frequency)
+                for layer, count in layer_squares(segments).items())
+    return metal + vias
+
+
+def fit_ladder(excess_low, excess_high, frequency):
+    """R_x parallel L_x whose real part is excess_low at frequency and excess_high at twice it."""
+    # With x = (omega L_x / R_x)**2 the real part is R_x x / (1 + x); the ratio of the two fixes x.
+    ratio = excess_high / excess_low
+    if not 1 < ratio < 4:
+        raise ModelError(f"skin resistance rises by {ratio:.3f} over the octave; a single R || L ladder needs 1 to 4")
+    x = (4 - ratio) / (4 * (ratio - 1))
+    r_x = excess_low * (1 + x) / x
+    l_x = r_x * math.sqrt(x) / (2 * math.pi * frequency)
+    return r_x, l_x
+
+
+# CAPACITANCE
+def oxide_capacitance(segments):
+    """Metal to substrate through the whole isolator stack, in F."""
+    return sum(EPS0 * EPS_OXIDE * area / METALS[layer].height * 1e-6 for layer, area in layer_areas(segments).items())
+
+
+def feedthrough_capacitance(geometry: CoilGeometry):
+    """LA to LB capacitance standing for the crossing overlap and the side walls of adjacent turns.
+
+    The side walls count as plates over the turn spacing, fringe left out.
+    """
+    g = geometry
+    overlap = CATOPMET2 * g.w * g.w  # the two diagonals cross at right angles
+    apothem = g.d / 2 + g.w / 2 + g.pitch / 2
+    length = 16 * apothem * TAN - 2 * g.cross_inner - 2 * (g.w + g.s)
+    lateral = EPS0 * EPS_OXIDE * TOP_METAL2.thickness / g.s * length * 1e-6
+    # Adjacent turns and the two crossing bars sit half the port voltage apart everywhere, so by
+    # stored energy a quarter of their capacitance appears across LA and LB.
+    return (overlap + lateral) / 4
+
+
+# ELEMENTS
+@dataclass(frozen=True)
+class Half:
+    inductance: float  # H, as placed, less the ladder's share
+    r_dc: float  # Ohm at 27 C, metal and vias
+    tc_dc: float  # 1/K
+    r_x: float  # Ohm, skin ladder
+    l_x: float  # H
+    tc_x: float  # 1/K
+    c_ox: float  # F
+    area: float  # um2 of metal over the substrate
+
+
+@dataclass(frozen=True)
+class Elements:
+    a: Half
+    b: Half
+    m: float  # H, dots at LA and at the LC end of half B
+    k: float  # of the two inductors as placed
+    c_through: float  # F, LA to LB
+    substrate: dict  # per port: c_ox, r_sub, c_si
+
+
+def _half(segments, vias, inductance, geometry):
+    squares = layer_squares(segments)
+    metal = {layer: METALS[layer].sheet * count for layer, count in squares.items()}
+    via = VIA_RESISTANCE / geometry.via_rows ** 2 * vias
+    r_dc = sum(metal.values()) + via
+    # No temperature coefficient is given for TopVia2; the via share is held constant.
+    tc_dc = sum(value * METALS[layer].tc1 for layer, value in metal.items()) / r_dc
+
+    low, high = FREQUENCIES
+    excess_low = ac_resistance(segments, via, low) - r_dc
+    excess_high = ac_resistance(segments, via, high) - r_dc
+    r_x, l_x = fit_ladder(excess_low, excess_high, low)
+
+    # The ladder adds its own inductance in series. Take its share at 4.17 GHz off the half so that the
+    # path keeps the Greenhouse value at the tank frequency; above it the ladder lowers the inductance a
+    # little, as the skin effect does, and below it raises it.
+    omega = 2 * math.pi * low
+    ladder = l_x / (1 + (omega * l_x / r_x) ** 2)
+
+    excess = {layer: value * (skin_factor(METALS[layer], low) - 1) for layer, value in metal.items()}
+    tc_x = sum(value * METALS[layer].tc1 for layer, value in excess.items()) / sum(excess.values())
+
+    area = sum(layer_areas(segments).values())
+    return Half(inductance - ladder, r_dc, tc_dc, r_x, l_x, tc_x, oxide_capacitance(segments), area)
+
+
+def _branch(c_ox, area):
+    """Substrate branch at one end, which takes half of the given metal area."""
+    return {"c_ox": c_ox, "r_sub": 2 / (G_SUB * area), "c_si": C_SUB * area / 2}
+
+
+@lru_cache(maxsize=64)
+def elements(geometry: CoilGeometry):
+    segments = {"A": half_a(geometry), "B": half_b(geometry)}
+    values = inductances(geometry)
+    a = _half(segments["A"], VIA_ARRAYS["A"], values.l_a, geometry)
+    b = _half(segments["B"], VIA_ARRAYS["B"], values.l_b, geometry)
+
+    # Each half's substrate network is split evenly between its two ends; LC takes one half of each.
+    substrate = {
+        "LA": _branch(a.c_ox / 2, a.area),
+        "LC": _branch((a.c_ox + b.c_ox) / 2, a.area + b.area),
+        "LB": _branch(b.c_ox / 2, b.area),
+    }
+    k = values.m / math.sqrt(a.inductance * b.inductance)
+    return Elements(a, b, values.m, k, feedthrough_capacitance(geometry), substrate)
+
+
+def substrate_network(geometry: CoilGeometry):
+    """C_ox, R_sub and C_si at LA, LC and LB, in F and Ohm."""
+    return {port: dict(values) for port, values in elements(geometry).substrate.items()}
+
+
+# NETWORK
+PORTS = ("LA", "LC", "LB")
+_NODES = ("LA", "LC", "LB", "A1", "A2", "B1", "B2", "SLA", "SLC", "SLB")
+
+
+def admittance(geometry: CoilGeometry, frequency, temp=TNOM, csub=True):
+    """Nodal admittance of LA, LC, LB against sub, as the SPICE library wires it; shape (..., 3, 3)."""
+    e = elements(geometry)
+    frequencies = np.atleast_1d(np.asarray(frequency, dtype=float))
+    if np.any(frequencies <= 0):
+        raise ModelError("frequencies must be positive")
+    delta = temp - TNOM
+    index = {name: i for i, name in enumerate(_NODES)}
+    size = len(_NODES)
+    result = np.empty((len(frequencies), 3, 3), dtype=complex)
+    inverse = np.linalg.inv(np.array([[e.a.inductance, e.m], [e.m, e.b.inductance]]))
+
+    for n, f in enumerate(frequencies):
+        s = 2j * math.pi * f
+        y = np.zeros((size, size), dtype=complex)
+
+        def stamp(node1, node2, value):
+            i = index.get(node1)
+            j = index.get(node2)
+            if i is not None:
+                y[i, i] += value
+            if j is not None:
+                y[j, j] += value
+            if i is not None and j is not None:
+                y[i, j] -= value
+                y[j, i] -= value
+
+        # series path
+        for half, (start, inner, middle) in ((e.a, ("LA", "A1", "A2")), (e.b, ("LC", "B1", "B2"))):
+            stamp(start, inner, 1 / (half.r_dc * (1 + half.tc_dc * delta)))
+            stamp(inner, middle, 1 / (half.r_x * (1 + half.tc_x * delta)) + 1 / (s * half.l_x))
+
+        # coupled halves
+        branches = [("A2", "LC"), ("B2", "LB")]
+        for i, (p1, n1) in enumerate(branches):
+            for j, (p2, n2) in enumerate(branches):
+                value = inverse[i, j] / s
+                y[index[p1], index[p2]] += value
+                y[index[n1], index[n2]] += value
+                y[index[p1], index[n2]] -= value
+                y[index[n1], index[p2]] -= value
+
+        # substrate, sub is the reference
+        for port in PORTS:
+            branch = e.substrate[port]
+            inner = "S" + port
+            if csub:
+                stamp(port, inner, s * branch["c_ox"])
+            stamp(inner, None, 1 / branch["r_sub"] + s * branch["c_si"])
+
+        stamp("LA", "LB", s * e.c_through)
+
+        # Kron reduction onto the ports
+        outer = [index[port] for port in PORTS]
+        hidden = [i for i in range(size) if i not in outer]
+        yoo = y[np.ix_(outer, outer)]
+        yoh = y[np.ix_(outer, hidden)]
+        yho = y[np.ix_(hidden, outer)]
+        yhh = y[np.ix_(hidden, hidden)]
+        result[n] = yoo - yoh @ np.linalg.solve(yhh, yho)
+
+    return result if np.ndim(frequency) else result[0]
+
+
+def impedance(geometry: CoilGeometry, frequency, temp=TNOM, csub=True):
+    """Impedance matrix of LA, LC, LB against sub; shape (..., 3, 3)."""
+    if not csub:
+        raise ModelError("without the oxide capacitance the ports float against sub; use admittance()")
+    return np.linalg.inv(admittance(geometry, frequency, temp, csub))
+
+
+def differential_impedance(geometry: CoilGeometry, frequency, temp=TNOM, csub=True):
+    """LA to LB with LC at AC ground and sub grounded."""
+    y = admittance(geometry, frequency, temp, csub)
+    drive = [PORTS.index("LA"), PORTS.index("LB")]
+    z = np.linalg.inv(y[..., drive, :][..., :, drive])
+    return z[..., 0, 0] + z[..., 1, 1] - z[..., 0, 1] - z[..., 1, 0]
+
+
+def differential(geometry: CoilGeometry, frequency, temp=TNOM, csub=True):
+    """L = Im(Z)/omega in H, R = Re(Z) in Ohm and Q = Im/Re of the differential drive."""
+    z = differential_impedance(geometry, frequency, temp, csub)
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    return {"l": z.imag / omega, "r": z.real, "q": z.imag / z.real}
+
+
+def self_resonance(geometry: CoilGeometry, temp=TNOM, csub=True, low=1e8, high=1e12, points=1200):
+    """First frequency where Im(Z_diff) falls through zero, in Hz, or None if it stays positive up to high."""
+    grid = np.geomspace(low, high, points)
+    reactance = differential_impedance(geometry, grid, temp, csub).imag
+    for i in range(len(grid) - 1):
+        if reactance[i] > 0 and reactance[i + 1] <= 0:
+            return brentq(lambda f: differential_impedance(geometry, f, temp, csub).imag, grid[i], grid[i + 1],
+                          xtol=1.0, rtol=1e-10)
+    return None
+
+
+# CLOSED FORMS
+def mohan(geometry: CoilGeometry):
+    """Current-sheet and modified Wheeler inductance of the whole winding, octagonal coefficients, in H.
+
+    Mohan, Hershenson, Boyd and Lee, "Simple Accurate Expressions for Planar Spiral Inductances".
+    """
+    turns = geometry.nr_r
+    d_out = geometry.outer * 1e-6
+    d_in = geometry.d * 1e-6
+    average = (d_out + d_in) / 2
+    fill = (d_out - d_in) / (d_out + d_in)
+    wheeler = 2.25 * MU0 * turns ** 2 * average / (1 + 3.55 * fill)
+    sheet = MU0 * turns ** 2 * average * 1.07 / 2 * (math.log(2.29 / fill) + 0.19 * fill ** 2)
+    return {"current_sheet": sheet, "wheeler": wheeler}

@@ -1,0 +1,49 @@
+import pytest
+
+from micqo.extract import ExtractionError, parse_coils, port_net
+
+GOOD = """* Extracted by KLayout with SG13G2 LVS runset
+.SUBCKT tank_coil GND LA LC|VDD LB
+L$1 LA LC|VDD LB GND inductor3 w=9.998u s=2.1u d=150.008u nr_r=2
+.ENDS tank_coil
+"""
+
+
+def test_reads_device():
+    (device,) = parse_coils(GOOD, "tank_coil")
+    assert device.nets == ("LA", "LC|VDD", "LB", "GND")
+    assert device.w == pytest.approx(9.998)
+    assert device.d == pytest.approx(150.008)
+    assert device.nr_r == 2
+    assert device.geometry().w == 10.0
+
+
+def test_other_cell_is_not_read():
+    assert parse_coils(GOOD, "couple_coil") == []
+
+
+@pytest.mark.parametrize("line", [
+    "L$1 LA LC|VDD LB GND inductor3 w=9.998u s=2.1u nr_r=2",
+    "L$1 LA LC|VDD LB inductor3 w=9.998u s=2.1u d=150u nr_r=2",
+    "L$1 LA LC|VDD LB GND resistor w=9.998u",
+])
+def test_garbled_device_fails(line):
+    netlist = GOOD.replace(GOOD.splitlines()[2], line)
+    with pytest.raises(ExtractionError):
+        parse_coils(netlist, "tank_coil")
+
+
+def test_two_devices_are_both_seen():
+    line = GOOD.splitlines()[2]
+    netlist = GOOD.replace(line, line + "\n" + line.replace("L$1", "L$2"))
+    assert len(parse_coils(netlist, "tank_coil")) == 2
+
+
+def test_port_net():
+    ports = ["LA", "LB", "VDD", "GND"]
+    assert port_net("LC|VDD", ports) == "VDD"
+    assert port_net("GND", ports) == "GND"
+    with pytest.raises(ExtractionError):
+        port_net("LC", ports)
+    with pytest.raises(ExtractionError):
+        port_net("LA|LB", ports)

@@ -1,0 +1,44 @@
+# micqo
+
+micqo sizes, draws and signs off a superharmonic-coupled LC quadrature VCO on IHP SG13G2 at a 1.2 V supply, choosing the smallest tank coil and coupling transformer that still meet the specification. A quadrature down-conversion mixer is the second block.
+
+This release holds the two coil cells of the QVCO. Both are drawn by our own klayout.db code, extracted by the kit's LVS deck as its three-terminal inductor, modelled from their geometry and taken through sign-off. Everything not built yet stands in `signoff/pending`, which CI prints.
+
+## Set-up
+
+```
+make demo    # draw both coils, extract them and run the sign-off on the default specification
+make test    # run the tests
+```
+
+The machine must provide these tools:
+
+| tool | use |
+| --- | --- |
+| `signoff` | the project's sign-off: DRC, LVS, extraction check and benches against the specification table |
+| ngspice | benches and model tests |
+| KLayout and its Python module | layout generation and the kit's LVS extraction |
+| Magic | wiring capacitance, called by `signoff` |
+| IHP SG13G2 under `$PDK_ROOT` | rules, LVS deck and device models |
+| Python 3.11 | the `micqo` package, installed into `.venv` by the Makefile |
+
+The last line of `signoff run signoff/qvco.toml` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
+
+## Commands
+
+| command | output |
+| --- | --- |
+| `micqo coils specs/qvco_c_band.toml` | first-cut coil geometries in `designs/qvco.json` |
+| `micqo model` | the coil model `models/coils.spice` |
+| `micqo netlist qvco` | schematic netlists in `netlists/` |
+| `micqo layout qvco` | layouts in `build/gds/` |
+| `micqo extract qvco` | extracted netlists in `build/extracted/` |
+| `micqo signoff qvco` | brings the extraction up to date, then runs `signoff run signoff/qvco.toml` |
+
+`designs/`, `models/` and `netlists/` are generated and committed. `make views` rebuilds them into `build/rebuilt/`, and signoff compares them with the committed copies. GDS, extraction output and logs stay in `build/`.
+
+## Documents
+
+- `doc/coils.md`: the coil cells, their first-cut geometry and the lumped model.
+- `doc/design_review.rst`: the review of the plan and the cases that cover each finding.
+- `doc/benchmarks.md`: run times of the build and the sign-off.
