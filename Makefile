@@ -1,6 +1,6 @@
 PYTHON ?= python3.11
 VENV := .venv
-MICQO := $(VENV)/bin/micqo
+MICQO := $(VENV)/bin/python -m micqo
 REBUILT := build/rebuilt
 
 .PHONY: venv design model netlist views layout extract test signoff demo clean

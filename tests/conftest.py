@@ -1,6 +1,4 @@
 import json
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -21,7 +19,3 @@ def project(tmp_path, design_data, monkeypatch):
     (tmp_path / "designs" / "qvco.json").write_text(json.dumps(design_data))
     monkeypatch.chdir(tmp_path)
     return tmp_path
-
-
-def kit_available():
-    return bool(os.environ.get("PDK_ROOT")) and shutil.which("klayout") is not None

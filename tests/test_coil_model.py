@@ -138,7 +138,6 @@ def _run_ngspice(deck, folder):
     return subprocess.run([NGSPICE, "-b", str(path)], cwd=folder, capture_output=True, text=True, env=environment)
 
 
-@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
 def test_library_against_python_model(tmp_path):
     library = write_library(tmp_path / "inductor3.spice", [(TANK, 4.17e9), (COUPLE, 8.34e9)])
     text = library.read_text()
@@ -178,7 +177,6 @@ def test_library_against_python_model(tmp_path):
         assert resistance == pytest.approx(expected["r"], rel=0.01)
 
 
-@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
 def test_unknown_geometry_stops_ngspice(tmp_path):
     library = write_library(tmp_path / "inductor3.spice", [TANK, COUPLE])
     deck = "\n".join([

@@ -1,0 +1,5 @@
+import sys
+
+from micqo.cli import main
+
+sys.exit(main())
