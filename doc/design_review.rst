@@ -1,10 +1,10 @@
 Design review
 =============
 
-The micqo architecture was reviewed against the micqo requirements before any
-design work started. Every finding below has a case in which the plan fails,
+Before any design work, the micqo architecture was held against the micqo
+requirements. Every finding below has a case in which the plan fails,
 worked by hand or with short ngspice probes on the npn13G2 models, and the
-micqo architecture now carries every fix. No limit was eased.
+micqo architecture carries every fix. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -62,9 +62,11 @@ micqo architecture now carries every fix. No limit was eased.
        TopMetal1 and leaves a broken winding open. Benches gate their
        measurements on an amplitude floor and print failing values. The
        planted cut sits next to LB.
-     - Not covered yet. The winding trace comes with the coil checks, with a
-       test that cuts a cross-under. The secondary fault entry (lvs and the
-       quadrature row) comes with the QVCO.
+     - Partly. The secondary fault is planted next to LB
+       (``tests/faults/secondary_opened.patch``) and signoff's lvs of
+       couple_coil catches it. The winding trace comes with the coil checks,
+       with a test that cuts a cross-under, and the quadrature row with the
+       QVCO.
    * - DR-5
      - The superharmonic phase error is e = asin(df/f_L)/2, so a lock range
        of twice the mismatch still gives 15 degrees. The 2 degree row needs
@@ -145,8 +147,8 @@ Second review
 -------------
 
 A second reading of the micqo architecture raised four more cases. They were
-found by reading the plan, and nothing was simulated, so their numbers are
-hand estimates.
+found by reading the plan, so their numbers are hand estimates. Where the part
+exists we worked the case on our own design.
 
 .. list-table::
    :header-rows: 1
@@ -167,10 +169,13 @@ hand estimates.
      - The ptap guard ring of every coil is drawn with one 10 um break at the
        top, through Activ, Cont and Metal1, so it carries no loop current
        (``micqo/layout/coil.py``).
-     - Covered now by the drawn layout of both coils, which passes signoff
-       drc and lvs with the broken ring. The layout check that fails on any closed metal loop
-       around a coil, loops through neighbouring rings included, comes with
-       the coil checks and is not covered yet.
+     - The case holds for our tank coil. A closed ring at our guard ring's
+       place (1.27 nH, 63 Ohm, 314 pH to the winding) would pull Q at
+       4.17 GHz from 11.8 to 9.3 and L down by 1.2 %
+       (``tests/test_guard_ring.py``). The same test fails a copy whose gap
+       is bridged in Metal1 and finds no closed Metal1 or Activ loop in the
+       drawn coil. The full layout check, loops through neighbouring rings
+       included, comes with the coil checks and is on the pending list.
    * - SR-2
      - With a shared tail the stronger core takes current from the weaker,
        and nothing sizes R_E against it. At 0.4 V differential and n = 0.5
