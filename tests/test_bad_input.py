@@ -1,4 +1,5 @@
 import json
+import math
 
 import pytest
 
@@ -73,3 +74,13 @@ def test_geometry_limits():
         CoilGeometry(10.0, 2.09, 150.0, 2)
     with pytest.raises(GeometryError, match="grid"):
         CoilGeometry(10.0, 2.1, 150.005, 2)
+
+
+def test_opening_just_past_the_crossing_limit():
+    probe = CoilGeometry(12.0, 2.1, 200.0, 2)
+    from micqo.coil.geometry import TAN
+    need = 2 * (probe.cross_outer - probe.w / 2) / TAN
+    smallest = math.ceil(need * 100) / 100
+    CoilGeometry(12.0, 2.1, smallest, 2)
+    with pytest.raises(GeometryError, match="too small"):
+        CoilGeometry(12.0, 2.1, smallest - 0.01, 2)

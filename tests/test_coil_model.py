@@ -223,3 +223,23 @@ def test_impedance_needs_the_substrate_branch():
     with pytest.raises(model.ModelError):
         model.impedance(TANK, 4.17e9, csub=False)
 
+
+
+@pytest.mark.parametrize("opening, runs", [("151.35u", True), ("151.65u", False), ("148.65u", True), ("148.35u", False)])
+def test_library_window_is_one_percent(tmp_path, opening, runs):
+    library = write_library(tmp_path / "inductor3.spice", [TANK])
+    deck = "\n".join([
+        "* inductor3 at the edge of the library window",
+        f".include {library}",
+        f"XL la 0 lb 0 inductor3 w=10u s=2.1u d={opening} nr_r=2",
+        "I1 lb la dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 4.17e9 4.17e9",
+        "print v(la)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    result = _run_ngspice(deck, tmp_path)
+    assert (result.returncode == 0) == runs
