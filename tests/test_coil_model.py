@@ -177,12 +177,11 @@ def test_library_against_python_model(tmp_path):
         assert resistance == pytest.approx(expected["r"], rel=0.01)
 
 
-def test_unknown_geometry_stops_ngspice(tmp_path):
-    library = write_library(tmp_path / "inductor3.spice", [TANK, COUPLE])
-    deck = "\n".join([
-        "* inductor3 outside the library",
+def _one_point(library, instance, title):
+    return "\n".join([
+        f"* {title}",
         f".include {library}",
-        "XL la 0 lb 0 inductor3 w=8u s=2.1u d=150u nr_r=2",
+        f"XL la 0 lb 0 inductor3 {instance}",
         "I1 lb la dc 0 ac 1",
         ".control",
         "set num_threads=1",
@@ -192,6 +191,11 @@ def test_unknown_geometry_stops_ngspice(tmp_path):
         ".end",
         "",
     ])
+
+
+def test_unknown_geometry_stops_ngspice(tmp_path):
+    library = write_library(tmp_path / "inductor3.spice", [TANK, COUPLE])
+    deck = _one_point(library, "w=8u s=2.1u d=150u nr_r=2", "inductor3 outside the library")
     result = _run_ngspice(deck, tmp_path)
     output = result.stdout + result.stderr
     assert result.returncode != 0
@@ -228,18 +232,6 @@ def test_impedance_needs_the_substrate_branch():
 @pytest.mark.parametrize("opening, runs", [("151.35u", True), ("151.65u", False), ("148.65u", True), ("148.35u", False)])
 def test_library_window_is_one_percent(tmp_path, opening, runs):
     library = write_library(tmp_path / "inductor3.spice", [TANK])
-    deck = "\n".join([
-        "* inductor3 at the edge of the library window",
-        f".include {library}",
-        f"XL la 0 lb 0 inductor3 w=10u s=2.1u d={opening} nr_r=2",
-        "I1 lb la dc 0 ac 1",
-        ".control",
-        "set num_threads=1",
-        "ac lin 1 4.17e9 4.17e9",
-        "print v(la)",
-        ".endc",
-        ".end",
-        "",
-    ])
+    deck = _one_point(library, f"w=10u s=2.1u d={opening} nr_r=2", "inductor3 at the edge of the library window")
     result = _run_ngspice(deck, tmp_path)
     assert (result.returncode == 0) == runs
