@@ -22,6 +22,8 @@ class Coil:
             if isinstance(error, GeometryError):
                 raise DesignError(f"{name}: {error}") from None
             raise DesignError(f"{name}: missing or unreadable entry ({error})") from None
+        if len(set(self.ports.values())) != len(PORTS):
+            raise DesignError(f"{name}: ports {self.ports} must have four different names")
         self.name = name
 
     def port_order(self):

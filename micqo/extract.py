@@ -59,19 +59,21 @@ def parse_coils(netlist: str, cell: str):
     """inductor3 devices of the deck's extracted netlist."""
     devices = []
     inside = False
+    found = False
     for line in netlist.splitlines():
         stripped = line.strip()
-        if stripped.upper().startswith(".SUBCKT") and stripped.split()[1] == cell:
-            inside = True
+        if stripped.upper().startswith(".SUBCKT") and stripped.split()[1:2] == [cell]:
+            inside = found = True
             continue
         if stripped.upper().startswith(".ENDS"):
             inside = False
             continue
-        if not inside or not stripped.upper().startswith("L"):
+        if not inside or not stripped or stripped.startswith("*"):
             continue
+        # A coil cell holds its coil and nothing else; any other line inside it is a fault of the layout.
         match = DEVICE.match(stripped)
         if not match:
-            raise ExtractionError(f"{cell}: unreadable device line in the deck's netlist: {stripped}")
+            raise ExtractionError(f"{cell}: unexpected line in the deck's netlist: {stripped}")
         nets = tuple(match.group(1).split())
         parameters = {name.lower(): (number, prefix) for name, number, prefix in PARAMETER.findall(match.group(2))}
         missing = {"w", "s", "d", "nr_r"} - set(parameters)
@@ -84,6 +86,8 @@ def parse_coils(netlist: str, cell: str):
             d=_value(parameters["d"]) * 1e6,
             nr_r=int(round(float(parameters["nr_r"][0]))),
         ))
+    if not found:
+        raise ExtractionError(f"{cell}: the deck's netlist holds no subcircuit {cell}")
     return devices
 
 
@@ -100,6 +104,8 @@ def write_extracted(cell: str, ports, device: CoilDevice, path: Path, source: Pa
     from micqo.coil.spice import substrate_network
 
     nets = [port_net(net, ports) for net in device.nets]
+    if len(set(nets)) != len(nets):
+        raise ExtractionError(f"{cell}: inductor3 terminals {device.nets} short cell ports together")
     geometry = device.geometry()
     network = substrate_network(geometry)
     ground = nets[3]

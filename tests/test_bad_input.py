@@ -84,3 +84,13 @@ def test_opening_just_past_the_crossing_limit():
     CoilGeometry(12.0, 2.1, smallest, 2)
     with pytest.raises(GeometryError, match="too small"):
         CoilGeometry(12.0, 2.1, smallest - 0.01, 2)
+
+
+def test_port_names_must_differ(project, capsys):
+    path = project / "designs" / "qvco.json"
+    data = json.loads(path.read_text())
+    data["cells"]["couple_coil"]["ports"]["LC"] = "LA"
+    path.write_text(json.dumps(data))
+    assert main(["netlist", "qvco"]) == 2
+    assert "four different names" in capsys.readouterr().err
+    assert _nothing_written(project)

@@ -1,6 +1,6 @@
 import pytest
 
-from micqo.extract import ExtractionError, parse_coils, port_net
+from micqo.extract import ExtractionError, parse_coils, port_net, write_extracted
 
 GOOD = """* Extracted by KLayout with SG13G2 LVS runset
 .SUBCKT tank_coil GND LA LC|VDD LB
@@ -18,8 +18,23 @@ def test_reads_device():
     assert device.geometry().w == 10.0
 
 
-def test_other_cell_is_not_read():
-    assert parse_coils(GOOD, "couple_coil") == []
+def test_missing_cell_fails():
+    with pytest.raises(ExtractionError, match="no subcircuit couple_coil"):
+        parse_coils(GOOD, "couple_coil")
+
+
+@pytest.mark.parametrize("extra", ["R$1 LA LB rppd w=1u l=1u", "D$1 GND LA dantenna", "+ extra=1"])
+def test_stray_line_in_coil_cell_fails(extra):
+    line = GOOD.splitlines()[2]
+    with pytest.raises(ExtractionError, match="unexpected line"):
+        parse_coils(GOOD.replace(line, line + "\n" + extra), "tank_coil")
+
+
+def test_shorted_terminals_fail(tmp_path):
+    (device,) = parse_coils(GOOD.replace("LC|VDD LB GND inductor3", "LC|VDD LA GND inductor3"), "tank_coil")
+    with pytest.raises(ExtractionError, match="short"):
+        write_extracted("tank_coil", ["LA", "LB", "VDD", "GND"], device, tmp_path / "x.spice", tmp_path / "x.gds")
+    assert not (tmp_path / "x.spice").exists()
 
 
 @pytest.mark.parametrize("line", [

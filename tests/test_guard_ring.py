@@ -53,6 +53,12 @@ def test_missing_and_garbled_layout_fail(tmp_path):
         closed_rings(garbled, "tank_coil")
 
 
+def test_missing_cell_fails(tank):
+    _, gds = tank
+    with pytest.raises(LayoutError, match="no cell couple_coil"):
+        closed_rings(gds, "couple_coil")
+
+
 # A CLOSED RING WOULD LOAD THE TANK COIL
 def test_closed_ring_would_load_the_tank_coil():
     """Second review, case 1, for our own tank coil: the ring closed, Metal1 only, Activ left out."""
