@@ -3,7 +3,7 @@ VENV := .venv
 MICQO := $(VENV)/bin/python -m micqo
 REBUILT := build/rebuilt
 
-.PHONY: venv design model netlist views layout extract check test signoff demo clean
+.PHONY: venv tables design model netlist views layout extract check test signoff demo clean
 
 venv: $(VENV)/.done
 
@@ -13,8 +13,11 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 # COMMITTED VIEWS
+tables: venv
+	$(MICQO) characterise --out models/kit_tables.json
+
 design: venv
-	$(MICQO) coils specs/qvco_c_band.toml
+	$(MICQO) size specs/qvco_c_band.toml --objective area
 
 model: venv
 	$(MICQO) model
@@ -24,7 +27,8 @@ netlist: venv
 
 # REBUILT VIEWS, compared with the committed ones by signoff
 views: venv
-	$(MICQO) coils specs/qvco_c_band.toml --out $(REBUILT)/designs/qvco.json
+	$(MICQO) characterise --out $(REBUILT)/models/kit_tables.json
+	$(MICQO) size specs/qvco_c_band.toml --objective area --out $(REBUILT)/designs/qvco.json
 	$(MICQO) --design $(REBUILT)/designs/qvco.json model --out $(REBUILT)/models/coils.spice
 	$(MICQO) --design $(REBUILT)/designs/qvco.json netlist qvco --out $(REBUILT)/netlists
 

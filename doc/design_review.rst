@@ -25,9 +25,10 @@ micqo architecture carries every fix. No limit was eased.
      - A tail mirror of IREF at the coupling coil's centre tap sets the total
        current, R_E bypassed by C_E holds the split between the cores, and
        R_B (C1+C2) is kept well below 2Q/w0.
-     - Not covered yet. The amplitude, vce and tune rows at every corner and
-       a 500 ns envelope run at the crossed corners that looks for bursts
-       will cover it.
+     - Partly. The sizer keeps R_B (C1 + C2 + Cbe) under half of 2Q/w0 at
+       every corner (doc/sizing.md). The amplitude, vce and tune rows at
+       every corner and a 500 ns envelope run at the crossed corners that
+       looks for bursts will cover it.
    * - DR-2
      - With the centre tap of the coupling coil grounded, in-phase
        second-harmonic currents see L(1-k) and anti-phase ones L(1+k), so the
@@ -82,8 +83,13 @@ micqo architecture carries every fix. No limit was eased.
        divided by sin(2 e_max), with the extracted asymmetry and the worst of
        the 40 Monte Carlo samples. The winner's lock range is measured by
        detuning one tank by a known capacitance.
-     - Not covered yet. A lock-range test on the sized design and the
-       quadrature rows will cover it.
+     - Partly. ``tests/test_equations.py`` checks e = asin(df/f_L)/2 at one
+       point (15 degrees at f_L of twice the mismatch) and the 14.3 times
+       for 2 degrees. The sizer holds the typical row with 1 fF of
+       asymmetry and the Monte Carlo row with the probe's mismatch scaled
+       by the lock range (doc/sizing.md); it predicts 1.49 and 3.03
+       degrees. The lock-range measurement of the winner and the quadrature
+       rows wait for the QVCO benches.
    * - DR-6
      - The current-sheet expression of Mohan et al. reads 5 to 9 % above a
        partial-inductance sum (1.396 against 1.303 nH on a 200 um two-turn
@@ -134,8 +140,11 @@ micqo architecture carries every fix. No limit was eased.
      - medium
      - The varactor equation reads cje, pe, me and cbeo from the kit model,
        and the MOS varactor is chosen when the junction cannot tune.
-     - Not covered yet. A hand-checked case in the varactor equation's tests
-       that reproduces the rejection will cover it.
+     - ``tests/test_equations.py`` reproduces the rejection from the kit's
+       parameters (22.5 and 20.6 fF, ratio 1.095 against 1.101) and shows
+       that a textbook grading of 0.33 would have picked the junction.
+       ``tests/test_size.py`` repeats it on the characterised tables at
+       every corner, and the design file records the choice.
    * - DR-10
      - The noise factor from one .noise run at the operating point misses
        the noise of a switching pair, whose currents swing far from the DC
@@ -193,8 +202,11 @@ exists we worked the case on our own design.
      - The sizer's headroom equation will hold a split-stability constraint
        with margin at every corner, and a project row will check the smaller
        tank amplitude with core-to-core Vbe mismatch at every corner.
-     - Not covered yet. The sizer and the benches are not built, and the
-       case is on the pending list.
+     - Partly. The sizer holds the R_E drop over the per-corner threshold
+       with 25 % margin (``micqo/equations/oscillator.py``,
+       ``split_threshold``), and ``tests/test_size.py`` fails the chosen
+       design 1 % past the limit and passes it 1 % inside. The Monte Carlo
+       row on the smaller tank amplitude waits for micqo mc.
    * - SR-3
      - The phase-noise figure leaves out tail and bias noise that the MOS
        varactors turn into frequency noise. An nmos mirror at 400 pA/sqrt(Hz)
@@ -217,9 +229,11 @@ exists we worked the case on our own design.
        coil spacing will become a search variable.
      - Partly. ``micqo coupling`` gives the mutual inductance between two
        coils drawn at a given gap from the filament sum; a tank pair drawn
-       edge to edge couples with k of 0.017 (doc/coils.md). Carrying it into
-       both simulations waits for the QVCO layout and stays on the pending
-       list.
+       edge to edge couples with k of 0.017 (doc/coils.md). The gap between
+       coil cells is a search variable, and the sizer reads the amplitude
+       on the smaller tank, A (1 - k Q), with k at 1.5 times the dipole
+       estimate (doc/sizing.md). Carrying it into both simulations waits
+       for the QVCO layout and stays on the pending list.
 
 Review of the plan's changes
 ----------------------------
@@ -251,7 +265,11 @@ changed, against the requirements and signoff's help.
        its typical value.
      - high
      - A per-corner floor from the amplitude, and R_E in rppd.
-     - Not covered yet. It waits for the sizer.
+     - The split threshold follows the base drive at each corner and
+       reproduces the review's 36, 80 and 120 mV within 15 %
+       (``tests/test_equations.py``). R_E is rppd, scaled by the table's
+       corner values, and the sizer solves it as the least that holds the
+       split at every corner and VCTRL end (doc/sizing.md).
    * - CR-3
      - A half left open in our extraction no longer matches the schematic,
        so signoff refuses the netlist and every spec run ends in an error,
@@ -276,7 +294,10 @@ changed, against the requirements and signoff's help.
      - medium
      - Stated allowances in the first search, a second sizing with the
        measured values, and a test holding each allowance.
-     - Not covered yet. It waits for the sizer.
+     - Partly. doc/sizing.md names every allowance and what will measure
+       it, and ``tests/test_size.py`` holds the area model to the drawn
+       coil cells. The other allowances wait for the parts that measure
+       them, and the second sizing for those measurements.
 
 Coil model against an electromagnetic simulation
 ------------------------------------------------

@@ -6,7 +6,9 @@ from pathlib import Path
 from micqo.coil.geometry import GeometryError
 from micqo.coil.neumann import NeumannError
 from micqo.design import DesignError, load
-from micqo.coil.firstcut import SpecificationError
+from micqo.characterise.spice import SimulationError
+from micqo.equations.devices import TableError
+from micqo.size import SizingError
 from micqo.extract import ExtractionError
 from micqo.kit import KitError, kit_root
 from micqo.layout.check import LayoutError
@@ -17,21 +19,43 @@ BUILD = Path("build")
 CONFIG = Path("signoff/qvco.toml")
 
 
-def _coils(args):
-    from micqo.coil.firstcut import choose, write_design
+def _size(args):
+    import time
 
-    design = choose(Path(args.spec))
-    write_design(design, Path(args.spec), Path(args.out or args.design))
-    for name, entry in design["cells"].items():
+    from micqo.search import size
+
+    start = time.monotonic()
+    path, record = size(Path(args.spec), Path(args.out or args.design), args.storage, args.trials,
+                        polish_trials=args.polish)
+    qvco = record["qvco"]
+    for name, entry in record["cells"].items():
         print(f"{name}: w={entry['w']} s={entry['s']} d={entry['d']} nr_r={entry['nr_r']} "
-              f"L={entry['inductance_nh']:.3f} nH Q={entry['q']:.1f} area={entry['area_um2']:.0f} um2")
+              f"L={entry['target_nh']:.3f} nH Q={entry['q']:.1f} area={entry['area_um2']:.0f} um2")
+    print(f"qvco: area {qvco['area']['total_um2']:.0f} um2, "
+          + ("every constraint met" if qvco["met"] else f"unmet: {', '.join(qvco['unmet'])}"))
+    print(f"wrote {path} in {time.monotonic() - start:.0f} s")
+
+
+def _table(args):
+    from micqo.report import tables
+
+    _, data = load(Path(args.design))
+    print(tables(data), end="")
+
+
+def _characterise(args):
+    from micqo.characterise import characterise
+
+    path = characterise(Path(args.out), BUILD / "characterise" / "tables")
+    print(f"wrote {path}")
 
 
 def _model(args):
     from micqo.coil.spice import write_library
 
-    coils, _ = load(Path(args.design))
-    path = write_library(Path(args.out), [coil.geometry for coil in coils.values()])
+    coils, data = load(Path(args.design))
+    targets = {name: float(data["cells"][name]["target_nh"]) for name in coils}
+    path = write_library(Path(args.out), [coil.geometry for coil in coils.values()], targets)
     print(f"wrote {path}")
 
 
@@ -110,10 +134,21 @@ def main(argv=None):
     parser.add_argument("--design", default=str(DESIGN))
     commands = parser.add_subparsers(dest="command", required=True)
 
-    coils = commands.add_parser("coils", help="first-cut coil geometries from the specification")
-    coils.add_argument("spec", nargs="?", default=str(SPEC))
-    coils.add_argument("--out", help="design file to write (default: --design)")
-    coils.set_defaults(run=_coils)
+    size = commands.add_parser("size", help="size the QVCO from its specification by the equations and the area search")
+    size.add_argument("spec", nargs="?", default=str(SPEC))
+    size.add_argument("--objective", default="area", choices=["area"])
+    size.add_argument("--out", help="design file to write (default: --design)")
+    size.add_argument("--storage", help="Optuna RDB storage URL shared by several workers (default: SQLite in build/)")
+    size.add_argument("--trials", type=int, help="TPE trials (default: the specification's)")
+    size.add_argument("--polish", type=int, help="pattern-search trials after TPE (default: the specification's)")
+    size.set_defaults(run=_size)
+
+    table = commands.add_parser("table", help="print the sized point and its predicted figures as tables")
+    table.set_defaults(run=_table)
+
+    characterise = commands.add_parser("characterise", help="characterise the kit's devices into tables")
+    characterise.add_argument("--out", default="models/kit_tables.json")
+    characterise.set_defaults(run=_characterise)
 
     model = commands.add_parser("model", help="write the coil model library")
     model.add_argument("--out", default="models/coils.spice")
@@ -147,8 +182,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (DesignError, GeometryError, KitError, ExtractionError, SpecificationError, LayoutError,
-            NeumannError) as error:
+    except (DesignError, GeometryError, KitError, ExtractionError, SizingError, LayoutError, NeumannError,
+            SimulationError, TableError) as error:
         print(f"micqo: {error}", file=sys.stderr)
         return 2
 

@@ -15,8 +15,11 @@ STAND_INS = {
 }
 
 
-def _cells(values):
-    lines = []
+TARGETS = {"tank_coil": 1.55, "couple_coil": 0.75}  # nH, the design targets the library would carry
+
+
+def _cells(values, targets=TARGETS):
+    lines = [f".param {name}_target_nh = {value}" for name, value in targets.items()]
     for name, value in values.items():
         tap = value["ports"].split()[2]
         lines += [
@@ -38,11 +41,11 @@ def _hand(value):
     return {"l_nh": z.imag / omega * 1e9, "q": z.imag / z.real, "srf_ghz": srf / 1e9}
 
 
-def _run(tmp_path, values):
+def _run(tmp_path, values, targets=TARGETS):
     text = DECK.read_text().replace("{vdd}", "1.2")
     lines = text.splitlines()
     deck = tmp_path / "bench.sp"
-    deck.write_text("\n".join([lines[0], _cells(values)] + lines[1:]) + "\n")
+    deck.write_text("\n".join([lines[0], _cells(values, targets)] + lines[1:]) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
                             env={"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1"})
     figures = {name: float(number) for name, number in
@@ -59,6 +62,23 @@ def test_bench_reads_hand_values(tmp_path):
         assert figures[f"{prefix}_l_nh"] == pytest.approx(hand["l_nh"], rel=1e-3)
         assert figures[f"{prefix}_q"] == pytest.approx(hand["q"], rel=1e-3)
         assert figures[f"{prefix}_srf_ghz"] == pytest.approx(hand["srf_ghz"], rel=5e-3)
+        deviation = (hand["l_nh"] / TARGETS[name] - 1) * 100
+        assert figures[f"{prefix}_l_dev_pct"] == pytest.approx(deviation, abs=0.05)
+
+
+def test_deviation_sense_and_cells_apart(tmp_path):
+    # the tank target above its coil and the coupling target below it read with opposite signs
+    hand = {name: _hand(STAND_INS[name])["l_nh"] for name in STAND_INS}
+    targets = {"tank_coil": hand["tank_coil"] * 1.05, "couple_coil": hand["couple_coil"] * 0.95}
+    result, figures = _run(tmp_path, STAND_INS, targets)
+    assert result.returncode == 0
+    assert figures["tank_l_dev_pct"] == pytest.approx((1 / 1.05 - 1) * 100, abs=0.01)
+    assert figures["couple_l_dev_pct"] == pytest.approx((1 / 0.95 - 1) * 100, abs=0.01)
+
+
+def test_bench_without_target_fails(tmp_path):
+    result, figures = _run(tmp_path, STAND_INS, {"tank_coil": 1.55})
+    assert result.returncode != 0 or "couple_l_dev_pct" not in figures
 
 
 def test_bench_keeps_cells_apart(tmp_path):

@@ -81,14 +81,14 @@ def _differential(tmp_path, coil, netlist):
     return float(found.group(1))
 
 
-def test_intact_coil_has_no_break(couple, tmp_path):
+def test_intact_coil_has_no_break(couple, tmp_path, design_data):
     coil, gds = couple
     path, device, notes = _extract(coil, gds, tmp_path)
     assert notes == []
     assert "open_" not in path.read_text()
     intact = _differential(tmp_path, coil, path)
     print(f"intact couple_coil: {intact:.4f} nH")
-    assert intact == pytest.approx(1.0, rel=0.05)
+    assert intact == pytest.approx(design_data["cells"]["couple_coil"]["target_nh"], rel=0.02)
 
 
 def test_cut_next_to_lb_opens_half_b(couple, tmp_path):

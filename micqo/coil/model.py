@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 
 import numpy as np
@@ -79,6 +79,21 @@ class Metal:
 TOP_METAL1 = Metal("TopMetal1", 0.018, 2.0, 3700e-6, _height("TTM1"))
 TOP_METAL2 = Metal("TopMetal2", 0.011, 3.0, 3800e-6, _height(None))
 METALS = {metal.name: metal for metal in (TOP_METAL1, TOP_METAL2)}  # 6.43 um and 11.23 um of oxide below
+
+# Sheet resistance spread, minimum and maximum of RSTM1 and RSTM2 (Process Specification, section 2.13).
+# The locked corners carry no metal parameter. The sizer takes "max" at the slow corner, where Q limits the
+# amplitude and the start-up, and "target" elsewhere, as the benches do at every corner.
+SHEETS = {
+    "min": {"TopMetal1": 0.015, "TopMetal2": 0.0075},
+    "target": {"TopMetal1": 0.018, "TopMetal2": 0.011},
+    "max": {"TopMetal1": 0.021, "TopMetal2": 0.0145},
+}
+
+
+def metals(sheet="target"):
+    if sheet not in SHEETS:
+        raise ModelError(f"unknown sheet resistance '{sheet}': use one of {', '.join(SHEETS)}")
+    return {name: replace(metal, sheet=SHEETS[sheet][name]) for name, metal in METALS.items()}
 
 
 # WINDING
@@ -307,6 +322,7 @@ def strands(segments, count=STRANDS):
     return result
 
 
+@lru_cache(maxsize=4096)
 def inductances(geometry: CoilGeometry, count=STRANDS):
     # The LC tap lead carries no differential current and is left out of both halves. Centre lines
     # alone overrate the coupling of the two pieces at each bend, so each strip is split into strands.
@@ -363,6 +379,7 @@ def paired_lengths(segments, pitch):
     return [min(value, segment.length) for value, segment in zip(paired, segments)]
 
 
+@lru_cache(maxsize=1024)
 def crowding(metal: Metal, width, space, frequency, temp=TNOM):
     """R_ac / R_dc of a strip alone and of one beside a neighbour that carries the same current."""
     resistivity = metal.resistivity * (1 + metal.tc1 * (temp - TNOM))
@@ -387,23 +404,24 @@ def layer_areas(segments):
     return areas
 
 
-def metal_resistance(segments, paired, geometry: CoilGeometry, frequency, temp=TNOM):
+def metal_resistance(segments, paired, geometry: CoilGeometry, frequency, temp=TNOM, sheet="target"):
     """Series resistance of the metal of one half, crowding included, in Ohm."""
+    layers = metals(sheet)
     total = 0.0
     for segment, beside in zip(segments, paired):
-        metal = METALS[segment.layer]
+        metal = layers[segment.layer]
         alone, neighbour = crowding(metal, segment.width, geometry.s, frequency, temp)
         sheet = metal.sheet * (1 + metal.tc1 * (temp - TNOM))
         total += sheet / segment.width * (beside * neighbour + (segment.length - beside) * alone)
     return total
 
 
-def half_resistances(geometry: CoilGeometry, frequency, temp=TNOM):
+def half_resistances(geometry: CoilGeometry, frequency, temp=TNOM, sheet="target"):
     """Series resistance of halves A and B at frequency, vias included, in Ohm."""
     halves = {"A": half_a(geometry), "B": half_b(geometry)}
     paired = _paired(geometry)
     vias = {name: VIA_RESISTANCE / geometry.via_rows ** 2 * VIA_ARRAYS[name] for name in halves}
-    return {name: metal_resistance(halves[name], paired[name], geometry, frequency, temp) + vias[name]
+    return {name: metal_resistance(halves[name], paired[name], geometry, frequency, temp, sheet) + vias[name]
             for name in halves}
 
 
@@ -573,19 +591,20 @@ class Elements:
     substrate: dict  # c_la, c_lc, c_lb to the silicon node; r_sub, c_si from it to sub
 
 
-def _half(name, geometry, inductance):
+def _half(name, geometry, inductance, sheet):
     segments = half_a(geometry) if name == "A" else half_b(geometry)
     paired = _paired(geometry)[name]
     squares = layer_squares(segments)
-    metal = {layer: METALS[layer].sheet * count for layer, count in squares.items()}
+    layers = metals(sheet)
+    metal = {layer: layers[layer].sheet * count for layer, count in squares.items()}
     via = VIA_RESISTANCE / geometry.via_rows ** 2 * VIA_ARRAYS[name]
     r_dc = sum(metal.values()) + via
     # No temperature coefficient is given for TopVia2; the via share is held constant.
     tc_dc = sum(value * METALS[layer].tc1 for layer, value in metal.items()) / r_dc
 
     low, high = FREQUENCIES
-    excess_low = metal_resistance(segments, paired, geometry, low) + via - r_dc
-    excess_high = metal_resistance(segments, paired, geometry, high) + via - r_dc
+    excess_low = metal_resistance(segments, paired, geometry, low, TNOM, sheet) + via - r_dc
+    excess_high = metal_resistance(segments, paired, geometry, high, TNOM, sheet) + via - r_dc
     r_x, l_x = fit_ladder(excess_low, excess_high, low)
 
     # The ladder adds its own inductance in series. Take its share at 4.17 GHz off the half so that the
@@ -597,18 +616,19 @@ def _half(name, geometry, inductance):
     # A hotter metal has a deeper skin, so its excess grows more slowly than its resistivity. Both ladder
     # elements take one coefficient, which scales the ladder's impedance and keeps its frequency shape,
     # so that it gives the solved excess at 4.17 GHz at the hot corner too.
-    excess_hot = metal_resistance(segments, paired, geometry, low, HOT) + via - r_dc * (1 + tc_dc * (HOT - TNOM))
+    excess_hot = (metal_resistance(segments, paired, geometry, low, HOT, sheet) + via
+                  - r_dc * (1 + tc_dc * (HOT - TNOM)))
     tc_x = (excess_hot / excess_low - 1) / (HOT - TNOM)
 
     area = sum(layer_areas(segments).values())
     return Half(inductance - ladder, r_dc, tc_dc, r_x, l_x, tc_x, area)
 
 
-@lru_cache(maxsize=64)
-def elements(geometry: CoilGeometry):
+@lru_cache(maxsize=4096)
+def elements(geometry: CoilGeometry, sheet="target"):
     values = inductances(geometry)
-    a = _half("A", geometry, values.l_a)
-    b = _half("B", geometry, values.l_b)
+    a = _half("A", geometry, values.l_a, sheet)
+    b = _half("B", geometry, values.l_b, sheet)
     k = values.m / math.sqrt(a.inductance * b.inductance)
     lumped = capacitances(geometry)
 
@@ -630,9 +650,9 @@ PORTS = ("LA", "LC", "LB")
 _NODES = ("LA", "LC", "LB", "A1", "A2", "B1", "B2", "SIL")
 
 
-def admittance(geometry: CoilGeometry, frequency, temp=TNOM, csub=True):
+def admittance(geometry: CoilGeometry, frequency, temp=TNOM, csub=True, sheet="target"):
     """Nodal admittance of LA, LC, LB against sub, as the SPICE library wires it; shape (..., 3, 3)."""
-    e = elements(geometry)
+    e = elements(geometry, sheet)
     frequencies = np.atleast_1d(np.asarray(frequency, dtype=float))
     if np.any(frequencies <= 0):
         raise ModelError("frequencies must be positive")
@@ -696,35 +716,35 @@ def admittance(geometry: CoilGeometry, frequency, temp=TNOM, csub=True):
     return result if np.ndim(frequency) else result[0]
 
 
-def impedance(geometry: CoilGeometry, frequency, temp=TNOM, csub=True):
+def impedance(geometry: CoilGeometry, frequency, temp=TNOM, csub=True, sheet="target"):
     """Impedance matrix of LA, LC, LB against sub; shape (..., 3, 3)."""
     if not csub:
         raise ModelError("without the oxide capacitance the ports float against sub; use admittance()")
-    return np.linalg.inv(admittance(geometry, frequency, temp, csub))
+    return np.linalg.inv(admittance(geometry, frequency, temp, csub, sheet))
 
 
-def differential_impedance(geometry: CoilGeometry, frequency, temp=TNOM, csub=True):
+def differential_impedance(geometry: CoilGeometry, frequency, temp=TNOM, csub=True, sheet="target"):
     """LA to LB with LC at AC ground and sub grounded."""
-    y = admittance(geometry, frequency, temp, csub)
+    y = admittance(geometry, frequency, temp, csub, sheet)
     drive = [PORTS.index("LA"), PORTS.index("LB")]
     z = np.linalg.inv(y[..., drive, :][..., :, drive])
     return z[..., 0, 0] + z[..., 1, 1] - z[..., 0, 1] - z[..., 1, 0]
 
 
-def differential(geometry: CoilGeometry, frequency, temp=TNOM, csub=True):
+def differential(geometry: CoilGeometry, frequency, temp=TNOM, csub=True, sheet="target"):
     """L = Im(Z)/omega in H, R = Re(Z) in Ohm and Q = Im/Re of the differential drive."""
-    z = differential_impedance(geometry, frequency, temp, csub)
+    z = differential_impedance(geometry, frequency, temp, csub, sheet)
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     return {"l": z.imag / omega, "r": z.real, "q": z.imag / z.real}
 
 
-def self_resonance(geometry: CoilGeometry, temp=TNOM, csub=True, low=1e8, high=1e12, points=1200):
+def self_resonance(geometry: CoilGeometry, temp=TNOM, csub=True, low=1e8, high=1e12, points=1200, sheet="target"):
     """First frequency where Im(Z_diff) falls through zero, in Hz, or None if it stays positive up to high."""
     grid = np.geomspace(low, high, points)
-    reactance = differential_impedance(geometry, grid, temp, csub).imag
+    reactance = differential_impedance(geometry, grid, temp, csub, sheet).imag
     for i in range(len(grid) - 1):
         if reactance[i] > 0 and reactance[i + 1] <= 0:
-            return brentq(lambda f: differential_impedance(geometry, f, temp, csub).imag, grid[i], grid[i + 1],
+            return brentq(lambda f: differential_impedance(geometry, f, temp, csub, sheet).imag, grid[i], grid[i + 1],
                           xtol=1.0, rtol=1e-10)
     return None
 

@@ -138,9 +138,16 @@ def library_text(geometries):
     return "\n".join(lines)
 
 
-def write_library(path, geometries):
-    """Write the inductor3 subcircuit for the given geometries, or (geometry, frequency in Hz) pairs."""
+def write_library(path, geometries, targets=None):
+    """Write the inductor3 subcircuit for the given geometries, or (geometry, frequency in Hz) pairs.
+
+    targets maps a cell name to its design inductance in nH; each becomes a .param NAME_target_nh that the
+    coil bench holds the coil to.
+    """
     text = library_text(geometries)
+    if targets:
+        text += "* DESIGN TARGETS\n" + "".join(f".param {name}_target_nh = {value:.4f}\n"
+                                              for name, value in targets.items())
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

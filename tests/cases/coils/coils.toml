@@ -1,16 +1,31 @@
 # Coil geometries for the partial-inductance sum, in um; the first two are the design coils
-# of designs/qvco.json, the others span the sizer's range (the next two are the first cut of the
-# model before its resistance and capacitance were reworked).
+# of designs/qvco.json, the others span the sizer's range (tank_w8 and couple_w6 are the first cut
+# before the sizing equations, the next two the first cut of the model before its resistance and
+# capacitance were reworked).
 
 [[coil]]
 name = "tank"
+w = 6.0
+s = 2.1
+d = 337.0
+nr_r = 2
+
+[[coil]]
+name = "couple"
+w = 5.0
+s = 2.1
+d = 243.0
+nr_r = 2
+
+[[coil]]
+name = "tank_w8"
 w = 8.0
 s = 2.1
 d = 165.7
 nr_r = 2
 
 [[coil]]
-name = "couple"
+name = "couple_w6"
 w = 6.0
 s = 2.1
 d = 117.0

@@ -1,0 +1,49 @@
+import math
+
+from micqo.equations.oscillator import EquationError
+
+
+def phase_error(mismatch, lock_range):
+    """Quadrature error of superharmonic locking, e = asin(df/f_L)/2, in degrees; 90 when out of lock."""
+    if lock_range <= 0:
+        raise EquationError(f"lock range {lock_range} Hz must be positive")
+    ratio = abs(mismatch) / lock_range
+    if ratio >= 1:
+        return 90.0
+    return math.degrees(math.asin(ratio)) / 2
+
+
+def lock_range_needed(mismatch, error_max):
+    """Least lock range that keeps a mismatch df under error_max degrees: df / sin(2 e_max)."""
+    if not 0 < error_max < 45:
+        raise EquationError(f"quadrature limit {error_max} degrees must lie between 0 and 45")
+    return abs(mismatch) / math.sin(math.radians(2 * error_max))
+
+
+def lock_range(frequency, q, current, resistance, vt, floor, slope):
+    """Lock range of the pair of cores, in Hz: f_L = f0/(2Q) (floor + slope Vt / (I R_E)).
+
+    The injection at 2 f0 is limited by the core current, so the lock range scales with the tank's own
+    bandwidth. Part of it passes C_E whatever R_E (floor); the rest falls with the drop on R_E. Both
+    constants are fitted to a probe of this circuit at two values of R_E (see doc/sizing.md).
+    """
+    if q <= 0 or frequency <= 0 or current * resistance <= 0:
+        raise EquationError(f"lock range needs a positive Q, frequency and R_E drop (got {q}, {frequency}, "
+                            f"{current * resistance})")
+    return frequency / (2 * q) * (floor + slope * vt / (current * resistance))
+
+
+def tank_mismatch(frequency, capacitance, difference):
+    """Frequency difference of two tanks whose capacitance differs by difference (F): f dC / (2C)."""
+    return frequency * difference / (2 * capacitance)
+
+
+def amplitude_error(amplitude_difference, amplitude, lock_range_hz, reference_hz, coefficient):
+    """Quadrature error from the I/Q amplitude difference, in degrees.
+
+    A Monte Carlo probe found the error to follow the relative amplitude difference more than the frequency
+    offset; we scale its coefficient (degrees per unit relative difference) with the lock range it was found at.
+    """
+    if amplitude <= 0:
+        raise EquationError("amplitude must be positive")
+    return coefficient * abs(amplitude_difference) / amplitude * reference_hz / lock_range_hz

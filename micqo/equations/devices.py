@@ -1,0 +1,216 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from micqo.kit import check_kit
+
+TABLES = Path(__file__).resolve().parents[2] / "models" / "kit_tables.json"
+SECTIONS = ("npn13G2", "npn_resistance", "npn_knee", "eb_varactor", "mos_varactor", "mirror", "passives")
+
+
+class TableError(ValueError):
+    pass
+
+
+def _interpolate_log(points, values, point):
+    """Linear in log(point); stops outside the table."""
+    if not points[0] * (1 - 1e-9) <= point <= points[-1] * (1 + 1e-9):
+        raise TableError(f"{point:.4g} lies outside the table's {points[0]:.4g} to {points[-1]:.4g}")
+    return float(np.interp(math.log(point), np.log(points), values))
+
+
+def _interpolate(points, values, point):
+    if not points[0] - 1e-9 <= point <= points[-1] + 1e-9:
+        raise TableError(f"{point:.4g} lies outside the table's {points[0]:.4g} to {points[-1]:.4g}")
+    return float(np.interp(point, points, values))
+
+
+class Kit:
+    """The characterisation tables of the kit, read once."""
+
+    def __init__(self, path: Path = TABLES):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"no kit tables at {path}: run micqo characterise first")
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise TableError(f"{path} is not JSON: {error}") from None
+        if not isinstance(data, dict):
+            raise TableError(f"{path} holds no tables")
+        check_kit(data.get("kit"))
+        missing = [name for name in SECTIONS if name not in data]
+        if missing:
+            raise TableError(f"{path} lacks {', '.join(missing)}")
+        self.path = path
+        self.data = data
+        self.corners = list(data["passives"])
+        self._varactor_cache = {}
+        self._mirror_cache = {}
+
+    def _corner(self, section, corner):
+        try:
+            return self.data[section][corner]
+        except KeyError:
+            raise TableError(f"{self.path}: no {section} table at corner {corner}") from None
+
+    # HBT
+    def npn(self, corner, nx, current):
+        """Small-signal figures of npn13G2 with nx stripes at a collector current (A), Vce 1 V."""
+        entry = self._corner("npn13G2", corner).get(str(nx))
+        if entry is None:
+            raise TableError(f"{self.path}: no npn13G2 with Nx = {nx} at {corner}")
+        per_stripe = current / nx
+        grid = entry["ic_per_stripe_a"]
+        try:
+            result = {key: _interpolate_log(grid, entry[column], per_stripe)
+                      for key, column in (("vbe", "vbe_v"), ("gm", "gm_s"), ("beta", "beta"), ("cbe", "cbe_f"),
+                                          ("cbc", "cbc_f"), ("ccs", "ccs_f"), ("ft", "ft_hz"))}
+        except TableError as error:
+            raise TableError(f"npn13G2 Nx = {nx} at {corner}, {per_stripe * 1e3:.3g} mA per stripe: {error}") from None
+        # Vbe is linear in log current over the grid; interpolating gm in log keeps it close to Ic / (n Vt).
+        result["ft_peak"] = entry["ft_peak_a"]
+        return result
+
+    def npn_resistance(self, corner, nx):
+        """Emitter and base series resistance (re, rb) of npn13G2 with nx stripes, in Ohm."""
+        entry = self._corner("npn_resistance", corner).get(str(nx))
+        if entry is None:
+            raise TableError(f"{self.path}: no npn13G2 resistances for Nx = {nx} at {corner}")
+        return entry["re_ohm"], entry["rb_ohm"]
+
+    def knee(self, corner, per_stripe):
+        """Vce where the collector current at a held Vbe has fallen by a tenth, at a current per stripe (A)."""
+        entry = self._corner("npn_knee", corner)
+        grid = entry["ic_per_stripe_a"]
+        clipped = min(max(per_stripe, grid[0]), grid[-1])
+        return _interpolate_log(grid, entry["knee_v"], clipped)
+
+    def eb_parameters(self, corner, nx):
+        entry = self._corner("eb_varactor", corner).get(str(nx))
+        if entry is None or "parameters" not in entry:
+            raise TableError(f"{self.path}: no emitter-base junction parameters for Nx = {nx} at {corner}")
+        return entry["parameters"]
+
+    # MOS VARACTOR
+    def varactor_units(self):
+        return list(self.data["mos_varactor"]["geometry"])
+
+    def varactor(self, corner, unit):
+        """C(v_g, vctrl) and G(v_g, vctrl) of one MOS varactor unit as grid interpolators, in F and S."""
+        key = (corner, unit)
+        if key not in self._varactor_cache:
+            table = self.data["mos_varactor"]
+            try:
+                figures = table["figures"][unit][corner]
+            except KeyError:
+                raise TableError(f"{self.path}: no MOS varactor {unit} at {corner}") from None
+            self._varactor_cache[key] = Varactor(table["v_g_v"], table["vctrl_v"], figures["c_gate_f"],
+                                                 figures["g_gate_s"], table["geometry"][unit])
+        return self._varactor_cache[key]
+
+    # MIRROR
+    def mirror_scales(self):
+        return list(self.data["mirror"]["units"])
+
+    def mirror_filters(self):
+        return ["none", *self.data["mirror"]["filters"]]
+
+    def _mirror_grid(self, grid, current, voltage):
+        table = self.data["mirror"]
+        currents = table["tail_current_a"]
+        voltages = table["v_tail_v"]
+        rows = np.array(grid, dtype=float)
+        if rows.shape != (len(currents), len(voltages)):
+            raise TableError(f"{self.path}: mirror grid is {rows.shape}, not {len(currents)} x {len(voltages)}")
+        column = [_interpolate(voltages, row, voltage) for row in rows]
+        return _interpolate(currents, column, current)
+
+    def mirror(self, corner, scale, filter_name, current, voltage):
+        """Output current, its noise at 100 kHz and 1 MHz and the saturation voltage of the tail mirror.
+
+        current is the nominal tail current (8 IREF); voltage is the tail node.
+        """
+        key = (corner, scale, filter_name, current, round(voltage, 6))
+        if key not in self._mirror_cache:
+            self._mirror_cache[key] = self._mirror(corner, scale, filter_name, current, voltage)
+        return self._mirror_cache[key]
+
+    def _mirror(self, corner, scale, filter_name, current, voltage):
+        table = self.data["mirror"]
+        try:
+            dc = table["dc"][scale][corner]
+            noise = table["noise"][scale][filter_name][corner]
+        except KeyError:
+            raise TableError(f"{self.path}: no mirror {scale} with filter {filter_name} at {corner}") from None
+        voltages = table["v_tail_v"]
+        clipped = min(max(voltage, voltages[0]), voltages[-1])
+        try:
+            return {
+                "current": self._mirror_grid(dc["output_current_a"], current, clipped),
+                "current_saturated": self._mirror_grid(dc["output_current_a"], current, voltages[-1]),
+                "noise_100khz": self._mirror_grid(noise["noise_100khz_a_rthz"], current, clipped),
+                "noise_1mhz": self._mirror_grid(noise["noise_1mhz_a_rthz"], current, clipped),
+                "vdsat": self._mirror_grid(dc["vdsat_v"], current, clipped),
+                "reference_gate": _interpolate(table["tail_current_a"], dc["reference_gate_v"], current),
+                "below_table": voltage < voltages[0],
+            }
+        except TableError as error:
+            raise TableError(f"mirror {scale} at {corner}, {current * 1e3:.3g} mA, {voltage:.3f} V: {error}") from None
+
+    def mirror_unit(self, scale):
+        return self.data["mirror"]["units"][scale]
+
+    def mirror_filter(self, name):
+        return self.data["mirror"]["filters"].get(name)
+
+    # PASSIVES
+    def cmim(self, corner):
+        """MIM capacitance per area and per perimeter at the corner, in F/um2 and F/um."""
+        entry = self._corner("passives", corner)["cmim"]
+        return entry["area_ff_um2"] * 1e-15, entry["perimeter_af_um"] * 1e-18
+
+    def sheet(self, corner, kind):
+        """Sheet resistance of rppd, rhigh or rsil at the corner's temperature, in Ohm/sq."""
+        entry = self._corner("passives", corner).get(kind)
+        if entry is None:
+            raise TableError(f"{self.path}: no {kind} at {corner}")
+        return entry["sheet_ohm_sq"]
+
+
+class Varactor:
+    def __init__(self, gate, control, capacitance, conductance, geometry):
+        self.gate = np.asarray(gate, dtype=float)
+        self.control = np.asarray(control, dtype=float)
+        self.c = np.asarray(capacitance, dtype=float)
+        self.g = np.asarray(conductance, dtype=float)
+        if self.c.shape != (len(self.control), len(self.gate)) or self.g.shape != self.c.shape:
+            raise TableError(f"varactor grid is {self.c.shape}, not {len(self.control)} x {len(self.gate)}")
+        self.geometry = geometry
+
+    def least_q(self, rest, swing, frequency=4.17e9):
+        """Least Q = omega C / G over the table's control range and a gate swing of rest +- swing."""
+        gate = (self.gate >= rest - swing - 1e-9) & (self.gate <= rest + swing + 1e-9)
+        omega = 2 * math.pi * frequency
+        return float(np.min(omega * self.c[:, gate] / self.g[:, gate]))
+
+    def _row(self, values, vctrl):
+        if not self.control[0] - 1e-9 <= vctrl <= self.control[-1] + 1e-9:
+            raise TableError(f"VCTRL {vctrl} V lies outside the varactor table")
+        position = np.interp(vctrl, self.control, np.arange(len(self.control)))
+        low = int(math.floor(position))
+        high = min(low + 1, len(self.control) - 1)
+        weight = position - low
+        return values[low] * (1 - weight) + values[high] * weight
+
+    def at(self, vctrl, gate_voltages):
+        """C and G of one unit at VCTRL for an array of gate voltages.
+
+        Beyond the table's gate range the end values hold; the channel is then fully inverted or depleted, and a
+        swing that reaches there fails the Vce and base-collector limits anyway.
+        """
+        gate_voltages = np.asarray(gate_voltages, dtype=float)
+        return (np.interp(gate_voltages, self.gate, self._row(self.c, vctrl)),
+                np.interp(gate_voltages, self.gate, self._row(self.g, vctrl)))

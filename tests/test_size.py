@@ -1,0 +1,225 @@
+import json
+from dataclasses import replace
+from types import SimpleNamespace
+
+import pytest
+
+from micqo.cli import main
+from micqo.coil.geometry import CoilGeometry
+from micqo.equations import area as floor
+from micqo.equations.devices import Kit
+from micqo.equations.limits import worst_by_name
+from micqo.kit import KitError
+from micqo.layout.coil import CoilShapes
+from micqo.search import CONSTRAINTS, ESTIMATES, judge, pick, size, varactor_choice
+from micqo.size import Evaluator, Point, SizingError, Specification
+
+from conftest import DESIGN, ROOT
+
+SPEC = ROOT / "specs" / "qvco_c_band.toml"
+LIMITS = ROOT / "signoff" / "qvco.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def evaluator():
+    spec = Specification(SPEC)
+    return Evaluator(spec, Kit(spec.tables_path))
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    record = json.loads(DESIGN.read_text())
+    return Point(**{key: value for key, value in _point(record).items()})
+
+
+def _point(record):
+    p = record["qvco"]["parameters"]
+    return {
+        "tank_w": p["tank_coil_w_um"], "tank_d": p["tank_coil_d_um"], "couple_w": p["couple_coil_w_um"],
+        "couple_d": p["couple_coil_d_um"], "nx": p["hbt_nx"], "c1": p["c1_ff"] * 1e-15, "c2": p["c2_ff"] * 1e-15,
+        "vref": p["vref_v"], "varactor_unit": p["varactor_unit"], "mirror_scale": p["mirror_scale"],
+        "mirror_filter": p["mirror_filter"], "gap": p["coil_gap_um"], "varactor_instances": p["varactor_instances"],
+        "varactor_multiplier": p["varactor_m"], "tail": p["tail_ma"] * 1e-3, "c_e": p["c_e_pf"] * 1e-12,
+        "r_e": p["r_e_ohm"], "r_b": p["r_b_ohm"], "c_fixed": p["c_fixed_ff"] * 1e-15,
+    }
+
+
+def _spec_copy(tmp_path, text=None, limits=None):
+    limits_path = tmp_path / "limits.toml"
+    limits_path.write_text(limits if limits is not None else LIMITS.read_text())
+    spec = (text if text is not None else SPEC.read_text())
+    spec = spec.replace('limits = "../signoff/qvco.limits.toml"', f'limits = "{limits_path}"')
+    spec = spec.replace('tables = "../models/kit_tables.json"', f'tables = "{ROOT / "models" / "kit_tables.json"}"')
+    path = tmp_path / "spec.toml"
+    path.write_text(spec)
+    return path
+
+
+# BAD INPUT
+def test_missing_garbled_and_short_specifications(tmp_path):
+    with pytest.raises(SizingError, match="no specification"):
+        Specification(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("kit = [")
+    with pytest.raises(SizingError, match="not TOML"):
+        Specification(garbled)
+    short = tmp_path / "short.toml"
+    short.write_text('kit = "ihp-sg13g2"\nvdd = 1.2\n')
+    with pytest.raises(SizingError, match="lacks"):
+        Specification(short)
+
+
+def test_unknown_kit(tmp_path):
+    path = _spec_copy(tmp_path, SPEC.read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    with pytest.raises(KitError, match="nokit"):
+        Specification(path)
+
+
+def test_limits_without_a_row(tmp_path):
+    limits = LIMITS.read_text().replace('name = "vce_peak"', 'name = "vce_top"')
+    with pytest.raises(SizingError, match="vce_peak"):
+        Specification(_spec_copy(tmp_path, limits=limits))
+
+
+def test_missing_pdk_root_writes_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    out = tmp_path / "qvco.json"
+    assert main(["size", str(SPEC), "--out", str(out), "--trials", "2", "--polish", "0"]) == 2
+    assert "PDK_ROOT" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_infeasible_core_current_names_the_binding_row(tmp_path, monkeypatch, capsys):
+    limits = LIMITS.read_text().replace("max = 3.2\n", "max = 1.0\n", 1)
+    path = _spec_copy(tmp_path, limits=limits)
+    out = tmp_path / "qvco.json"
+    monkeypatch.chdir(tmp_path)
+    assert main(["size", str(path), "--out", str(out), "--trials", "12", "--polish", "4"]) == 2
+    error = capsys.readouterr().err
+    assert "binding constraint is core_current" in error
+    assert not out.exists()
+
+
+# REPRODUCIBLE
+def test_fixed_seed_writes_the_same_bytes(tmp_path, design_data):
+    # A short search that starts from the committed design, so that it finds a design in a few trials.
+    text = SPEC.read_text()
+    start = "\n".join(f"{key} = {json.dumps(value)}" for key, value in design_data["qvco"]["search_point"].items())
+    text = text[:text.index("[start]")] + "[start]\n" + start + "\n\n" + text[text.index("[search]"):]
+    path = _spec_copy(tmp_path, text)
+    first, _ = size(path, tmp_path / "first.json", trials=6, build=tmp_path / "build", polish_trials=6)
+    second, _ = size(path, tmp_path / "second.json", trials=6, build=tmp_path / "build", polish_trials=6)
+    assert first.read_bytes() == second.read_bytes()
+    assert json.loads(first.read_text())["generated"].startswith("by micqo size")
+
+
+# AREA MODEL
+@pytest.mark.parametrize("geometry", [CoilGeometry(6.0, 2.1, 366.0), CoilGeometry(4.0, 2.1, 282.5),
+                                      CoilGeometry(8.0, 2.1, 165.7), CoilGeometry(14.0, 2.1, 150.0)])
+def test_coil_area_against_the_drawn_cell(geometry):
+    x1, y1, x2, y2 = CoilShapes(geometry).bbox()
+    assert floor.coil_side(geometry) ** 2 == pytest.approx((x2 - x1) * (y2 - y1), rel=0.02)
+
+
+def test_design_coils_against_their_cells(design_data):
+    for name, entry in design_data["cells"].items():
+        geometry = CoilGeometry(entry["w"], entry["s"], entry["d"], entry["nr_r"])
+        x1, y1, x2, y2 = CoilShapes(geometry).bbox()
+        assert entry["area_um2"] == pytest.approx((x2 - x1) * (y2 - y1), rel=0.02), name
+
+
+# JUST PAST EACH LIMIT
+def _worst(evaluator, point, name):
+    solved, failure, constraints, _ = judge(point, evaluator)
+    assert failure is None
+    return worst_by_name(constraints)[name]
+
+
+@pytest.mark.parametrize("name", ["startup_gain", "tank_amplitude", "vce_peak", "headroom", "split"])
+def test_one_percent_past_each_limit(evaluator, chosen, name):
+    spec = evaluator.spec
+    found = _worst(evaluator, chosen, name)
+    saved_rows, saved_margins = dict(spec.rows), dict(spec.margins)
+    try:
+        for factor, met in ((0.99, False), (1.01, True)):
+            # place the limit so that the design's figure sits 1 % past it, or 1 % inside
+            if found.sense == "min":
+                limit = found.value / factor
+            else:
+                limit = found.value * factor
+            spec.rows.update(saved_rows)
+            spec.margins.update(saved_margins)
+            if name == "startup_gain":
+                spec.margins["startup_gain"] = limit
+            elif name == "tank_amplitude":
+                spec.rows["tank_amplitude"] = replace(saved_rows["tank_amplitude"], limit=limit)
+            elif name == "vce_peak":
+                spec.margins["vce"] = saved_rows["vce_peak"].limit - limit
+            elif name == "headroom":
+                spec.margins["tail_headroom"] = limit
+            else:
+                spec.margins["split"] = (1 + saved_margins["split"]) * limit / found.limit - 1
+            constraints, _ = evaluator.evaluate(chosen)
+            result = worst_by_name(constraints)[name]
+            assert result.met is met, (name, factor, result)
+    finally:
+        spec.rows.clear()
+        spec.rows.update(saved_rows)
+        spec.margins.clear()
+        spec.margins.update(saved_margins)
+
+
+# PICKS, BOTH ORDERS
+def _trial(number, area, violations):
+    return SimpleNamespace(number=number, value=area, params={},
+                           user_attrs={"constraints": violations, "point": {}})
+
+
+@pytest.mark.parametrize("areas, expected", [((1.0, 2.0), 0), ((2.0, 1.0), 1)])
+def test_least_area_of_feasible_trials(areas, expected):
+    zero = [0.0] * len(CONSTRAINTS)
+    study = SimpleNamespace(trials=[_trial(0, areas[0], zero), _trial(1, areas[1], zero)])
+    trial, met = pick(study)
+    assert trial.number == expected and met
+
+
+@pytest.mark.parametrize("first, second, expected", [(0.1, 0.3, 0), (0.3, 0.1, 1)])
+def test_best_estimate_when_the_rows_stay_unmet(first, second, expected):
+    index = CONSTRAINTS.index(ESTIMATES[1])
+    values = [[0.0] * len(CONSTRAINTS), [0.0] * len(CONSTRAINTS)]
+    values[0][index], values[1][index] = first, second
+    study = SimpleNamespace(trials=[_trial(0, 1.0, values[0]), _trial(1, 5.0, values[1])])
+    trial, met = pick(study)
+    assert trial.number == expected and not met
+
+
+def test_required_miss_is_infeasible():
+    values = [0.0] * len(CONSTRAINTS)
+    values[CONSTRAINTS.index("vce_peak")] = 0.05
+    with pytest.raises(SizingError, match="vce_peak"):
+        pick(SimpleNamespace(trials=[_trial(0, 1.0, values)]))
+
+
+# THE CHOSEN POINT
+def test_dr9_on_the_kit_tables(evaluator):
+    choice = varactor_choice(evaluator.spec, evaluator.kit)
+    assert choice["chosen"] == "mos"
+    assert max(choice["eb_ratio"].values()) < choice["needed_ratio"] < min(choice["mos_ratio"].values())
+
+
+def test_every_constraint_is_evaluated(design_data):
+    held = set(design_data["qvco"]["constraints"])
+    skipped = {"span_low_all_corners", "span_high_all_corners"}  # stretch rows, held only on request
+    assert held == set(CONSTRAINTS) - skipped
+
+
+@pytest.mark.parametrize("corner, probe", [("typ", 0.525), ("fast", 0.663), ("slow", 0.383)])
+def test_equations_reproduce_the_probe(evaluator, corner, probe):
+    # The transient probe's 1.89 nH point: Nx 4, C1 108 fF, C2 74 fF, R_B 2 kOhm, R_E 50 Ohm, C_E 2 pF, a 1:8
+    # mirror of 20 / 0.3 um units and 7 varactor instances. Its smaller amplitude at VCTRL 0 against ours.
+    point = Point(tank_w=12.0, tank_d=215.0, couple_w=6.0, couple_d=117.0, nx=4, c1=108e-15, c2=74e-15, vref=1.1,
+                  varactor_unit="w5_l0.25_ng2", mirror_scale="x1", mirror_filter="none", gap=50.0,
+                  varactor_instances=7, varactor_multiplier=3, tail=2.8e-3, c_e=2e-12, r_e=50.0, r_b=2000.0)
+    point = evaluator.centre(point)
+    amplitude = evaluator.operate(point, corner, 0.0).amplitude
+    assert amplitude == pytest.approx(probe, rel=evaluator.spec.margins["amplitude_accuracy"])

@@ -80,14 +80,14 @@ open_a=1 or open_b=1 puts 1 GOhm in series with half A (LA to LC) or half B (LC 
 | self-resonance, the same coil | the same | 27.9 GHz against about 23 GHz | the same |
 | SPICE library | Python network at 4.17 GHz | L and R within 1 % | `tests/test_coil_model.py` |
 
-The model is therefore still optimistic. Its Q at 4.17 GHz is about 10 % high, and the capacitance across the coil is about 2/3 of what the simulated self-resonance implies. The sizer must keep its Q margin above that. We have not found the rest of the capacitance. Candidates are the crossing and feed region, which the cross-section leaves out, and the silicon as a lossy dielectric rather than a ground. The inductance of the Greenhouse sum and of the filament sum shares one assumption: the current is spread evenly over each strip's section, with no crowding at the bends.
+The model is therefore still optimistic. Its Q at 4.17 GHz is about 10 % high, and the capacitance across the coil is about 2/3 of what the simulated self-resonance implies. The sizer holds this only through its amplitude accuracy and the largest sheet resistance at the slow corner (doc/sizing.md). We have not found the rest of the capacitance. Candidates are the crossing and feed region, which the cross-section leaves out, and the silicon as a lossy dielectric rather than a ground. The inductance of the Greenhouse sum and of the filament sum shares one assumption: the current is spread evenly over each strip's section, with no crowding at the bends.
 
 `pytest -s tests/test_neumann.py -k "against_model and l_diff"` on commit ae04266 printed the model, the sum over the drawn GDS and, ungated, the current-sheet and modified Wheeler expressions of Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances" (octagonal coefficients):
 
 | case | w / s / d (um) | L_diff model (pH) | L_diff GDS (pH) | model | current sheet | Wheeler | k model / GDS |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tank | 8 / 2.1 / 165.7 | 1429.3 | 1424.1 | +0.37 % | +9.3 % | +8.2 % | 0.6115 / 0.6120 |
-| couple | 6 / 2.1 / 117.0 | 977.3 | 973.0 | +0.44 % | +10.9 % | +10.3 % | 0.5911 / 0.5915 |
+| tank_w8 | 8 / 2.1 / 165.7 | 1429.3 | 1424.1 | +0.37 % | +9.3 % | +8.2 % | 0.6115 / 0.6120 |
+| couple_w6 | 6 / 2.1 / 117.0 | 977.3 | 973.0 | +0.44 % | +10.9 % | +10.3 % | 0.5911 / 0.5915 |
 | tank_w12 | 12 / 2.1 / 173.2 | 1422.0 | 1417.0 | +0.36 % | +8.4 % | +8.6 % | 0.5865 / 0.5861 |
 | couple_w8 | 8 / 2.1 / 123.8 | 1008.0 | 1003.0 | +0.50 % | +10.0 % | +10.1 % | 0.5782 / 0.5787 |
 | small | 6 / 2.1 / 60.0 | 446.9 | 442.5 | +1.01 % | +12.3 % | +13.0 % | 0.4966 / 0.4968 |
@@ -96,7 +96,7 @@ The model is therefore still optimistic. Its Q at 4.17 GHz is about 10 % high, a
 | large | 14 / 2.1 / 240.0 | 2050.8 | 2046.2 | +0.23 % | +7.4 % | +7.0 % | 0.6095 / 0.6084 |
 | wide_gap | 8 / 3.0 / 200.0 | 1775.4 | 1770.2 | +0.30 % | +8.9 % | +7.0 % | 0.6075 / 0.6081 |
 
-The Mohan columns are their difference from the GDS sum. The largest half inductance difference is +1.38 % (small, L_B).
+The Mohan columns are their difference from the GDS sum. On that commit the first two cases were named tank and couple; those names now stand for the sized coils, and the run did not include them. The largest half inductance difference is +1.38 % (small, L_B).
 
 ## Checks of the drawn coil
 
@@ -143,18 +143,18 @@ At Q = 14, k = 0.017 moves each tank's amplitude by about kQ = 24 %, one up and 
 
 ## Bench rows
 
-signoff runs `benches/coil.sp` on the extracted coils at every corner. It drives LA against LB with LC at AC ground and prints the differential inductance and Q at the frequency served and the first zero of the reactance. These rows are our own and not locked.
+signoff runs `benches/coil.sp` on the extracted coils at every corner. It drives LA against LB with LC at AC ground and prints the differential inductance and Q at the frequency served, the inductance's deviation from the design target and the first zero of the reactance. `micqo model` writes each coil's target from `designs/qvco.json` into the coil library as `.param NAME_target_nh`, so the inductance rows stand for every design. These rows are our own and not locked.
 
 | row | figure | limit | reason |
 | --- | --- | --- | --- |
-| tank_coil_inductance_low, _high | coil.tank_l_nh | 1.4276 to 1.4858 nH | target within 2 %, the margin that the tuning span keeps |
+| tank_coil_inductance_low, _high | coil.tank_l_dev_pct | -2 to +2 % | the design's target within 2 %, the margin that the tuning span keeps |
 | tank_coil_q | coil.tank_q | at least 10 | the Q that the first cut was sized for at 125 C |
 | tank_coil_srf | coil.tank_srf_ghz | at least 12.5 GHz | three times 4.17 GHz |
-| couple_coil_inductance_low, _high | coil.couple_l_nh | 0.98 to 1.02 nH | target within 2 % |
+| couple_coil_inductance_low, _high | coil.couple_l_dev_pct | -2 to +2 % | the design's target within 2 % |
 | couple_coil_q | coil.couple_q | at least 8 | the Q that the first cut was sized for at 125 C |
 | couple_coil_srf | coil.couple_srf_ghz | at least 16.7 GHz | twice 8.34 GHz |
 
-`signoff run signoff/qvco.toml` on commit ae04266 gave these figures on the extracted coils:
+`signoff run signoff/qvco.toml` on commit ae04266 gave these figures on the extracted first-cut coils (w 8 / d 165.7 and w 6 / d 117.0), before the sizer:
 
 | row | fast (-40 C) | typ (27 C) | slow (125 C) |
 | --- | --- | --- | --- |
