@@ -185,9 +185,10 @@ exists we worked the case on our own design.
        top, through Activ, Cont and Metal1, so it carries no loop current
        (``micqo/layout/coil.py``).
      - The case holds for our tank coil. A closed ring at our guard ring's
-       place (1.15 nH, 58 Ohm, 292 pH to the winding) would pull Q at
-       4.17 GHz from 13.8 to 10.6 and L down by 1.1 %
-       (``tests/test_guard_ring.py``). The layout check
+       place (2.02 nH, 94 Ohm, 751 pH to the winding) would pull the sized
+       coil's Q at 4.17 GHz from 13.9 to 9.6 and L down by 1.7 %
+       (``tests/test_guard_ring.py``; the first-cut coil went from 13.8 to
+       10.6 and 1.1 %). The layout check
        (``micqo/layout/check.py``, run on the built cells by ``make test``)
        fails a ring bridged in Metal1, a ring closed through a Metal2 strap
        and Via1, two rings that close a loop round one coil, and a shorted
@@ -295,9 +296,11 @@ changed, against the requirements and signoff's help.
      - Stated allowances in the first search, a second sizing with the
        measured values, and a test holding each allowance.
      - Partly. doc/sizing.md names every allowance and what will measure
-       it, and ``tests/test_size.py`` holds the area model to the drawn
-       coil cells. The other allowances wait for the parts that measure
-       them, and the second sizing for those measurements.
+       it. ``tests/test_size.py`` holds the area model to the drawn coil
+       cells and the tank coupling allowance (0.0034) over the filament sum
+       of the two tank coils at the design's spacing (0.0028). The other
+       allowances wait for the parts that measure them, and the second
+       sizing for those measurements.
 
 Coil model against an electromagnetic simulation
 ------------------------------------------------

@@ -1,8 +1,4 @@
 SOURCES = {
-    "tank_coil_w_um": "search, least area",
-    "tank_coil_d_um": "search, least area",
-    "couple_coil_w_um": "search, least area",
-    "couple_coil_d_um": "search, least area",
     "hbt": "the plan",
     "hbt_nx": "search",
     "c1_ff": "search (divider ratio and sum)",
@@ -39,6 +35,10 @@ def tables(record):
     """Markdown tables of the chosen point and of its predicted figures, from a design record."""
     qvco = record["qvco"]
     lines = ["| parameter | value | set by |", "| --- | --- | --- |"]
+    for cell, entry in record["cells"].items():
+        for key in ("w", "s", "d", "nr_r"):
+            source = "search, least area" if key in ("w", "d") else "the coil form"
+            lines.append(f"| {cell} {key} | {entry[key]} | {source} |")
     for name, value in qvco["parameters"].items():
         lines.append(f"| {name} | {value} | {SOURCES.get(name, '')} |")
     lines += ["", "| constraint | corner | VCTRL (V) | predicted | limit | unit | margin |",

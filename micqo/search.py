@@ -332,14 +332,12 @@ def _coil_entry(name, geometry, frequency, tap):
     }
 
 
-def design_record(spec, kit, evaluator, point, constraints, figures, met, varactor, study, seed, trials, params):
+def design_record(spec, kit, evaluator, point, constraints, figures, met, varactor, study, seed, trials):
     areas = area(point, kit, spec.allowances)
     spacing = floor.tank_spacing(point.tank, point.couple, point.gap)
     inductance = evaluator.coil(point.tank, "typ").inductance(spec.frequency)
     reference = evaluator.reference(point, "typ", 0.0)[1]
-    parameters = {
-        "tank_coil_w_um": point.tank_w, "tank_coil_d_um": point.tank_d,
-        "couple_coil_w_um": point.couple_w, "couple_coil_d_um": point.couple_d,
+    parameters = {  # the coils' geometry is in cells
         "hbt": "npn13G2", "hbt_nx": point.nx,
         "c1_ff": point.c1 * 1e15, "c2_ff": point.c2 * 1e15,
         "vref_v": point.vref, "r_top_ohm": round(reference, 0),
@@ -369,7 +367,6 @@ def design_record(spec, kit, evaluator, point, constraints, figures, met, varact
         },
         "qvco": _round({
             "parameters": parameters,
-            "search_point": dict(sorted(params.items())),
             "varactor_choice": varactor,
             "area": areas,
             "tank_spacing_um": spacing,
@@ -404,5 +401,5 @@ def size(spec_path, out, storage=None, trials=None, build=Path("build"), polish_
     if solved is None:
         raise SizingError(f"the chosen trial no longer evaluates: {failure}")
     record = design_record(spec, kit, evaluator, solved, constraints, figures, met, varactor, study,
-                           spec.search["seed"], len(study.trials), trial.params)
+                           spec.search["seed"], len(study.trials))
     return write_design(record, out), record

@@ -55,16 +55,21 @@ NEEDED_ROWS = ("core_current", "tank_amplitude", "vce_peak", "tuning_range", "sp
                "quadrature_error", "quadrature_error_mc", "phase_noise")
 
 
+def _toml(path, what):
+    if not path.is_file():
+        raise SizingError(f"no {what} at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path} is not TOML: {error}") from None
+    check_kit(data.get("kit"))
+    return data
+
+
 class Specification:
     def __init__(self, path: Path):
         path = Path(path)
-        if not path.is_file():
-            raise SizingError(f"no specification at {path}")
-        try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise SizingError(f"{path} is not TOML: {error}") from None
-        check_kit(data.get("kit"))
+        data = _toml(path, "specification")
         self.path = path
         self.data = data
         try:
@@ -78,13 +83,7 @@ class Specification:
             self.ranges = data["ranges"]
         except KeyError as error:
             raise SizingError(f"{path} lacks {error}") from None
-        if not limits_path.is_file():
-            raise SizingError(f"{path}: no limits file at {limits_path}")
-        try:
-            limits = tomllib.loads(limits_path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise SizingError(f"{limits_path} is not TOML: {error}") from None
-        check_kit(limits.get("kit"))
+        limits = _toml(limits_path, "limits file")
         self.limits_path = limits_path
         self.rows = _rows(limits)
         missing = [name for name in NEEDED_ROWS if name not in self.rows]

@@ -34,9 +34,9 @@ def chosen():
 
 def _point(record):
     p = record["qvco"]["parameters"]
+    tank, couple = record["cells"]["tank_coil"], record["cells"]["couple_coil"]
     return {
-        "tank_w": p["tank_coil_w_um"], "tank_d": p["tank_coil_d_um"], "couple_w": p["couple_coil_w_um"],
-        "couple_d": p["couple_coil_d_um"], "nx": p["hbt_nx"], "c1": p["c1_ff"] * 1e-15, "c2": p["c2_ff"] * 1e-15,
+        "tank_w": tank["w"], "tank_d": tank["d"], "couple_w": couple["w"], "couple_d": couple["d"], "nx": p["hbt_nx"], "c1": p["c1_ff"] * 1e-15, "c2": p["c2_ff"] * 1e-15,
         "vref": p["vref_v"], "varactor_unit": p["varactor_unit"], "mirror_scale": p["mirror_scale"],
         "mirror_filter": p["mirror_filter"], "gap": p["coil_gap_um"], "varactor_instances": p["varactor_instances"],
         "varactor_multiplier": p["varactor_m"], "tail": p["tail_ma"] * 1e-3, "c_e": p["c_e_pf"] * 1e-12,
@@ -104,7 +104,13 @@ def test_infeasible_core_current_names_the_binding_row(tmp_path, monkeypatch, ca
 def test_fixed_seed_writes_the_same_bytes(tmp_path, design_data):
     # A short search that starts from the committed design, so that it finds a design in a few trials.
     text = SPEC.read_text()
-    start = "\n".join(f"{key} = {json.dumps(value)}" for key, value in design_data["qvco"]["search_point"].items())
+    p = _point(design_data)
+    total = round((p["c1"] + p["c2"]) * 1e15, 1)
+    values = {"tank_w": int(p["tank_w"]), "tank_d": p["tank_d"], "couple_w": int(p["couple_w"]),
+              "couple_d": p["couple_d"], "nx": p["nx"], "divider_ratio": round(p["c1"] * 1e15 / total, 2),
+              "divider_ff": total, "vref": p["vref"], "varactor_unit": p["varactor_unit"],
+              "mirror_scale": p["mirror_scale"], "mirror_filter": p["mirror_filter"], "gap": p["gap"]}
+    start = "\n".join(f"{key} = {json.dumps(value)}" for key, value in values.items())
     text = text[:text.index("[start]")] + "[start]\n" + start + "\n\n" + text[text.index("[search]"):]
     path = _spec_copy(tmp_path, text)
     first, _ = size(path, tmp_path / "first.json", trials=6, build=tmp_path / "build", polish_trials=6)
@@ -223,3 +229,17 @@ def test_equations_reproduce_the_probe(evaluator, corner, probe):
     point = evaluator.centre(point)
     amplitude = evaluator.operate(point, corner, 0.0).amplitude
     assert amplitude == pytest.approx(probe, rel=evaluator.spec.margins["amplitude_accuracy"])
+
+
+def test_tank_coupling_allowance_covers_the_filament_sum(design_data):
+    from micqo.coil.neumann import coil_coupling
+
+    cells = design_data["cells"]
+    tank = CoilGeometry(cells["tank_coil"]["w"], cells["tank_coil"]["s"], cells["tank_coil"]["d"], 2)
+    couple = CoilGeometry(cells["couple_coil"]["w"], cells["couple_coil"]["s"], cells["couple_coil"]["d"], 2)
+    spacing = floor.tank_spacing(tank, couple, design_data["qvco"]["parameters"]["coil_gap_um"])
+    assert spacing == pytest.approx(design_data["qvco"]["tank_spacing_um"], rel=1e-4)
+    measured = abs(coil_coupling(tank, tank, spacing)["k_diff"])
+    allowance = design_data["qvco"]["tank_coupling_k"]
+    print(f"tank to tank at {spacing:.1f} um: filament sum {measured:.5f}, allowance {allowance:.5f}")
+    assert measured <= allowance

@@ -209,8 +209,8 @@ def _evaluate(expression, names, where):
         raise SimulationError(f"{where}: cannot evaluate '{expression}'") from None
 
 
-def eb_parameters(nx, corner):
-    folder = _models()
+def model_card(folder):
+    """The npn13G2 .model card's assignments, lower case, and the file they came from."""
     device = folder / "sg13g2_hbt_mod.lib"
     lines = _section(device.read_text(errors="replace").splitlines(), [".subckt", "npn13g2"], [".ends", "npn13g2"])
     if lines is None:
@@ -218,8 +218,11 @@ def eb_parameters(nx, corner):
     model = next((statement for statement in _statements(lines) if statement.lower().startswith(".model")), None)
     if model is None:
         raise SimulationError(f"{device}: the npn13G2 subcircuit holds no .model card")
-    found = dict(ASSIGNMENT.findall(model.lower()))
+    return device, dict(ASSIGNMENT.findall(model.lower()))
 
+
+def corner_scales(folder, corner):
+    """The .param assignments of the corner's section of cornerHBT.lib, and the file."""
     corner_file = folder / "cornerHBT.lib"
     section = f"hbt_{corner.hbt}"
     lines = _section(corner_file.read_text(errors="replace").splitlines(), [".lib", section], [".endl", section])
@@ -229,6 +232,14 @@ def eb_parameters(nx, corner):
     for statement in _statements(lines):
         if statement.lower().startswith(".param"):
             scales.update(ASSIGNMENT.findall(statement.lower()))
+    return corner_file, scales
+
+
+def eb_parameters(nx, corner):
+    folder = _models()
+    device, found = model_card(folder)
+    corner_file, scales = corner_scales(folder, corner)
+    section = f"hbt_{corner.hbt}"
     if "vbic_cje" not in scales:
         raise SimulationError(f"{corner_file}: section {section} sets no vbic_cje")
 

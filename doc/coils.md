@@ -9,18 +9,20 @@ The parameters are those of the kit's device. w is the turn width, s the spacing
 | tank_coil | LA | LB | VDD | GND | the I or Q tank at 4.17 GHz |
 | couple_coil | LA | LB | TAIL | GND | the superharmonic coupling at 8.34 GHz |
 
-Every coil is enclosed by a ptap guard ring (Activ, pSD, Cont and Metal1, 2 um wide) 25 um outside the inductor marker, labelled GND. The ring has one 10 um break at the top, through every layer, so it carries no loop current. A closed ring is a shorted turn. For our tank coil it would have 1.15 nH and 58 Ohm with 292 pH of mutual inductance to the winding, and it would pull the coil's Q at 4.17 GHz from 13.8 to 10.6 and its inductance down by 1.1 % (`tests/test_guard_ring.py`).
+Every coil is enclosed by a ptap guard ring (Activ, pSD, Cont and Metal1, 2 um wide) 25 um outside the inductor marker, labelled GND. The ring has one 10 um break at the top, through every layer, so it carries no loop current. A closed ring is a shorted turn. For the sized tank coil it would have 2.02 nH and 94 Ohm with 751 pH of mutual inductance to the winding, and it would pull the coil's Q at 4.17 GHz from 13.9 to 9.6 and its inductance down by 1.7 % (`pytest -s tests/test_guard_ring.py -k closed_ring` on commit 4bbeeba; the first-cut coil lost 13.8 to 10.6 and 1.1 %).
 
-## First-cut geometry
+## Geometry
 
-`micqo coils specs/qvco_c_band.toml` picks each coil from the model until the sizer exists. For every width in the specification's list it finds, by bisection on a 0.1 um grid, the smallest opening that reaches the target inductance at the frequency served, keeps the widths whose Q at 125 C still meets the minimum, and takes the smallest cell. The tank target comes from a differential tank capacitance budget of 1.0 pF besides the coil's own, which gives 1.457 nH at 4.17 GHz. The coupling coil is held at 1.0 nH differential until the coupling equation sizes it for the lock range (design review, DR-5).
+`micqo size` picks both coils with the rest of the QVCO (doc/sizing.md), commit 4bbeeba:
 
-| cell | w (um) | s (um) | d (um) | outer (um) | L at f (nH) | Q at 27 C | Q at 125 C | self-resonance (GHz) | cell area (um2) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tank_coil | 8.0 | 2.1 | 165.7 | 201.9 | 1.458 | 13.8 | 11.2 | 30.1 | 70,916 |
-| couple_coil | 6.0 | 2.1 | 117.0 | 145.2 | 1.001 | 15.5 | 13.2 | 44.6 | 43,932 |
+| cell | w (um) | s (um) | d (um) | outer (um) | L at f (nH) | Q at 27 C | Q at 125 C | Q at 125 C, largest sheet | self-resonance (GHz) | cell area (um2) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tank_coil | 6.0 | 2.1 | 337.0 | 365.2 | 3.885 | 13.9 | 11.1 | 9.0 | 13.8 | 184,213 |
+| couple_coil | 5.0 | 2.1 | 243.0 | 267.2 | 2.923 | 15.1 | 12.9 | 10.8 | 19.9 | 109,693 |
 
-L and Q are the model's differential figures with LC at AC ground. The cell areas are signoff's figures (CELL.area_um2). With the reworked model (below) both coils came out narrower than the first cut of w = 12 and 8 um, because Q no longer binds the narrow widths.
+L and Q are the model's differential figures with LC at AC ground, at 4.17 and 8.34 GHz. The largest sheet is the process specification's top of the TopMetal1 and TopMetal2 spread, which the sizer takes at the slow corner. The cell area is the coil area model's, which `tests/test_size.py` holds to the drawn cell.
+
+Before the sizer, a first cut took the tank coil from a differential capacitance budget of 1.0 pF (1.457 nH) and held the coupling coil at 1.0 nH. It gave w 8 / d 165.7 um and w 6 / d 117.0 um, which stay as the cases tank_w8 and couple_w6 of `tests/cases/coils/coils.toml`. The sizer chooses a larger tank coil, because the start-up gain of 3 at the slow corner binds.
 
 ## Model
 
@@ -139,7 +141,7 @@ Loops are found by cutting every conductor along a thin slit from the coil's cen
 | tank to coupling coil | 100 | 337.5 | -4.92 | -0.0041 |
 | tank to coupling coil | 200 | 437.5 | -2.12 | -0.0018 |
 
-At Q = 14, k = 0.017 moves each tank's amplitude by about kQ = 24 %, one up and one down (design review, SR-4), so the tanks cannot sit edge to edge. The function `micqo.coil.neumann.coil_coupling` is what the sizer calls.
+At Q = 14, k = 0.017 moves each tank's amplitude by about kQ = 24 %, one up and one down (design review, SR-4), so the tanks cannot sit edge to edge. During the search the sizer takes 1.5 times the two-dipole estimate, because the filament sum is too slow for every trial, and `tests/test_size.py` holds that allowance over `micqo.coil.neumann.coil_coupling` at the design's spacing (doc/sizing.md).
 
 ## Bench rows
 
@@ -153,6 +155,19 @@ signoff runs `benches/coil.sp` on the extracted coils at every corner. It drives
 | couple_coil_inductance_low, _high | coil.couple_l_dev_pct | -2 to +2 % | the design's target within 2 % |
 | couple_coil_q | coil.couple_q | at least 8 | the Q that the first cut was sized for at 125 C |
 | couple_coil_srf | coil.couple_srf_ghz | at least 16.7 GHz | twice 8.34 GHz |
+
+`make signoff` on the design of commit 4bbeeba gave these figures on the extracted sized coils:
+
+| row | fast (-40 C) | typ (27 C) | slow (125 C) |
+| --- | --- | --- | --- |
+| tank_coil L against target (%) | +0.157 | -0.001 | -0.236 |
+| tank_coil Q | 16.79 | 13.88 | 11.06 |
+| tank_coil self-resonance (GHz) | 13.83 | 13.84 | 13.84 |
+| couple_coil L against target (%) | +0.172 | -0.002 | -0.259 |
+| couple_coil Q | 17.11 | 15.09 | 12.86 |
+| couple_coil self-resonance (GHz) | 19.92 | 19.93 | 19.93 |
+
+The tank coil's self-resonance stands 11 % above its row, and the model reads self-resonance optimistic (Accuracy, above), so this row is the first of the coil rows to watch when the model is corrected.
 
 `signoff run signoff/qvco.toml` on commit ae04266 gave these figures on the extracted first-cut coils (w 8 / d 165.7 and w 6 / d 117.0), before the sizer:
 

@@ -2,6 +2,110 @@
 
 `micqo size specs/qvco_c_band.toml --objective area` chooses every sized part of the QVCO from the specification's rows and corners (`signoff/qvco.limits.toml`), the kit tables in `models/kit_tables.json` and the coil model, and writes `designs/qvco.json`. It minimises the drawn area under the equations below, evaluated at every corner and at both VCTRL ends, and keeps the worst of each. The point it writes predicts 0.30 V of smaller tank amplitude at the slow corner on 3.16 mA, but only with a 3.9 nH tank coil, and it predicts the Monte Carlo quadrature row and the slow-corner phase noise as unmet.
 
+## The chosen point
+
+`micqo size specs/qvco_c_band.toml --objective area` on commit 4bbeeba took 549 trials (250 TPE, then the pattern search stopped after 299) and 256 s under `taskset -c 0,1`. `micqo table` prints the tables below from the design file it wrote.
+
+- The start-up gain at the slow corner binds (3.05 against 3). With the largest metal resistance at 125 C and the R_B that squegging allows, it takes a 3.9 nH tank coil (w 6 um, d 337 um), and the smaller tank's amplitude there is then 0.304 V after the 15 % accuracy is taken off.
+- The split binds R_E at the fast corner (0.1 % margin), and R_E then sets the lock range (114 MHz at typ, VCTRL 0.6 V).
+- The tail spends the core current row less its 1 % margin (3.16 mA at typ).
+- The Monte Carlo quadrature row is predicted 1 % over its limit (3.03 degrees) and the phase noise at the slow corner 0.6 dB over (-104.4 dBc/Hz at VCTRL 0.6 V, with its 1 dB margin taken in the table). Both stay in `signoff/pending` with these figures.
+- The drawn area comes to 0.58 mm2, over the 0.5 mm2 stretch row, almost all of it the three coil cells.
+
+| parameter | value | set by |
+| --- | --- | --- |
+| tank_coil w | 6.0 | search, least area |
+| tank_coil s | 2.1 | the coil form |
+| tank_coil d | 337.0 | search, least area |
+| tank_coil nr_r | 2 | the coil form |
+| couple_coil w | 5.0 | search, least area |
+| couple_coil s | 2.1 | the coil form |
+| couple_coil d | 243.0 | search, least area |
+| couple_coil nr_r | 2 | the coil form |
+| hbt | npn13G2 | the plan |
+| hbt_nx | 5 | search |
+| c1_ff | 367.7 | search (divider ratio and sum) |
+| c2_ff | 15.3 | search (divider ratio and sum) |
+| vref_v | 1.11 | search |
+| r_top_ohm | 231.0 | solved: the base reference at typ |
+| r_b_ohm | 410 | solved: the largest R_B inside the squegging limit |
+| r_e_ohm | 116.5 | solved: the least R_E that holds the split |
+| c_e_pf | 1.32 | solved: the largest C_E that leaves the split to R_E |
+| varactor | sg13_lv_nmos | DR-9: the emitter-base junction cannot tune |
+| varactor_unit | w5_l0.25_ng2 | the only unit with Q of 10 at 4.17 GHz |
+| varactor_instances | 8 | solved: as many instances as allowed |
+| varactor_m | 1 | solved: the fewest units that tune |
+| c_fixed_ff | 263.6 | solved: centres the typical span on 4.17 GHz |
+| tail_ma | 2.59 | solved: the core current limit less its margin |
+| iref_ua | 323.75 | tail over the mirror ratio |
+| mirror_ratio | 8 | the specification |
+| mirror_scale | w8l2 | search |
+| mirror_filter | r1m_c20p | search |
+| coil_gap_um | 10.0 | search |
+
+| constraint | corner | VCTRL (V) | predicted | limit | unit | margin |
+| --- | --- | --- | --- | --- | --- | --- |
+| startup_gain | typ | 0 | 4.752 | at least 3 |  | +58.4% |
+| startup_gain | fast | 0 | 6.345 | at least 3 |  | +111.5% |
+| startup_gain | slow | 0 | 3.054 | at least 3 |  | +1.8% |
+| tank_amplitude | typ | 0 | 0.3651 | at least 0.3 | V | +21.7% |
+| tank_amplitude | fast | 0 | 0.372 | at least 0.3 | V | +24.0% |
+| tank_amplitude | slow | 0 | 0.3041 | at least 0.3 | V | +1.4% |
+| vce_peak | typ | 1.2 | 1.011 | at most 1.45 | V | +30.3% |
+| vce_peak | fast | 1.2 | 1.046 | at most 1.45 | V | +27.9% |
+| vce_peak | slow | 1.2 | 0.9218 | at most 1.45 | V | +36.4% |
+| saturation | typ | 1.2 | 0.3811 | at least 0.1439 | V | +164.8% |
+| saturation | fast | 1.2 | 0.4135 | at least 0.1264 | V | +227.2% |
+| saturation | slow | 1.2 | 0.3891 | at least 0.1685 | V | +130.9% |
+| headroom | typ | 0 | 0.1241 | at least 0.05 | V | +148.3% |
+| headroom | fast | 0 | 0.1265 | at least 0.05 | V | +153.1% |
+| headroom | slow | 0 | 0.1274 | at least 0.05 | V | +154.8% |
+| peak_current | typ | 1.2 | 0.0002449 | at most 0.001267 | A | +80.7% |
+| peak_current | fast | 1.2 | 0.0002429 | at most 0.001293 | A | +81.2% |
+| peak_current | slow | 1.2 | 0.0002502 | at most 0.001119 | A | +77.6% |
+| split | typ | 1.2 | 0.1427 | at least 0.1155 | V | +23.5% |
+| split | fast | 1.2 | 0.1261 | at least 0.126 | V | +0.1% |
+| split | slow | 1.2 | 0.1636 | at least 0.08277 | V | +97.7% |
+| squegging | typ |  | 0.1646 | at most 0.2313 | ns | +28.8% |
+| squegging | fast |  | 0.1318 | at most 0.2212 | ns | +40.4% |
+| squegging | slow |  | 0.2036 | at most 0.2049 | ns | +0.6% |
+| tuning_range | typ |  | 289.8 | at least 220 | MHz | +31.7% |
+| tuning_range | fast |  | 339.2 | at least 220 | MHz | +54.2% |
+| tuning_range | slow |  | 248.8 | at least 220 | MHz | +13.1% |
+| span_low | typ |  | 3.991 | at most 4.17 | GHz | +4.3% |
+| span_high | typ |  | 4.357 | at least 4.17 | GHz | +4.5% |
+| core_current | typ |  | 3.162 | at most 3.168 | mA | +0.2% |
+| coupling_mode | typ | 0 | 0.7949 | at least 0.5 |  | +59.0% |
+| coupling_mode | fast | 0 | 0.7884 | at least 0.5 |  | +57.7% |
+| coupling_mode | slow | 0 | 0.7989 | at least 0.5 |  | +59.8% |
+| emitter_bypass | typ | 0 | 14.97 | at most 29.12 | Ohm | +48.6% |
+| emitter_bypass | fast | 0 | 16.14 | at most 25.96 | Ohm | +37.8% |
+| emitter_bypass | slow | 0 | 14.03 | at most 32.69 | Ohm | +57.1% |
+| split_bandwidth | typ | 1.2 | 326.8 | at least 233 | Ohm | +40.2% |
+| split_bandwidth | fast | 1.2 | 338.8 | at least 207.7 | Ohm | +63.2% |
+| split_bandwidth | slow | 1.2 | 269.9 | at least 261.6 | Ohm | +3.2% |
+| quadrature_error | typ | 1.2 | 1.491 | at most 2 | deg | +25.4% |
+| phase_noise | typ | 0.9 | -107.1 | at most -106 | dBc/Hz | +1.0% |
+| phase_noise | fast | 0.9 | -107.4 | at most -106 | dBc/Hz | +1.4% |
+| phase_noise | slow | 0.6 | -104.4 | at most -106 | dBc/Hz | -1.5% |
+| quadrature_error_mc | typ | 0.6 | 3.033 | at most 3 | deg | -1.1% |
+| tank_coil_q | typ |  | 13.88 | at least 10 |  | +38.8% |
+| tank_coil_q | fast |  | 16.79 | at least 10 |  | +67.9% |
+| tank_coil_q | slow |  | 11.06 | at least 10 |  | +10.6% |
+| couple_coil_q | typ |  | 15.09 | at least 8 |  | +88.6% |
+| couple_coil_q | fast |  | 17.11 | at least 8 |  | +113.9% |
+| couple_coil_q | slow |  | 12.86 | at least 8 |  | +60.7% |
+| tank_coil_srf | typ |  | 13.84 | at least 12.5 | GHz | +10.7% |
+| couple_coil_srf | typ |  | 19.93 | at least 16.7 | GHz | +19.3% |
+
+| area | um2 |
+| --- | --- |
+| coil_row_um2 | 519160 |
+| core_um2 | 58647 |
+| total_um2 | 577810 |
+
+The margin is the distance to the limit over the limit, positive when met. The Vce, saturation and headroom limits include the margins named in the equations table, the amplitude and Vce figures include the accuracy and the overshoot.
+
 ## Kit tables
 
 `micqo characterise` runs ngspice decks (`micqo/characterise`) with the kit's corner libraries at the three corners and writes `models/kit_tables.json`, which says it is generated. signoff's rebuilt check compares it with a fresh run.
@@ -80,7 +184,7 @@ The objective is the coil row (tank I, coupling coil, tank Q, with the gap betwe
 | --- | --- | --- |
 | wiring per tank node | 15 fF | the extraction's wiring capacitance |
 | I/Q tank asymmetry | 1 fF | the extracted I and Q tank capacitance |
-| tank-to-tank coupling | 1.5 times the dipole estimate | the filament sum of the placed coils |
+| tank-to-tank coupling | 1.5 times the dipole estimate | the filament sum of the two tank coils at the design's spacing, which `tests/test_size.py` holds under it (0.0028 against 0.0034), and later the drawn qvco layout |
 | core area | 30,000 um2 plus devices over 0.7 | the layout's bounding box |
 | lock range | f0/(2Q) (0.257 + 0.368 Vt/(I R_E)), fitted to the probe at R_E 13.5 and 50 Ohm | the lock range measured by detuning one tank |
 | noise factor | 3 | the pn bench |
