@@ -9,7 +9,7 @@ The parameters are those of the kit's device. w is the turn width, s the spacing
 | tank_coil | LA | LB | VDD | GND | the I or Q tank at 4.17 GHz |
 | couple_coil | LA | LB | TAIL | GND | the superharmonic coupling at 8.34 GHz |
 
-Every coil is enclosed by a ptap guard ring (Activ, pSD, Cont and Metal1, 2 um wide) 25 um outside the inductor marker, labelled GND. The ring has one 10 um break at the top, through every layer, so it carries no loop current. A closed ring is a shorted turn. For the sized tank coil it would have 2.02 nH and 94 Ohm with 751 pH of mutual inductance to the winding, and it would pull the coil's Q at 4.17 GHz from 13.9 to 9.6 and its inductance down by 1.7 % (`pytest -s tests/test_guard_ring.py -k closed_ring` on commit 4bbeeba; the first-cut coil lost 13.8 to 10.6 and 1.1 %).
+Every coil is enclosed by a ptap guard ring (Activ, pSD, Cont and Metal1, 2 um wide) 25 um outside the inductor marker, labelled GND. The ring has one 10 um break at the top, through every layer, so it carries no loop current. A closed ring is a shorted turn. For the sized tank coil it would have 2.02 nH and 94 Ohm with 751 pH of mutual inductance to the winding, and it would pull the coil's Q at 4.17 GHz from 13.9 to 9.6 and its inductance down by 1.7 % (`pytest -s tests/test_guard_ring.py -k closed_ring` on the design of commit 4bbeeba; the first-cut coil lost 13.8 to 10.6 and 1.1 %).
 
 ## Geometry
 

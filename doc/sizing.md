@@ -4,7 +4,7 @@
 
 ## The chosen point
 
-`micqo size specs/qvco_c_band.toml --objective area` on commit 4bbeeba took 549 trials (250 TPE, then the pattern search stopped after 299) and 256 s under `taskset -c 0,1`. `micqo table` prints the tables below from the design file it wrote.
+`micqo size specs/qvco_c_band.toml --objective area` on commit 4a2a628 took 549 trials (250 TPE, then the pattern search stopped after 299) and 224 s under `taskset -c 0,1`. `micqo table` prints the tables below from the design file it wrote.
 
 - The start-up gain at the slow corner binds (3.05 against 3). With the largest metal resistance at 125 C and the R_B that squegging allows, it takes a 3.9 nH tank coil (w 6 um, d 337 um), and the smaller tank's amplitude there is then 0.304 V after the 15 % accuracy is taken off.
 - The split binds R_E at the fast corner (0.1 % margin), and R_E then sets the lock range (114 MHz at typ, VCTRL 0.6 V).
