@@ -30,13 +30,12 @@ def area(point: Point, kit: Kit, allowances):
     """Drawn area estimate in um2: the coil row and the cores' capacitors, varactors and mirror."""
     width, height, coils = floor.floorplan(point.tank, point.couple, point.gap)
     per_area, per_perimeter = kit.cmim("typ")
-    per_area *= 1e15 / 1e15
     mims = 4 * floor.mim_area(point.c1, per_area, per_perimeter) + 4 * floor.mim_area(point.c2, per_area, per_perimeter)
     mims += 2 * floor.mim_area(point.c_e, per_area, per_perimeter) + 2 * floor.mim_area(point.c_fixed, per_area, per_perimeter)
-    geometry = kit.varactor(("typ"), point.varactor_unit).geometry
+    geometry = kit.varactor("typ", point.varactor_unit).geometry
     varactors = 4 * point.varactor_units * geometry["gate_area_um2"] * 4  # footprint four times the gate
     unit = kit.mirror_unit(point.mirror_scale)
-    mirror = (1 + 8) * unit["gate_area_um2"] * 4
+    mirror = (1 + 8) * unit["gate_area_um2"] * 4  # reference and outputs; the bias unit is in the fixed part
     element = kit.mirror_filter(point.mirror_filter)
     if element:
         mirror += floor.mim_area(element["c_nominal_f"], per_area, per_perimeter)

@@ -1,15 +1,20 @@
 # Benchmarks
 
-Run times of the flow as it stands, measured on commit 160844a in a fresh clone with both cores pinned (`taskset -c 0,1`) on an 8-core machine, with the virtual environment already installed.
+Run times of the flow as it stands. The whole of `.ci/run` ran on a clean clone of commit ce6987e under `taskset -c 0,1` on an 8-core machine, with an empty HOME and the virtual environment installed from PyPI.
 
 | step | command | time (s) |
 | --- | --- | --- |
-| rebuilt views (first-cut coils, model library, netlists) | `make views` | 11.9 |
-| tests, with the layout of both coils and their layout check | `make test` (295 tests and one listed miss) | 49.5 |
-| whole sign-off | `signoff run signoff/qvco.toml` | 33.6 |
+| install and build, all of it | `make venv`, then `make views layout extract` | 319 |
+| kit characterisation | `micqo characterise` (inside `make views`) | not timed apart |
+| sizing, 549 trials (250 TPE, 299 pattern search) | `micqo size specs/qvco_c_band.toml --objective area` (inside `make views`) | 244 |
+| tests, with the layout of both coils and their layout check | `make test` (409 tests and one listed miss) | 78 |
+| whole sign-off, three planted faults included | `signoff run signoff/qvco.toml` | about 38, what is left of the whole after the build and the tests |
+| whole CI | `.ci/run` | 437 |
 
-The whole of `.ci/run` on a clean clone of that commit, under `taskset -c 0,1`, with an empty HOME and the virtual environment installed from PyPI, took 127 s, of which 38 s were the install and the build. On commit 877da6e it took 47 s with all cores free.
+The sizing ran in 224 s on its own under `taskset -c 0,1` on commit 4a2a628 and in 235 to 256 s on earlier runs of the same search. It uses one core. Most of a trial's time goes into the operating points of the cores at each corner and control voltage (about 0.15 s a trial once the coil models are cached) and into the SQLite study. The characterisation took 41 s on its own, not pinned, in the working tree before commit 4bbeeba.
 
-The coil checks added about 40 s of tests. The slowest are the first-cut search (7 s), the three extractions with cut windings that run the kit's LVS deck and ngspice (17 s together) and the kit-deck geometry test (6 s). The partial-inductance sums over nine drawn coils take about 2 s, the layout checks under 0.1 s per coil. The sign-off time includes three planted faults, each rebuilt in a copy of the project (22 s together).
+The sizing tests start a short search from the committed design, twice, and size an infeasible copy of the specification, about 30 s together.
+
+On commit 160844a, before the sizer, the whole of `.ci/run` took 127 s under the same conditions, of which 38 s were the install and the build.
 
 The QVCO benches, the Monte Carlo and the trnoise comparison are not built yet, so the budgets of the micqo architecture (60 minutes for CI on 2 cores, at most 200 ns per transient) are not measured yet.

@@ -114,7 +114,7 @@ The margin is the distance to the limit over the limit, positive when met. The V
 | --- | --- | --- |
 | npn13G2 | Vbe, gm (Re y21 at 1 GHz), beta, Cbe, Cbc, Ccs and fT at 12 currents per stripe, Nx 1 to 10, Vce 1 V; the current at the fT peak | Vbe slope against Vt ln 10, gm against Ic/(n Vt), fT against gm/(2 pi (Cbe + Cbc)), Cbc and Ccs from the junction parameters |
 | npn_resistance | re and rbx + rbi per Nx, from the model card and the corner's scale | the model card's expressions |
-| npn_knee | Vce where the collector current at a held Vbe falls by a tenth, Nx 4 | the Vbe sweep it starts from |
+| npn_knee | Vce where the collector current at a held Vbe falls by a tenth, Nx 4 | its Vbe against the npn13G2 table; the knee itself has no hand value, only a range and its order in current |
 | eb_varactor | emitter-base C(V) and Q at 4.17 GHz, base and collector tied, and cje, pe, me, cbeo from the model | DR-9: 22.5 and 20.6 fF at Nx 10, ratio 1.095 |
 | mos_varactor | gate C and G at 4.17 GHz of sg13_lv_nmos (rfmode 1), S/D at VCTRL, bulk grounded, over V_G 0.6 to 1.8 V and VCTRL 0 to 1.2 V, three units | strong inversion against Cox W L within 25 % |
 | mirror | 1:8 sg13_lv_nmos mirror, six unit sizes, four gate filters, output current, vdsat and output noise at 100 kHz and 1 MHz against tail current and tail voltage | thermal noise from the op point's gm, and a sum of each device's own noise |
@@ -186,7 +186,7 @@ The objective is the coil row (tank I, coupling coil, tank Q, with the gap betwe
 | I/Q tank asymmetry | 1 fF | the extracted I and Q tank capacitance |
 | tank-to-tank coupling | 1.5 times the dipole estimate | the filament sum of the two tank coils at the design's spacing, which `tests/test_size.py` holds under it (0.0028 against 0.0034), and later the drawn qvco layout |
 | core area | 30,000 um2 plus devices over 0.7 | the layout's bounding box |
-| lock range | f0/(2Q) (0.257 + 0.368 Vt/(I R_E)), fitted to the probe at R_E 13.5 and 50 Ohm | the lock range measured by detuning one tank |
+| lock range | f0/(2Q) (0.257 + 0.368 Vt/(I R_E)), fitted to the probe's 164 and 82 MHz at R_E 13.5 and 50 Ohm, with the probe's loaded Q taken as 10 | the lock range measured by detuning one tank |
 | noise factor | 3 | the pn bench |
 | Monte Carlo | 4.31, 1.68 and 1.06 degrees at 82 MHz from the probe | the 40-sample Monte Carlo |
 | amplitude accuracy | 15 % | the amplitude bench |
