@@ -34,7 +34,7 @@ class Coil:
 def load(path: Path):
     path = Path(path)
     if not path.is_file():
-        raise DesignError(f"no design at {path}: run micqo coils first")
+        raise DesignError(f"no design at {path}: run micqo size first")
     try:
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:

@@ -262,7 +262,7 @@ class Evaluator:
             v_tail = tail_voltage(v_base, device["vbe"], vt, x, core, r_e + self._couple_dc(point))
             mirror = self.kit.mirror(corner, point.mirror_scale, point.mirror_filter, point.tail, v_tail)
             previous_tail = tail
-            tail = mirror["current"] * (1 - base_current * self.ratio / point.tail)
+            tail = mirror["current"]  # the bases draw from VDD through the reference's rhigh, not from IREF
             if abs(amplitude - previous) < 1e-4 and abs(tail - previous_tail) < 1e-8:
                 break
         return Operating(corner, vctrl, frequency, amplitude, tank.r_diff, tank.q, tank.capacitance, n, tail,

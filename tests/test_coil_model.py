@@ -238,3 +238,20 @@ def test_library_window_is_one_percent(tmp_path, opening, runs):
     deck = _one_point(library, f"w=10u s=2.1u d={opening} nr_r=2", "inductor3 at the edge of the library window")
     result = _run_ngspice(deck, tmp_path)
     assert (result.returncode == 0) == runs
+
+
+# SHEET RESISTANCE SPREAD
+def test_sheet_spread_moves_resistance_and_q():
+    from micqo.coil.model import METALS, SHEETS, ModelError, elements
+
+    for name, metal in METALS.items():
+        assert SHEETS["target"][name] == metal.sheet
+    geometry = TANK
+    low, target, high = (model.differential(geometry, 4.17e9, 125.0, True, sheet) for sheet in ("min", "target", "max"))
+    assert float(low["q"]) > float(target["q"]) > float(high["q"])
+    assert float(high["l"]) == pytest.approx(float(target["l"]), rel=2e-3)
+    # the metal part of the DC resistance scales with the sheet, the vias stay
+    dc = {sheet: elements(geometry, sheet).a.r_dc for sheet in ("target", "max")}
+    assert 1.17 < dc["max"] / dc["target"] < 1.32
+    with pytest.raises(ModelError, match="unknown sheet"):
+        model.differential(geometry, 4.17e9, 27.0, True, "highest")

@@ -120,7 +120,7 @@ def test_fixed_seed_writes_the_same_bytes(tmp_path, design_data):
 
 
 # AREA MODEL
-@pytest.mark.parametrize("geometry", [CoilGeometry(6.0, 2.1, 366.0), CoilGeometry(4.0, 2.1, 282.5),
+@pytest.mark.parametrize("geometry", [CoilGeometry(6.0, 2.1, 309.0), CoilGeometry(4.0, 2.1, 282.5),
                                       CoilGeometry(8.0, 2.1, 165.7), CoilGeometry(14.0, 2.1, 150.0)])
 def test_coil_area_against_the_drawn_cell(geometry):
     x1, y1, x2, y2 = CoilShapes(geometry).bbox()

@@ -411,8 +411,8 @@ def metal_resistance(segments, paired, geometry: CoilGeometry, frequency, temp=T
     for segment, beside in zip(segments, paired):
         metal = layers[segment.layer]
         alone, neighbour = crowding(metal, segment.width, geometry.s, frequency, temp)
-        sheet = metal.sheet * (1 + metal.tc1 * (temp - TNOM))
-        total += sheet / segment.width * (beside * neighbour + (segment.length - beside) * alone)
+        per_square = metal.sheet * (1 + metal.tc1 * (temp - TNOM))
+        total += per_square / segment.width * (beside * neighbour + (segment.length - beside) * alone)
     return total
 
 

@@ -7,14 +7,14 @@
 name = "tank"
 w = 6.0
 s = 2.1
-d = 337.0
+d = 309.0
 nr_r = 2
 
 [[coil]]
 name = "couple"
-w = 5.0
+w = 6.0
 s = 2.1
-d = 243.0
+d = 245.5
 nr_r = 2
 
 [[coil]]

@@ -1,108 +1,108 @@
 # Sizing
 
-`micqo size specs/qvco_c_band.toml --objective area` chooses every sized part of the QVCO from the specification's rows and corners (`signoff/qvco.limits.toml`), the kit tables in `models/kit_tables.json` and the coil model, and writes `designs/qvco.json`. It minimises the drawn area under the equations below, evaluated at every corner and at both VCTRL ends, and keeps the worst of each. The point it writes predicts 0.30 V of smaller tank amplitude at the slow corner on 3.16 mA, but only with a 3.9 nH tank coil, and it predicts the Monte Carlo quadrature row and the slow-corner phase noise as unmet.
+`micqo size specs/qvco_c_band.toml --objective area` chooses every sized part of the QVCO from the specification's rows and corners (`signoff/qvco.limits.toml`), the kit tables in `models/kit_tables.json` and the coil model, and writes `designs/qvco.json`. It minimises the drawn area under the equations below, evaluated at every corner and at both VCTRL ends, and keeps the worst of each. The point it writes predicts 0.30 V of smaller tank amplitude at the slow corner on 3.16 mA, but only with a 3.4 nH tank coil, and it predicts the Monte Carlo quadrature row as unmet and the slow-corner phase noise short of its margin.
 
 ## The chosen point
 
-`micqo size specs/qvco_c_band.toml --objective area` on commit 4a2a628 took 549 trials (250 TPE, then the pattern search stopped after 299) and 224 s under `taskset -c 0,1`. `micqo table` prints the tables below from the design file it wrote.
+`micqo size specs/qvco_c_band.toml --objective area` on commit COMMIT took 500 trials (250 TPE and 250 of pattern search, which used its whole budget) and 233 s under `taskset -c 0,1`. `micqo table` prints the tables below from the design file it wrote.
 
-- The start-up gain at the slow corner binds (3.05 against 3). With the largest metal resistance at 125 C and the R_B that squegging allows, it takes a 3.9 nH tank coil (w 6 um, d 337 um), and the smaller tank's amplitude there is then 0.304 V after the 15 % accuracy is taken off.
-- The split binds R_E at the fast corner (0.1 % margin), and R_E then sets the lock range (114 MHz at typ, VCTRL 0.6 V).
+- The start-up gain at the slow corner binds (3.08 against 3). With the largest metal resistance at 125 C and the R_B that squegging allows, it takes a 3.4 nH tank coil (w 6 um, d 309 um), and the smaller tank's amplitude there is then 0.304 V after the 15 % accuracy is taken off.
+- The split binds R_E at the fast corner (no margin beyond its own 25 %), and R_E then sets the lock range (95 MHz at typ, VCTRL 0.6 V).
 - The tail spends the core current row less its 1 % margin (3.16 mA at typ).
-- The Monte Carlo quadrature row is predicted 1 % over its limit (3.03 degrees) and the phase noise at the slow corner 0.6 dB over (-104.4 dBc/Hz at VCTRL 0.6 V, with its 1 dB margin taken in the table). Both stay in `signoff/pending` with these figures.
-- The drawn area comes to 0.58 mm2, over the 0.5 mm2 stretch row, almost all of it the three coil cells.
+- The Monte Carlo quadrature row is predicted 11 % over its limit (3.32 degrees). The phase noise at the slow corner is estimated at -105.4 dBc/Hz (VCTRL 0.6 V), inside the row's -105 but short of the sizer's 1 dB margin. Both stay in `signoff/pending` with these figures.
+- The drawn area comes to 0.52 mm2, over the 0.5 mm2 stretch row, 90 % of it the three coil cells.
 
 | parameter | value | set by |
 | --- | --- | --- |
 | tank_coil w | 6.0 | search, least area |
 | tank_coil s | 2.1 | the coil form |
-| tank_coil d | 337.0 | search, least area |
+| tank_coil d | 309.0 | search, least area |
 | tank_coil nr_r | 2 | the coil form |
-| couple_coil w | 5.0 | search, least area |
+| couple_coil w | 6.0 | search, least area |
 | couple_coil s | 2.1 | the coil form |
-| couple_coil d | 243.0 | search, least area |
+| couple_coil d | 245.5 | search, least area |
 | couple_coil nr_r | 2 | the coil form |
 | hbt | npn13G2 | the plan |
-| hbt_nx | 5 | search |
-| c1_ff | 367.7 | search (divider ratio and sum) |
-| c2_ff | 15.3 | search (divider ratio and sum) |
-| vref_v | 1.11 | search |
-| r_top_ohm | 231.0 | solved: the base reference at typ |
-| r_b_ohm | 410 | solved: the largest R_B inside the squegging limit |
-| r_e_ohm | 116.5 | solved: the least R_E that holds the split |
-| c_e_pf | 1.32 | solved: the largest C_E that leaves the split to R_E |
+| hbt_nx | 8 | search |
+| c1_ff | 354.2 | search (divider ratio and sum) |
+| c2_ff | 14.8 | search (divider ratio and sum) |
+| vref_v | 1.115 | search |
+| r_top_ohm | 226.0 | solved: the base reference at typ |
+| r_b_ohm | 460 | solved: the largest R_B inside the squegging limit |
+| r_e_ohm | 127.5 | solved: the least R_E that holds the split |
+| c_e_pf | 1.37 | solved: the largest C_E that leaves the split to R_E |
 | varactor | sg13_lv_nmos | DR-9: the emitter-base junction cannot tune |
 | varactor_unit | w5_l0.25_ng2 | the only unit with Q of 10 at 4.17 GHz |
 | varactor_instances | 8 | solved: as many instances as allowed |
 | varactor_m | 1 | solved: the fewest units that tune |
-| c_fixed_ff | 263.6 | solved: centres the typical span on 4.17 GHz |
-| tail_ma | 2.59 | solved: the core current limit less its margin |
-| iref_ua | 323.75 | tail over the mirror ratio |
+| c_fixed_ff | 299.3 | solved: centres the typical span on 4.17 GHz |
+| tail_ma | 2.72 | solved: the core current limit less its margin |
+| iref_ua | 340.0 | tail over the mirror ratio |
 | mirror_ratio | 8 | the specification |
-| mirror_scale | w8l2 | search |
+| mirror_scale | w2l1 | search |
 | mirror_filter | r1m_c20p | search |
 | coil_gap_um | 10.0 | search |
 
 | constraint | corner | VCTRL (V) | predicted | limit | unit | margin |
 | --- | --- | --- | --- | --- | --- | --- |
-| startup_gain | typ | 0 | 4.752 | at least 3 |  | +58.4% |
-| startup_gain | fast | 0 | 6.345 | at least 3 |  | +111.5% |
-| startup_gain | slow | 0 | 3.054 | at least 3 |  | +1.8% |
-| tank_amplitude | typ | 0 | 0.3651 | at least 0.3 | V | +21.7% |
-| tank_amplitude | fast | 0 | 0.372 | at least 0.3 | V | +24.0% |
-| tank_amplitude | slow | 0 | 0.3041 | at least 0.3 | V | +1.4% |
-| vce_peak | typ | 1.2 | 1.011 | at most 1.45 | V | +30.3% |
-| vce_peak | fast | 1.2 | 1.046 | at most 1.45 | V | +27.9% |
-| vce_peak | slow | 1.2 | 0.9218 | at most 1.45 | V | +36.4% |
-| saturation | typ | 1.2 | 0.3811 | at least 0.1439 | V | +164.8% |
-| saturation | fast | 1.2 | 0.4135 | at least 0.1264 | V | +227.2% |
-| saturation | slow | 1.2 | 0.3891 | at least 0.1685 | V | +130.9% |
-| headroom | typ | 0 | 0.1241 | at least 0.05 | V | +148.3% |
-| headroom | fast | 0 | 0.1265 | at least 0.05 | V | +153.1% |
-| headroom | slow | 0 | 0.1274 | at least 0.05 | V | +154.8% |
-| peak_current | typ | 1.2 | 0.0002449 | at most 0.001267 | A | +80.7% |
-| peak_current | fast | 1.2 | 0.0002429 | at most 0.001293 | A | +81.2% |
-| peak_current | slow | 1.2 | 0.0002502 | at most 0.001119 | A | +77.6% |
-| split | typ | 1.2 | 0.1427 | at least 0.1155 | V | +23.5% |
-| split | fast | 1.2 | 0.1261 | at least 0.126 | V | +0.1% |
-| split | slow | 1.2 | 0.1636 | at least 0.08277 | V | +97.7% |
-| squegging | typ |  | 0.1646 | at most 0.2313 | ns | +28.8% |
-| squegging | fast |  | 0.1318 | at most 0.2212 | ns | +40.4% |
-| squegging | slow |  | 0.2036 | at most 0.2049 | ns | +0.6% |
-| tuning_range | typ |  | 289.8 | at least 220 | MHz | +31.7% |
-| tuning_range | fast |  | 339.2 | at least 220 | MHz | +54.2% |
-| tuning_range | slow |  | 248.8 | at least 220 | MHz | +13.1% |
-| span_low | typ |  | 3.991 | at most 4.17 | GHz | +4.3% |
-| span_high | typ |  | 4.357 | at least 4.17 | GHz | +4.5% |
-| core_current | typ |  | 3.162 | at most 3.168 | mA | +0.2% |
-| coupling_mode | typ | 0 | 0.7949 | at least 0.5 |  | +59.0% |
-| coupling_mode | fast | 0 | 0.7884 | at least 0.5 |  | +57.7% |
-| coupling_mode | slow | 0 | 0.7989 | at least 0.5 |  | +59.8% |
-| emitter_bypass | typ | 0 | 14.97 | at most 29.12 | Ohm | +48.6% |
-| emitter_bypass | fast | 0 | 16.14 | at most 25.96 | Ohm | +37.8% |
-| emitter_bypass | slow | 0 | 14.03 | at most 32.69 | Ohm | +57.1% |
-| split_bandwidth | typ | 1.2 | 326.8 | at least 233 | Ohm | +40.2% |
-| split_bandwidth | fast | 1.2 | 338.8 | at least 207.7 | Ohm | +63.2% |
-| split_bandwidth | slow | 1.2 | 269.9 | at least 261.6 | Ohm | +3.2% |
-| quadrature_error | typ | 1.2 | 1.491 | at most 2 | deg | +25.4% |
-| phase_noise | typ | 0.9 | -107.1 | at most -106 | dBc/Hz | +1.0% |
-| phase_noise | fast | 0.9 | -107.4 | at most -106 | dBc/Hz | +1.4% |
-| phase_noise | slow | 0.6 | -104.4 | at most -106 | dBc/Hz | -1.5% |
-| quadrature_error_mc | typ | 0.6 | 3.033 | at most 3 | deg | -1.1% |
-| tank_coil_q | typ |  | 13.88 | at least 10 |  | +38.8% |
-| tank_coil_q | fast |  | 16.79 | at least 10 |  | +67.9% |
-| tank_coil_q | slow |  | 11.06 | at least 10 |  | +10.6% |
-| couple_coil_q | typ |  | 15.09 | at least 8 |  | +88.6% |
-| couple_coil_q | fast |  | 17.11 | at least 8 |  | +113.9% |
-| couple_coil_q | slow |  | 12.86 | at least 8 |  | +60.7% |
-| tank_coil_srf | typ |  | 13.84 | at least 12.5 | GHz | +10.7% |
-| couple_coil_srf | typ |  | 19.93 | at least 16.7 | GHz | +19.3% |
+| startup_gain | typ | 0 | 5.018 | at least 3 |  | +67.3% |
+| startup_gain | fast | 0 | 6.944 | at least 3 |  | +131.5% |
+| startup_gain | slow | 0 | 3.079 | at least 3 |  | +2.6% |
+| tank_amplitude | typ | 0 | 0.3815 | at least 0.3 | V | +27.2% |
+| tank_amplitude | fast | 0 | 0.4012 | at least 0.3 | V | +33.7% |
+| tank_amplitude | slow | 0 | 0.3043 | at least 0.3 | V | +1.4% |
+| vce_peak | typ | 1.2 | 0.9981 | at most 1.45 | V | +31.2% |
+| vce_peak | fast | 1.2 | 1.041 | at most 1.45 | V | +28.2% |
+| vce_peak | slow | 1.2 | 0.9006 | at most 1.45 | V | +37.9% |
+| saturation | typ | 1.2 | 0.3462 | at least 0.1439 | V | +140.5% |
+| saturation | fast | 1.2 | 0.3624 | at least 0.1264 | V | +186.8% |
+| saturation | slow | 1.2 | 0.3742 | at least 0.1685 | V | +122.1% |
+| headroom | typ | 0 | 0.11 | at least 0.05 | V | +120.0% |
+| headroom | fast | 0 | 0.1125 | at least 0.05 | V | +125.0% |
+| headroom | slow | 0 | 0.1091 | at least 0.05 | V | +118.2% |
+| peak_current | typ | 1.2 | 0.0001526 | at most 0.001262 | A | +87.9% |
+| peak_current | fast | 1.2 | 0.0001517 | at most 0.001289 | A | +88.2% |
+| peak_current | slow | 1.2 | 0.0001571 | at most 0.001112 | A | +85.9% |
+| split | typ | 1.2 | 0.1557 | at least 0.1222 | V | +27.5% |
+| split | fast | 1.2 | 0.1379 | at least 0.1379 | V | +0.0% |
+| split | slow | 1.2 | 0.1799 | at least 0.08217 | V | +118.9% |
+| squegging | typ |  | 0.1821 | at most 0.2719 | ns | +33.0% |
+| squegging | fast |  | 0.1457 | at most 0.2667 | ns | +45.4% |
+| squegging | slow |  | 0.2254 | at most 0.2299 | ns | +2.0% |
+| tuning_range | typ |  | 261 | at least 220 | MHz | +18.6% |
+| tuning_range | fast |  | 307.4 | at least 220 | MHz | +39.8% |
+| tuning_range | slow |  | 222.8 | at least 220 | MHz | +1.3% |
+| span_low | typ |  | 4.004 | at most 4.17 | GHz | +4.0% |
+| span_high | typ |  | 4.343 | at least 4.17 | GHz | +4.1% |
+| core_current | typ |  | 3.158 | at most 3.168 | mA | +0.3% |
+| coupling_mode | typ | 0 | 0.8024 | at least 0.5 |  | +60.5% |
+| coupling_mode | fast | 0 | 0.7974 | at least 0.5 |  | +59.5% |
+| coupling_mode | slow | 0 | 0.8052 | at least 0.5 |  | +61.0% |
+| emitter_bypass | typ | 0 | 14.37 | at most 31.88 | Ohm | +54.9% |
+| emitter_bypass | fast | 0 | 15.45 | at most 28.41 | Ohm | +45.6% |
+| emitter_bypass | slow | 0 | 13.51 | at most 35.78 | Ohm | +62.3% |
+| split_bandwidth | typ | 1.2 | 379 | at least 255 | Ohm | +48.6% |
+| split_bandwidth | fast | 1.2 | 404.8 | at least 227.3 | Ohm | +78.1% |
+| split_bandwidth | slow | 1.2 | 296.9 | at least 286.2 | Ohm | +3.7% |
+| quadrature_error | typ | 1.2 | 1.596 | at most 2 | deg | +20.2% |
+| phase_noise | typ | 0.9 | -108.7 | at most -106 | dBc/Hz | +2.6% |
+| phase_noise | fast | 0.9 | -109.4 | at most -106 | dBc/Hz | +3.2% |
+| phase_noise | slow | 0.6 | -105.4 | at most -106 | dBc/Hz | -0.5% |
+| quadrature_error_mc | typ | 0.6 | 3.318 | at most 3 | deg | -10.6% |
+| tank_coil_q | typ |  | 13.7 | at least 10 |  | +37.0% |
+| tank_coil_q | fast |  | 16.55 | at least 10 |  | +65.5% |
+| tank_coil_q | slow |  | 10.93 | at least 10 |  | +9.3% |
+| couple_coil_q | typ |  | 17.98 | at least 8 |  | +124.7% |
+| couple_coil_q | fast |  | 20.57 | at least 8 |  | +157.1% |
+| couple_coil_q | slow |  | 15.17 | at least 8 |  | +89.6% |
+| tank_coil_srf | typ |  | 15.24 | at least 12.5 | GHz | +21.9% |
+| couple_coil_srf | typ |  | 19.67 | at least 16.7 | GHz | +17.8% |
 
 | area | um2 |
 | --- | --- |
-| coil_row_um2 | 519160 |
-| core_um2 | 58647 |
-| total_um2 | 577810 |
+| coil_row_um2 | 465430 |
+| core_um2 | 54436 |
+| total_um2 | 519870 |
 
 The margin is the distance to the limit over the limit, positive when met. The Vce, saturation and headroom limits include the margins named in the equations table, the amplitude and Vce figures include the accuracy and the overshoot.
 
@@ -174,7 +174,7 @@ The base reference is VDD less the drop of one more mirror unit's current on an 
 
 ## Search
 
-The search uses Optuna's TPE sampler, seed 7, with 250 trials, then a pattern search of 350 trials that starts from the best trial and enqueues each probe as a trial of the same study. The first trial is the transient probe's 1.89 nH point. The study is an SQLite file in `build/size/` by default, deleted at the start so that the seed fixes the result. `--storage URL` takes an RDB URL, for example `postgresql://user@host/micqo`, so that workers on several machines share one study, and it then loads the study instead of starting afresh. This is not run here. Trials rank by the required constraints' violation, then by the estimated rows', then by area.
+The search uses Optuna's TPE sampler, seed 7, with 250 trials, then a pattern search of up to 250 trials that starts from the best trial and enqueues each probe as a trial of the same study. The first trial is the transient probe's 1.89 nH point. The study is an SQLite file in `build/size/` by default, deleted at the start so that the seed fixes the result. `--storage URL` takes an RDB URL, for example `postgresql://user@host/micqo`, so that workers on several machines share one study, and it then loads the study instead of starting afresh. This is not run here. Trials rank by the required constraints' violation, then by the estimated rows', then by area.
 
 The objective is the coil row (tank I, coupling coil, tank Q, with the gap between cells) plus a core estimate, 30,000 um2 and the MIMs, varactors and mirror over a fill of 0.7. `tests/test_size.py` holds the coil cell area to the drawn cells' bounding box within 2 %.
 
@@ -184,7 +184,7 @@ The objective is the coil row (tank I, coupling coil, tank Q, with the gap betwe
 | --- | --- | --- |
 | wiring per tank node | 15 fF | the extraction's wiring capacitance |
 | I/Q tank asymmetry | 1 fF | the extracted I and Q tank capacitance |
-| tank-to-tank coupling | 1.5 times the dipole estimate | the filament sum of the two tank coils at the design's spacing, which `tests/test_size.py` holds under it (0.0028 against 0.0034), and later the drawn qvco layout |
+| tank-to-tank coupling | 1.5 times the dipole estimate | the filament sum of the two tank coils at the design's spacing, which `tests/test_size.py` holds under it (0.0024 against 0.0030), and later the drawn qvco layout |
 | core area | 30,000 um2 plus devices over 0.7 | the layout's bounding box |
 | lock range | f0/(2Q) (0.257 + 0.368 Vt/(I R_E)), fitted to the probe's 164 and 82 MHz at R_E 13.5 and 50 Ohm, with the probe's loaded Q taken as 10 | the lock range measured by detuning one tank |
 | noise factor | 3 | the pn bench |
@@ -198,8 +198,8 @@ The equations on the transient probe's 1.89 nH point (Nx 4, C1 108 fF, C2 74 fF,
 
 | corner | probe (V) | equations (V) |
 | --- | --- | --- |
-| typ | 0.525 | 0.576 |
-| fast | 0.663 | 0.696 |
-| slow | 0.383 | 0.355 |
+| typ | 0.525 | 0.581 |
+| fast | 0.663 | 0.698 |
+| slow | 0.383 | 0.367 |
 
 They lie within the stated 15 % (`tests/test_size.py`). The probe used the coil model before the coil-checks rework and its own varactor unit, so the comparison is approximate.
