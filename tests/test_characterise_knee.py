@@ -79,3 +79,17 @@ def test_reader_bad_files(tmp_path):
     wrong.write_text(json.dumps({"kit": "nokit"}))
     with pytest.raises(KitError, match="nokit"):
         Kit(wrong)
+
+
+# CORNERS
+def test_garbled_corners_fail(tmp_path):
+    missing = tmp_path / "missing.toml"
+    missing.write_text('kit = "ihp-sg13g2"\n[[corner]]\nname = "typ"\nprocess = "tt"\n')
+    with pytest.raises(SimulationError, match="no readable corners"):
+        corners(missing)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\n")
+    with pytest.raises(SimulationError, match="no readable corners"):
+        corners(garbled)
+    with pytest.raises(SimulationError, match="no specification corners"):
+        corners(tmp_path / "absent.toml")

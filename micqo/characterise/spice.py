@@ -43,12 +43,12 @@ def corners(path: Path = LIMITS):
         raise SimulationError(f"no specification corners at {path}")
     try:
         entries = tomllib.loads(path.read_text())["corner"]
-    except (tomllib.TOMLDecodeError, KeyError) as error:
-        raise SimulationError(f"{path} holds no readable corners ({error})") from None
-    result = {}
-    for entry in entries:
-        result[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]),
-                                       entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"))
+        result = {}
+        for entry in entries:
+            result[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]),
+                                           entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"))
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SimulationError(f"{path} holds no readable corners ({error!r})") from None
     return result
 
 
@@ -83,7 +83,9 @@ def run(title, corner: Corner, body, control, folder: Path):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / "run.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise SimulationError(f"ngspice failed on {path} (exit {result.returncode}); see {folder / 'run.out'}")
+        first = next((line.strip() for line in (result.stdout + result.stderr).splitlines()
+                      if "error" in line.lower()), "no error line")
+        raise SimulationError(f"ngspice failed on {path} (exit {result.returncode}, {first}); see {folder / 'run.out'}")
     for marker in ("Error", "error:", "singular matrix", "Timestep too small"):
         if marker in result.stdout or marker in result.stderr:
             raise SimulationError(f"ngspice reported '{marker}' on {path}; see {folder / 'run.out'}")
