@@ -87,7 +87,7 @@ micqo architecture carries every fix. No limit was eased.
        point (15 degrees at f_L of twice the mismatch) and the 14.3 times
        for 2 degrees. The sizer holds the typical row with 1 fF of
        asymmetry and the Monte Carlo row with the probe's mismatch scaled
-       by the lock range (doc/sizing.md); it predicts 1.60 and 3.32
+       by the lock range (doc/sizing.md); it predicts 1.60 and 3.25
        degrees. The lock-range measurement of the winner and the quadrature
        rows wait for the QVCO benches.
    * - DR-6
@@ -185,8 +185,8 @@ exists we worked the case on our own design.
        top, through Activ, Cont and Metal1, so it carries no loop current
        (``micqo/layout/coil.py``).
      - The case holds for our tank coil. A closed ring at our guard ring's
-       place (1.86 nH, 88 Ohm, 669 pH to the winding) would pull the sized
-       coil's Q at 4.17 GHz from 13.7 to 9.6 and L down by 1.7 %
+       place (1.91 nH, 90 Ohm, 694 pH to the winding) would pull the sized
+       coil's Q at 4.17 GHz from 13.8 to 9.6 and L down by 1.7 %
        (``tests/test_guard_ring.py``; the first-cut coil went from 13.8 to
        10.6 and 1.1 %). The layout check
        (``micqo/layout/check.py``, run on the built cells by ``make test``)
@@ -297,8 +297,8 @@ changed, against the requirements and signoff's help.
        measured values, and a test holding each allowance.
      - Partly. doc/sizing.md names every allowance and what will measure
        it. ``tests/test_size.py`` holds the area model to the drawn coil
-       cells and the tank coupling allowance (0.0030) over the filament sum
-       of the two tank coils at the design's spacing (0.0024). The other
+       cells and the tank coupling allowance (0.0036) over the filament sum
+       of the two tank coils at the design's spacing (0.0029). The other
        allowances wait for the parts that measure them, and the second
        sizing for those measurements.
 

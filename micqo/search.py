@@ -260,17 +260,16 @@ def pick(study):
     best = min(complete, key=_rank)
     if _rank(best)[0] == 0:
         return best, _rank(best)[1] == 0
-    values = best.user_attrs["constraints"]
     failing = {}
     for trial in complete:
         for i, value in enumerate(trial.user_attrs["constraints"]):
             if value > 0 and i not in ESTIMATE_INDICES:
-                failing[i] = failing.get(i, 0) + 1
-    # The binding constraint is the one that most trials miss; the closest trial's shortfall is printed.
-    binding = max(failing, key=lambda i: (failing[i], values[i], -i))
+                failing.setdefault(i, []).append(value)
+    # The binding constraint is the one that most trials miss, then the one missed by most.
+    binding = max(failing, key=lambda i: (len(failing[i]), min(failing[i]), -i))
     raise SizingError(f"no design meets the specification in {len(study.trials)} trials; the binding constraint is "
-                      f"{CONSTRAINTS[binding]}, missed by {failing[binding]} of {len(complete)} evaluated trials "
-                      f"({values[binding]:.1%} short in the closest)")
+                      f"{CONSTRAINTS[binding]}, missed by {len(failing[binding])} of {len(complete)} evaluated trials "
+                      f"(by {min(failing[binding]):.1%} at the least)")
 
 
 def _failures(study):

@@ -487,8 +487,9 @@ class Evaluator:
                     Constraint("saturation", self.trough(point, op, corner, settled),
                                self.kit.knee(corner, op.tail / 2 / point.nx) + margins["saturation"], "min", corner,
                                vctrl, "V"),
-                    Constraint("headroom", op.v_tail - op.mirror["vdsat"], margins["tail_headroom"], "min", corner,
-                               vctrl, "V"),
+                    Constraint("headroom", op.v_tail - op.mirror["vdsat"],
+                               max(margins["tail_headroom"], self.kit.mirror_floor() - op.mirror["vdsat"]), "min",
+                               corner, vctrl, "V"),
                     Constraint("peak_current", op.tail / 2 / point.nx,
                                margins["high_injection"] * op.device["ft_peak"] / point.nx, "max", corner, vctrl, "A"),
                 ]

@@ -93,3 +93,17 @@ def test_garbled_corners_fail(tmp_path):
         corners(garbled)
     with pytest.raises(SimulationError, match="no specification corners"):
         corners(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("weak", [0, 2])
+def test_least_varactor_q_both_orders(weak):
+    from micqo.equations.devices import Varactor
+
+    gate = [0.8, 1.2, 1.6]
+    capacitance = [[10e-15] * 3, [10e-15] * 3]
+    conductance = [[1e-5] * 3, [1e-5] * 3]
+    conductance[1][weak] = 1e-4  # ten times the loss at one gate voltage
+    varactor = Varactor(gate, [0.0, 1.2], capacitance, conductance, {})
+    omega = 2 * 3.141592653589793 * 4.17e9
+    assert varactor.least_q(1.2, 0.4) == pytest.approx(omega * 10e-15 / 1e-4, rel=1e-9)
+    assert varactor.least_q(1.2, 0.0) == pytest.approx(omega * 10e-15 / 1e-5, rel=1e-9)  # outside the swing

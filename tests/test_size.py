@@ -120,7 +120,7 @@ def test_fixed_seed_writes_the_same_bytes(tmp_path, design_data):
 
 
 # AREA MODEL
-@pytest.mark.parametrize("geometry", [CoilGeometry(6.0, 2.1, 309.0), CoilGeometry(4.0, 2.1, 282.5),
+@pytest.mark.parametrize("geometry", [CoilGeometry(6.0, 2.1, 317.5), CoilGeometry(4.0, 2.1, 218.5),
                                       CoilGeometry(8.0, 2.1, 165.7), CoilGeometry(14.0, 2.1, 150.0)])
 def test_coil_area_against_the_drawn_cell(geometry):
     x1, y1, x2, y2 = CoilShapes(geometry).bbox()
@@ -142,8 +142,11 @@ def _worst(evaluator, point, name):
 
 
 @pytest.mark.parametrize("name", ["startup_gain", "tank_amplitude", "vce_peak", "headroom", "split"])
-def test_one_percent_past_each_limit(evaluator, chosen, name):
+def test_one_percent_past_each_limit(evaluator, chosen, name, monkeypatch):
     spec = evaluator.spec
+    if name == "headroom":
+        # the margin over vdsat, with the table's floor out of the way (it has a test of its own)
+        monkeypatch.setattr(evaluator.kit, "mirror_floor", lambda: 0.0)
     found = _worst(evaluator, chosen, name)
     saved_rows, saved_margins = dict(spec.rows), dict(spec.margins)
     try:
@@ -243,3 +246,27 @@ def test_tank_coupling_allowance_covers_the_filament_sum(design_data):
     allowance = design_data["qvco"]["tank_coupling_k"]
     print(f"tank to tank at {spacing:.1f} um: filament sum {measured:.5f}, allowance {allowance:.5f}")
     assert measured <= allowance
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_binding_constraint_is_the_one_most_trials_miss(order):
+    # vce_peak is missed by both trials, split by one; the order of the trials must not matter
+    values = [[0.0] * len(CONSTRAINTS), [0.0] * len(CONSTRAINTS)]
+    values[0][CONSTRAINTS.index("vce_peak")] = 0.02
+    values[1][CONSTRAINTS.index("vce_peak")] = 0.05
+    values[1][CONSTRAINTS.index("split")] = 0.4
+    trials = [_trial(0, 1.0, values[0]), _trial(1, 2.0, values[1])]
+    with pytest.raises(SizingError, match=r"vce_peak, missed by 2 of 2 evaluated trials \(by 2\.0% at the least\)"):
+        pick(SimpleNamespace(trials=[trials[i] for i in order]))
+
+
+def test_headroom_keeps_the_tail_inside_the_mirror_table(evaluator, chosen, monkeypatch):
+    # a table floor just above the design's lowest tail node fails headroom, one just under passes
+    lowest = min((evaluator.operate(chosen, corner, vctrl) for corner in evaluator.spec.corners
+                  for vctrl in (0.0, 1.2)), key=lambda op: op.v_tail)
+    for offset, met in ((0.005, False), (-0.005, True)):
+        monkeypatch.setattr(evaluator.kit, "mirror_floor", lambda: lowest.v_tail + offset)
+        constraints, _ = evaluator.evaluate(chosen)
+        headroom = [c for c in constraints if c.name == "headroom" and c.corner == lowest.corner
+                    and c.vctrl == lowest.vctrl]
+        assert headroom and headroom[0].met is met, (offset, headroom)

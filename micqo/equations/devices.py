@@ -131,7 +131,9 @@ class Kit:
     def mirror(self, corner, scale, filter_name, current, voltage):
         """Output current, its noise at 100 kHz and 1 MHz and the saturation voltage of the tail mirror.
 
-        current is the nominal tail current (8 IREF); voltage is the tail node.
+        current is the nominal tail current (8 IREF); voltage is the tail node. A voltage outside the table
+        reads the nearest end, so that the operating point can iterate; the headroom constraint keeps the
+        design's tail node inside the table (mirror_floor).
         """
         key = (corner, scale, filter_name, current, round(voltage, 6))
         if key not in self._mirror_cache:
@@ -155,10 +157,13 @@ class Kit:
                 "noise_1mhz": self._mirror_grid(noise["noise_1mhz_a_rthz"], current, clipped),
                 "vdsat": self._mirror_grid(dc["vdsat_v"], current, clipped),
                 "reference_gate": _interpolate(table["tail_current_a"], dc["reference_gate_v"], current),
-                "below_table": voltage < voltages[0],
             }
         except TableError as error:
             raise TableError(f"mirror {scale} at {corner}, {current * 1e3:.3g} mA, {voltage:.3f} V: {error}") from None
+
+    def mirror_floor(self):
+        """Lowest tail voltage of the mirror table, in V."""
+        return self.data["mirror"]["v_tail_v"][0]
 
     def mirror_unit(self, scale):
         return self.data["mirror"]["units"][scale]
@@ -208,8 +213,8 @@ class Varactor:
     def at(self, vctrl, gate_voltages):
         """C and G of one unit at VCTRL for an array of gate voltages.
 
-        Beyond the table's gate range the end values hold; the channel is then fully inverted or depleted, and a
-        swing that reaches there fails the Vce and base-collector limits anyway.
+        Beyond the table's gate range the end values hold, the channel being fully inverted or depleted there.
+        That takes a single-ended swing over 0.6 V, which the Vce and saturation constraints keep the design from.
         """
         gate_voltages = np.asarray(gate_voltages, dtype=float)
         return (np.interp(gate_voltages, self.gate, self._row(self.c, vctrl)),

@@ -7,14 +7,14 @@
 name = "tank"
 w = 6.0
 s = 2.1
-d = 309.0
+d = 317.5
 nr_r = 2
 
 [[coil]]
 name = "couple"
-w = 6.0
+w = 4.0
 s = 2.1
-d = 245.5
+d = 218.5
 nr_r = 2
 
 [[coil]]

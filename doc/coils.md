@@ -9,16 +9,16 @@ The parameters are those of the kit's device. w is the turn width, s the spacing
 | tank_coil | LA | LB | VDD | GND | the I or Q tank at 4.17 GHz |
 | couple_coil | LA | LB | TAIL | GND | the superharmonic coupling at 8.34 GHz |
 
-Every coil is enclosed by a ptap guard ring (Activ, pSD, Cont and Metal1, 2 um wide) 25 um outside the inductor marker, labelled GND. The ring has one 10 um break at the top, through every layer, so it carries no loop current. A closed ring is a shorted turn. For the sized tank coil it would have 1.86 nH and 88 Ohm with 669 pH of mutual inductance to the winding, and it would pull the coil's Q at 4.17 GHz from 13.7 to 9.6 and its inductance down by 1.7 % (`pytest -s tests/test_guard_ring.py -k closed_ring` on the design of commit 53e19f3; the first-cut coil lost 13.8 to 10.6 and 1.1 %).
+Every coil is enclosed by a ptap guard ring (Activ, pSD, Cont and Metal1, 2 um wide) 25 um outside the inductor marker, labelled GND. The ring has one 10 um break at the top, through every layer, so it carries no loop current. A closed ring is a shorted turn. For the sized tank coil it would have 1.91 nH and 90 Ohm with 694 pH of mutual inductance to the winding, and it would pull the coil's Q at 4.17 GHz from 13.8 to 9.6 and its inductance down by 1.7 % (`pytest -s tests/test_guard_ring.py -k closed_ring` on the design of commit COMMIT; the first-cut coil lost 13.8 to 10.6 and 1.1 %).
 
 ## Geometry
 
-`micqo size` picks both coils with the rest of the QVCO (doc/sizing.md), commit 53e19f3:
+`micqo size` picks both coils with the rest of the QVCO (doc/sizing.md), commit COMMIT:
 
 | cell | w (um) | s (um) | d (um) | outer (um) | L at f (nH) | Q at 27 C | Q at 125 C | Q at 125 C, largest sheet | self-resonance (GHz) | cell area (um2) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tank_coil | 6.0 | 2.1 | 309.0 | 337.2 | 3.436 | 13.7 | 10.9 | 8.9 | 15.2 | 160,961 |
-| couple_coil | 6.0 | 2.1 | 245.5 | 273.7 | 2.901 | 18.0 | 15.2 | 12.7 | 19.7 | 114,041 |
+| tank_coil | 6.0 | 2.1 | 317.5 | 345.7 | 3.569 | 13.8 | 11.0 | 8.9 | 14.8 | 167,854 |
+| couple_coil | 4.0 | 2.1 | 218.5 | 238.7 | 2.531 | 13.8 | 11.6 | 9.7 | 22.5 | 91,627 |
 
 L and Q are the model's differential figures with LC at AC ground, at 4.17 and 8.34 GHz. The largest sheet is the process specification's top of the TopMetal1 and TopMetal2 spread, which the sizer takes at the slow corner. The cell area is the coil area model's, which `tests/test_size.py` holds to the drawn cell.
 
@@ -156,18 +156,18 @@ signoff runs `benches/coil.sp` on the extracted coils at every corner. It drives
 | couple_coil_q | coil.couple_q | at least 8 | the Q that the first cut was sized for at 125 C |
 | couple_coil_srf | coil.couple_srf_ghz | at least 16.7 GHz | twice 8.34 GHz |
 
-`make signoff` on the design of commit 53e19f3 gave these figures on the extracted sized coils:
+`make signoff` on the design of commit COMMIT gave these figures on the extracted sized coils:
 
 | row | fast (-40 C) | typ (27 C) | slow (125 C) |
 | --- | --- | --- | --- |
-| tank_coil L against target (%) | +0.157 | +0.001 | -0.232 |
-| tank_coil Q | 16.55 | 13.70 | 10.93 |
-| tank_coil self-resonance (GHz) | 15.23 | 15.23 | 15.24 |
-| couple_coil L against target (%) | +0.110 | -0.000 | -0.165 |
-| couple_coil Q | 20.57 | 17.97 | 15.17 |
-| couple_coil self-resonance (GHz) | 19.67 | 19.68 | 19.68 |
+| tank_coil L against target (%) | +0.155 | -0.001 | -0.234 |
+| tank_coil Q | 16.63 | 13.76 | 10.98 |
+| tank_coil self-resonance (GHz) | 14.78 | 14.78 | 14.78 |
+| couple_coil L against target (%) | +0.256 | -0.001 | -0.381 |
+| couple_coil Q | 15.76 | 13.77 | 11.61 |
+| couple_coil self-resonance (GHz) | 22.45 | 22.46 | 22.46 |
 
-The tank coil's self-resonance stands 22 % above its row, and the model reads self-resonance optimistic (Accuracy, above), so this row is the first of the coil rows to watch when the model is corrected.
+The tank coil's self-resonance stands 18 % above its row, and the model reads self-resonance optimistic (Accuracy, above), so this row is the first of the coil rows to watch when the model is corrected.
 
 `signoff run signoff/qvco.toml` on commit ae04266 gave these figures on the extracted first-cut coils (w 8 / d 165.7 and w 6 / d 117.0), before the sizer:
 

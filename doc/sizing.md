@@ -1,43 +1,43 @@
 # Sizing
 
-`micqo size specs/qvco_c_band.toml --objective area` chooses every sized part of the QVCO from the specification's rows and corners (`signoff/qvco.limits.toml`), the kit tables in `models/kit_tables.json` and the coil model, and writes `designs/qvco.json`. It minimises the drawn area under the equations below, evaluated at every corner and at both VCTRL ends, and keeps the worst of each. The point it writes predicts 0.30 V of smaller tank amplitude at the slow corner on 3.16 mA, but only with a 3.4 nH tank coil, and it predicts the Monte Carlo quadrature row as unmet and the slow-corner phase noise short of its margin.
+`micqo size specs/qvco_c_band.toml --objective area` chooses every sized part of the QVCO from the specification's rows and corners (`signoff/qvco.limits.toml`), the kit tables in `models/kit_tables.json` and the coil model, and writes `designs/qvco.json`. It minimises the drawn area under the equations below, evaluated at every corner and at both VCTRL ends, and keeps the worst of each. The point it writes predicts 0.30 V of smaller tank amplitude at the slow corner on 3.16 mA, but only with a 3.6 nH tank coil, and it predicts the Monte Carlo quadrature row as unmet and the slow-corner phase noise short of its margin.
 
 ## The chosen point
 
-`micqo size specs/qvco_c_band.toml --objective area` on commit 53e19f3 took 500 trials (250 TPE and 250 of pattern search, which used its whole budget) and 233 s under `taskset -c 0,1`. `micqo table` prints the tables below from the design file it wrote.
+`micqo size specs/qvco_c_band.toml --objective area` on commit COMMIT took 500 trials (250 TPE and 250 of pattern search, which used its whole budget) and 246 s under `taskset -c 0,1`. `micqo table` prints the tables below from the design file it wrote.
 
-- The start-up gain at the slow corner binds (3.08 against 3). With the largest metal resistance at 125 C and the R_B that squegging allows, it takes a 3.4 nH tank coil (w 6 um, d 309 um), and the smaller tank's amplitude there is then 0.304 V after the 15 % accuracy is taken off.
-- The split binds R_E at the fast corner (no margin beyond its own 25 %), and R_E then sets the lock range (95 MHz at typ, VCTRL 0.6 V).
+- The start-up gain at the slow corner binds (3.02 against 3). With the largest metal resistance at 125 C and the R_B that squegging allows, it takes a 3.6 nH tank coil (w 6 um, d 317.5 um), and the smaller tank's amplitude there is then 0.308 V after the 15 % accuracy is taken off.
+- The split binds R_E at the fast corner (no margin beyond its own 25 %), and R_E then sets the lock range (98 MHz at typ, VCTRL 0.6 V).
 - The tail spends the core current row less its 1 % margin (3.16 mA at typ).
-- The Monte Carlo quadrature row is predicted 11 % over its limit (3.32 degrees). The phase noise at the slow corner is estimated at -105.4 dBc/Hz (VCTRL 0.6 V), inside the row's -105 but short of the sizer's 1 dB margin. Both stay in `signoff/pending` with these figures.
+- The Monte Carlo quadrature row is predicted 8.5 % over its limit (3.25 degrees). The phase noise at the slow corner is estimated at -105.3 dBc/Hz (VCTRL 0.6 V), inside the row's -105 but short of the sizer's 1 dB margin. Both stay in `signoff/pending` with these figures.
 - The drawn area comes to 0.52 mm2, over the 0.5 mm2 stretch row, 90 % of it the three coil cells.
 
 | parameter | value | set by |
 | --- | --- | --- |
 | tank_coil w | 6.0 | search, least area |
 | tank_coil s | 2.1 | the coil form |
-| tank_coil d | 309.0 | search, least area |
+| tank_coil d | 317.5 | search, least area |
 | tank_coil nr_r | 2 | the coil form |
-| couple_coil w | 6.0 | search, least area |
+| couple_coil w | 4.0 | search, least area |
 | couple_coil s | 2.1 | the coil form |
-| couple_coil d | 245.5 | search, least area |
+| couple_coil d | 218.5 | search, least area |
 | couple_coil nr_r | 2 | the coil form |
 | hbt | npn13G2 | the plan |
 | hbt_nx | 8 | search |
-| c1_ff | 354.2 | search (divider ratio and sum) |
-| c2_ff | 14.8 | search (divider ratio and sum) |
-| vref_v | 1.115 | search |
-| r_top_ohm | 226.0 | solved: the base reference at typ |
-| r_b_ohm | 460 | solved: the largest R_B inside the squegging limit |
-| r_e_ohm | 127.5 | solved: the least R_E that holds the split |
-| c_e_pf | 1.37 | solved: the largest C_E that leaves the split to R_E |
+| c1_ff | 366.2 | search (divider ratio and sum) |
+| c2_ff | 31.8 | search (divider ratio and sum) |
+| vref_v | 1.085 | search |
+| r_top_ohm | 301.0 | solved: the base reference at typ |
+| r_b_ohm | 420 | solved: the largest R_B inside the squegging limit |
+| r_e_ohm | 123.0 | solved: the least R_E that holds the split |
+| c_e_pf | 1.39 | solved: the largest C_E that leaves the split to R_E |
 | varactor | sg13_lv_nmos | DR-9: the emitter-base junction cannot tune |
 | varactor_unit | w5_l0.25_ng2 | the only unit with Q of 10 at 4.17 GHz |
 | varactor_instances | 8 | solved: as many instances as allowed |
 | varactor_m | 1 | solved: the fewest units that tune |
-| c_fixed_ff | 299.3 | solved: centres the typical span on 4.17 GHz |
-| tail_ma | 2.72 | solved: the core current limit less its margin |
-| iref_ua | 340.0 | tail over the mirror ratio |
+| c_fixed_ff | 277.8 | solved: centres the typical span on 4.17 GHz |
+| tail_ma | 2.77 | solved: the core current limit less its margin |
+| iref_ua | 346.25 | tail over the mirror ratio |
 | mirror_ratio | 8 | the specification |
 | mirror_scale | w2l1 | search |
 | mirror_filter | r1m_c20p | search |
@@ -45,64 +45,64 @@
 
 | constraint | corner | VCTRL (V) | predicted | limit | unit | margin |
 | --- | --- | --- | --- | --- | --- | --- |
-| startup_gain | typ | 0 | 5.018 | at least 3 |  | +67.3% |
-| startup_gain | fast | 0 | 6.944 | at least 3 |  | +131.5% |
-| startup_gain | slow | 0 | 3.079 | at least 3 |  | +2.6% |
-| tank_amplitude | typ | 0 | 0.3815 | at least 0.3 | V | +27.2% |
-| tank_amplitude | fast | 0 | 0.4012 | at least 0.3 | V | +33.7% |
-| tank_amplitude | slow | 0 | 0.3043 | at least 0.3 | V | +1.4% |
-| vce_peak | typ | 1.2 | 0.9981 | at most 1.45 | V | +31.2% |
-| vce_peak | fast | 1.2 | 1.041 | at most 1.45 | V | +28.2% |
-| vce_peak | slow | 1.2 | 0.9006 | at most 1.45 | V | +37.9% |
-| saturation | typ | 1.2 | 0.3462 | at least 0.1439 | V | +140.5% |
-| saturation | fast | 1.2 | 0.3624 | at least 0.1264 | V | +186.8% |
-| saturation | slow | 1.2 | 0.3742 | at least 0.1685 | V | +122.1% |
-| headroom | typ | 0 | 0.11 | at least 0.05 | V | +120.0% |
-| headroom | fast | 0 | 0.1125 | at least 0.05 | V | +125.0% |
-| headroom | slow | 0 | 0.1091 | at least 0.05 | V | +118.2% |
-| peak_current | typ | 1.2 | 0.0001526 | at most 0.001262 | A | +87.9% |
-| peak_current | fast | 1.2 | 0.0001517 | at most 0.001289 | A | +88.2% |
-| peak_current | slow | 1.2 | 0.0001571 | at most 0.001112 | A | +85.9% |
-| split | typ | 1.2 | 0.1557 | at least 0.1222 | V | +27.5% |
-| split | fast | 1.2 | 0.1379 | at least 0.1379 | V | +0.0% |
-| split | slow | 1.2 | 0.1799 | at least 0.08217 | V | +118.9% |
-| squegging | typ |  | 0.1821 | at most 0.2719 | ns | +33.0% |
-| squegging | fast |  | 0.1457 | at most 0.2667 | ns | +45.4% |
-| squegging | slow |  | 0.2254 | at most 0.2299 | ns | +2.0% |
-| tuning_range | typ |  | 261 | at least 220 | MHz | +18.6% |
-| tuning_range | fast |  | 307.4 | at least 220 | MHz | +39.8% |
-| tuning_range | slow |  | 222.8 | at least 220 | MHz | +1.3% |
-| span_low | typ |  | 4.004 | at most 4.17 | GHz | +4.0% |
-| span_high | typ |  | 4.343 | at least 4.17 | GHz | +4.1% |
-| core_current | typ |  | 3.158 | at most 3.168 | mA | +0.3% |
-| coupling_mode | typ | 0 | 0.8024 | at least 0.5 |  | +60.5% |
-| coupling_mode | fast | 0 | 0.7974 | at least 0.5 |  | +59.5% |
-| coupling_mode | slow | 0 | 0.8052 | at least 0.5 |  | +61.0% |
-| emitter_bypass | typ | 0 | 14.37 | at most 31.88 | Ohm | +54.9% |
-| emitter_bypass | fast | 0 | 15.45 | at most 28.41 | Ohm | +45.6% |
-| emitter_bypass | slow | 0 | 13.51 | at most 35.78 | Ohm | +62.3% |
-| split_bandwidth | typ | 1.2 | 379 | at least 255 | Ohm | +48.6% |
-| split_bandwidth | fast | 1.2 | 404.8 | at least 227.3 | Ohm | +78.1% |
-| split_bandwidth | slow | 1.2 | 296.9 | at least 286.2 | Ohm | +3.7% |
-| quadrature_error | typ | 1.2 | 1.596 | at most 2 | deg | +20.2% |
-| phase_noise | typ | 0.9 | -108.7 | at most -106 | dBc/Hz | +2.6% |
-| phase_noise | fast | 0.9 | -109.4 | at most -106 | dBc/Hz | +3.2% |
-| phase_noise | slow | 0.6 | -105.4 | at most -106 | dBc/Hz | -0.5% |
-| quadrature_error_mc | typ | 0.6 | 3.318 | at most 3 | deg | -10.6% |
-| tank_coil_q | typ |  | 13.7 | at least 10 |  | +37.0% |
-| tank_coil_q | fast |  | 16.55 | at least 10 |  | +65.5% |
-| tank_coil_q | slow |  | 10.93 | at least 10 |  | +9.3% |
-| couple_coil_q | typ |  | 17.98 | at least 8 |  | +124.7% |
-| couple_coil_q | fast |  | 20.57 | at least 8 |  | +157.1% |
-| couple_coil_q | slow |  | 15.17 | at least 8 |  | +89.6% |
-| tank_coil_srf | typ |  | 15.24 | at least 12.5 | GHz | +21.9% |
-| couple_coil_srf | typ |  | 19.67 | at least 16.7 | GHz | +17.8% |
+| startup_gain | typ | 0 | 4.977 | at least 3 |  | +65.9% |
+| startup_gain | fast | 0 | 6.846 | at least 3 |  | +128.2% |
+| startup_gain | slow | 0 | 3.019 | at least 3 |  | +0.6% |
+| tank_amplitude | typ | 0 | 0.3813 | at least 0.3 | V | +27.1% |
+| tank_amplitude | fast | 0 | 0.3989 | at least 0.3 | V | +33.0% |
+| tank_amplitude | slow | 0 | 0.3081 | at least 0.3 | V | +2.7% |
+| vce_peak | typ | 1.2 | 1.036 | at most 1.45 | V | +28.5% |
+| vce_peak | fast | 1.2 | 1.076 | at most 1.45 | V | +25.8% |
+| vce_peak | slow | 1.2 | 0.9382 | at most 1.45 | V | +35.3% |
+| saturation | typ | 1.2 | 0.3804 | at least 0.1439 | V | +164.3% |
+| saturation | fast | 1.2 | 0.397 | at least 0.1264 | V | +214.2% |
+| saturation | slow | 1.2 | 0.4018 | at least 0.1685 | V | +138.5% |
+| headroom | typ | 0 | 0.08159 | at least 0.05 | V | +63.2% |
+| headroom | fast | 0 | 0.08602 | at least 0.06302 | V | +36.5% |
+| headroom | slow | 0 | 0.08281 | at least 0.05 | V | +65.6% |
+| peak_current | typ | 1.2 | 0.0001518 | at most 0.001262 | A | +88.0% |
+| peak_current | fast | 1.2 | 0.0001509 | at most 0.001289 | A | +88.3% |
+| peak_current | slow | 1.2 | 0.0001568 | at most 0.001112 | A | +85.9% |
+| split | typ | 1.2 | 0.1494 | at least 0.1178 | V | +26.8% |
+| split | fast | 1.2 | 0.1323 | at least 0.1323 | V | +0.1% |
+| split | slow | 1.2 | 0.1732 | at least 0.08035 | V | +115.6% |
+| squegging | typ |  | 0.1784 | at most 0.265 | ns | +32.7% |
+| squegging | fast |  | 0.1428 | at most 0.2588 | ns | +44.8% |
+| squegging | slow |  | 0.2208 | at most 0.2259 | ns | +2.3% |
+| tuning_range | typ |  | 269.6 | at least 220 | MHz | +22.6% |
+| tuning_range | fast |  | 317 | at least 220 | MHz | +44.1% |
+| tuning_range | slow |  | 230.5 | at least 220 | MHz | +4.8% |
+| span_low | typ |  | 4 | at most 4.17 | GHz | +4.1% |
+| span_high | typ |  | 4.347 | at least 4.17 | GHz | +4.2% |
+| core_current | typ |  | 3.157 | at most 3.168 | mA | +0.3% |
+| coupling_mode | typ | 0 | 0.777 | at least 0.5 |  | +55.4% |
+| coupling_mode | fast | 0 | 0.7704 | at least 0.5 |  | +54.1% |
+| coupling_mode | slow | 0 | 0.7809 | at least 0.5 |  | +56.2% |
+| emitter_bypass | typ | 0 | 14.18 | at most 30.75 | Ohm | +53.9% |
+| emitter_bypass | fast | 0 | 15.26 | at most 27.41 | Ohm | +44.3% |
+| emitter_bypass | slow | 0 | 13.32 | at most 34.52 | Ohm | +61.4% |
+| split_bandwidth | typ | 1.2 | 362.3 | at least 246 | Ohm | +47.3% |
+| split_bandwidth | fast | 1.2 | 384.8 | at least 219.3 | Ohm | +75.5% |
+| split_bandwidth | slow | 1.2 | 286.6 | at least 276.1 | Ohm | +3.8% |
+| quadrature_error | typ | 1.2 | 1.6 | at most 2 | deg | +20.0% |
+| phase_noise | typ | 0.9 | -108.5 | at most -106 | dBc/Hz | +2.3% |
+| phase_noise | fast | 0.9 | -109.1 | at most -106 | dBc/Hz | +2.9% |
+| phase_noise | slow | 0.6 | -105.3 | at most -106 | dBc/Hz | -0.6% |
+| quadrature_error_mc | typ | 0.6 | 3.254 | at most 3 | deg | -8.5% |
+| tank_coil_q | typ |  | 13.76 | at least 10 |  | +37.6% |
+| tank_coil_q | fast |  | 16.63 | at least 10 |  | +66.3% |
+| tank_coil_q | slow |  | 10.98 | at least 10 |  | +9.8% |
+| couple_coil_q | typ |  | 13.77 | at least 8 |  | +72.1% |
+| couple_coil_q | fast |  | 15.76 | at least 8 |  | +97.0% |
+| couple_coil_q | slow |  | 11.61 | at least 8 |  | +45.1% |
+| tank_coil_srf | typ |  | 14.78 | at least 12.5 | GHz | +18.3% |
+| couple_coil_srf | typ |  | 22.46 | at least 16.7 | GHz | +34.5% |
 
 | area | um2 |
 | --- | --- |
-| coil_row_um2 | 465430 |
-| core_um2 | 54436 |
-| total_um2 | 519870 |
+| coil_row_um2 | 467920 |
+| core_um2 | 54543 |
+| total_um2 | 522460 |
 
 The margin is the distance to the limit over the limit, positive when met. The Vce, saturation and headroom limits include the margins named in the equations table, the amplitude and Vce figures include the accuracy and the overshoot.
 
@@ -142,7 +142,7 @@ Each core carries half of the tail current I_T, which the mirror table gives at 
 | amplitude | A = R_diff I F(x)/2, x = n A/(2 Vt + I (re + rb/beta)), F the fundamental of tanh(x cos t); smaller tank A (1 - k Q), less the 15 % accuracy | the row, 0.3 V |
 | Vce | VDD + A_high/2 - (V_B - Vbe(I/2) + Vt ln I0(x)), A_high = A (1 + k Q) 1.15 x 1.10 overshoot | the row less 0.05 V |
 | saturation | Vbe(I) - (V_B + n A/2 - VDD + A/2) of the conducting HBT at its collector trough | the kit's knee plus 0.05 V |
-| headroom | V_T = V_B - Vbe(I/2) + Vt <ln cosh(x cos t)> - I (R_E + R_coil) | mirror vdsat plus 0.05 V |
+| headroom | V_T = V_B - Vbe(I/2) + Vt <ln cosh(x cos t)> - I (R_E + R_coil) | mirror vdsat plus 0.05 V, and no lower than the mirror table (0.2 V) |
 | split | I R_E | 1.25 Vt (s x F(x)/2 - 1), s = dlnA/dlnI |
 | squegging | R_B (C1 + C2 + Cbe) | half of 2Q/w0 |
 | high injection | core current per stripe of the conducting HBT | half the fT-peak current |
@@ -184,7 +184,7 @@ The objective is the coil row (tank I, coupling coil, tank Q, with the gap betwe
 | --- | --- | --- |
 | wiring per tank node | 15 fF | the extraction's wiring capacitance |
 | I/Q tank asymmetry | 1 fF | the extracted I and Q tank capacitance |
-| tank-to-tank coupling | 1.5 times the dipole estimate | the filament sum of the two tank coils at the design's spacing, which `tests/test_size.py` holds under it (0.0024 against 0.0030), and later the drawn qvco layout |
+| tank-to-tank coupling | 1.5 times the dipole estimate | the filament sum of the two tank coils at the design's spacing, which `tests/test_size.py` holds under it (0.0029 against 0.0036), and later the drawn qvco layout |
 | core area | 30,000 um2 plus devices over 0.7 | the layout's bounding box |
 | lock range | f0/(2Q) (0.257 + 0.368 Vt/(I R_E)), fitted to the probe's 164 and 82 MHz at R_E 13.5 and 50 Ohm, with the probe's loaded Q taken as 10 | the lock range measured by detuning one tank |
 | noise factor | 3 | the pn bench |
