@@ -9,11 +9,11 @@ The parameters are those of the kit's device. w is the turn width, s the spacing
 | tank_coil | LA | LB | VDD | GND | the I or Q tank at 4.17 GHz |
 | couple_coil | LA | LB | TAIL | GND | the superharmonic coupling at 8.34 GHz |
 
-Every coil is enclosed by a ptap guard ring (Activ, pSD, Cont and Metal1, 2 um wide) 25 um outside the inductor marker, labelled GND. The ring has one 10 um break at the top, through every layer, so it carries no loop current. A closed ring is a shorted turn. For the sized tank coil it would have 1.91 nH and 90 Ohm with 694 pH of mutual inductance to the winding, and it would pull the coil's Q at 4.17 GHz from 13.8 to 9.6 and its inductance down by 1.7 % (`pytest -s tests/test_guard_ring.py -k closed_ring` on the design of commit COMMIT; the first-cut coil lost 13.8 to 10.6 and 1.1 %).
+Every coil is enclosed by a ptap guard ring (Activ, pSD, Cont and Metal1, 2 um wide) 25 um outside the inductor marker, labelled GND. The ring has one 10 um break at the top, through every layer, so it carries no loop current. A closed ring is a shorted turn. For the sized tank coil it would have 1.91 nH and 90 Ohm with 694 pH of mutual inductance to the winding, and it would pull the coil's Q at 4.17 GHz from 13.8 to 9.6 and its inductance down by 1.7 % (`pytest -s tests/test_guard_ring.py -k closed_ring` on the design of commit 3d26b41; the first-cut coil lost 13.8 to 10.6 and 1.1 %).
 
 ## Geometry
 
-`micqo size` picks both coils with the rest of the QVCO (doc/sizing.md), commit COMMIT:
+`micqo size` picks both coils with the rest of the QVCO (doc/sizing.md), commit 3d26b41:
 
 | cell | w (um) | s (um) | d (um) | outer (um) | L at f (nH) | Q at 27 C | Q at 125 C | Q at 125 C, largest sheet | self-resonance (GHz) | cell area (um2) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -156,7 +156,7 @@ signoff runs `benches/coil.sp` on the extracted coils at every corner. It drives
 | couple_coil_q | coil.couple_q | at least 8 | the Q that the first cut was sized for at 125 C |
 | couple_coil_srf | coil.couple_srf_ghz | at least 16.7 GHz | twice 8.34 GHz |
 
-`make signoff` on the design of commit COMMIT gave these figures on the extracted sized coils:
+`make signoff` on the design of commit 3d26b41 gave these figures on the extracted sized coils:
 
 | row | fast (-40 C) | typ (27 C) | slow (125 C) |
 | --- | --- | --- | --- |

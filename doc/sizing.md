@@ -4,7 +4,7 @@
 
 ## The chosen point
 
-`micqo size specs/qvco_c_band.toml --objective area` on commit COMMIT took 500 trials (250 TPE and 250 of pattern search, which used its whole budget) and 246 s under `taskset -c 0,1`. `micqo table` prints the tables below from the design file it wrote.
+`micqo size specs/qvco_c_band.toml --objective area` on commit 3d26b41 took 500 trials (250 TPE and 250 of pattern search, which used its whole budget) and 246 s under `taskset -c 0,1`. `micqo table` prints the tables below from the design file it wrote.
 
 - The start-up gain at the slow corner binds (3.02 against 3). With the largest metal resistance at 125 C and the R_B that squegging allows, it takes a 3.6 nH tank coil (w 6 um, d 317.5 um), and the smaller tank's amplitude there is then 0.308 V after the 15 % accuracy is taken off.
 - The split binds R_E at the fast corner (no margin beyond its own 25 %), and R_E then sets the lock range (98 MHz at typ, VCTRL 0.6 V).
