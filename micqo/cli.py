@@ -10,6 +10,11 @@ from micqo.characterise.spice import SimulationError
 from micqo.equations.devices import TableError
 from micqo.size import SizingError
 from micqo.extract import ExtractionError
+from micqo.netlist import NetlistError
+from micqo.schematic import SchematicError
+from micqo.coupling import CouplingError
+from micqo.bench.run import BenchError
+from micqo.bench.winner import WinnerError
 from micqo.kit import KitError, kit_root
 from micqo.layout.check import LayoutError
 
@@ -60,11 +65,64 @@ def _model(args):
 
 
 def _netlist(args):
-    from micqo.netlist import write_coil_schematics
+    from micqo.characterise.spice import corners as locked_corners
+    from micqo.kit import ngspice_models
+    from micqo.netlist import bench_include, schematic_texts, write_bench_include, write_corner_decks, write_texts
 
-    coils, _ = load(Path(args.design))
-    for path in write_coil_schematics(coils, args.design, Path(args.out)):
+    coils, data = load(Path(args.design))
+    # everything is made before anything is written, so that bad input leaves no netlist behind
+    texts = schematic_texts(coils, data, args.design)
+    include = bench_include(coils, data, Path(args.design).name)
+    for path in write_texts(texts, Path(args.out)):
         print(f"wrote {path}")
+    print(f"wrote {write_bench_include(include, Path(args.bench))}")
+    if args.corners:
+        known = locked_corners()
+        unknown = [name for name in args.corners if name not in known]
+        if unknown:
+            raise DesignError(f"no locked corner {', '.join(unknown)}; the specification has {', '.join(known)}")
+        for path in write_corner_decks([known[name] for name in args.corners], BUILD / "netlist",
+                                       ngspice_models(), Path(args.out), Path("models/coils.spice")):
+            print(f"wrote {path}")
+
+
+def _bench(args):
+    from micqo.bench.plots import tuning_curve, waveforms
+    from micqo.bench.run import plan, run_all, table
+
+    out = BUILD / "bench"
+    results = run_all(plan(args.corners, short=args.short), out, args.jobs)
+    print(table(results))
+    for path in (waveforms(results, out), tuning_curve(results, out)):
+        if path:
+            print(f"wrote {path}")
+
+
+def _winner(args):
+    import json
+
+    from micqo.bench.run import run_all
+    from micqo.bench.winner import comparison, frequency_off, runs
+
+    _, data = load(Path(args.design))
+    out = BUILD / "bench"
+    results = run_all(runs(), out, args.jobs)
+    lock_equation = data["qvco"]["figures"]["typ"]["lock_range_mhz"]["0.6"] * 1e6
+    rows, fit = comparison(data, results, lock_equation)
+    print("| figure at typ | sized | schematic | difference (%) |")
+    print("| --- | --- | --- | --- |")
+    for name, predicted, simulated, difference in rows:
+        print(f"| {name} | {predicted:.5g} | {simulated:.5g} | {difference:+.1f} |")
+    print(f"lock fit: f_L {fit.lock_range / 1e6:.1f} MHz, mismatch at no detuning {fit.offset / 1e6:+.2f} MHz, "
+          f"tank shift {fit.tank_shift / 1e6:.3f} MHz per fF, largest misfit {fit.residual:.2f} degrees over "
+          f"{fit.points} points")
+    off = frequency_off(rows)
+    print(f"f0 off by {off * 100:.2f} % at most: " + ("within 1 %, no second pass for the fixed capacitance"
+                                                     if off <= 0.01 else "over 1 %, size again with it"))
+    record = {"rows": rows, "lock_range_hz": fit.lock_range, "mismatch_hz": fit.offset,
+              "tank_shift_hz_per_ff": fit.tank_shift, "frequency_off": off}
+    (out / "winner.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"wrote {out / 'winner.json'}")
 
 
 def _layout(args):
@@ -157,7 +215,24 @@ def main(argv=None):
     netlist = commands.add_parser("netlist", help="write the schematic netlists")
     netlist.add_argument("block", nargs="?", default="qvco", choices=["qvco"])
     netlist.add_argument("--out", default="netlists")
+    netlist.add_argument("--bench", default="models/qvco_bench.spice",
+                         help="the QVCO benches' include: K lines between the placed coils, reference current")
+    netlist.add_argument("--corners", type=lambda text: [name for name in text.split(",") if name],
+                         help="also write a deck header for each of these locked corners into build/netlist")
     netlist.set_defaults(run=_netlist)
+
+    bench = commands.add_parser("bench", help="run the QVCO benches on the corner decks and print their figures")
+    bench.add_argument("block", nargs="?", default="qvco", choices=["qvco"])
+    bench.add_argument("--short", action="store_true", help="the VCTRL ends and the quadrature row's points only")
+    bench.add_argument("--corners", type=lambda text: [name for name in text.split(",") if name],
+                       default=["typ", "fast", "slow"])
+    bench.add_argument("--jobs", type=int, help="largest number of ngspice runs at once (default: the cores)")
+    bench.set_defaults(run=_bench)
+
+    winner = commands.add_parser("winner", help="the sized design against its schematic benches at typ, lock range fit")
+    winner.add_argument("block", nargs="?", default="qvco", choices=["qvco"])
+    winner.add_argument("--jobs", type=int, help="largest number of ngspice runs at once (default: the cores)")
+    winner.set_defaults(run=_winner)
 
     for name, run, text in (("layout", _layout, "draw the layouts into build/gds"),
                             ("extract", _extract, "extract the layouts into build/extracted")):
@@ -183,7 +258,8 @@ def main(argv=None):
     try:
         return args.run(args) or 0
     except (DesignError, GeometryError, KitError, ExtractionError, SizingError, LayoutError, NeumannError,
-            SimulationError, TableError) as error:
+            SimulationError, TableError, NetlistError, SchematicError, CouplingError,
+            BenchError, WinnerError) as error:
         print(f"micqo: {error}", file=sys.stderr)
         return 2
 

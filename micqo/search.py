@@ -19,8 +19,8 @@ COIL_ROWS = {"tank_coil_q": 10.0, "couple_coil_q": 8.0, "tank_coil_srf": 12.5e9,
 CONSTRAINTS = (
     "startup_gain", "tank_amplitude", "vce_peak", "saturation", "headroom", "peak_current", "split",
     "squegging", "tuning_range", "span_low", "span_high", "core_current", "span_low_all_corners",
-    "span_high_all_corners", "coupling_mode", "emitter_bypass", "split_bandwidth", "tank_coil_q", "couple_coil_q",
-    "tank_coil_srf", "couple_coil_srf", "quadrature_error", "quadrature_error_mc", "phase_noise",
+    "span_high_all_corners", "coupling_mode", "in_phase_block", "emitter_bypass", "split_bandwidth", "tank_coil_q",
+    "couple_coil_q", "tank_coil_srf", "couple_coil_srf", "quadrature_error", "quadrature_error_mc", "phase_noise",
 )
 ESTIMATE_INDICES = tuple(CONSTRAINTS.index(name) for name in ESTIMATES)
 
@@ -330,21 +330,29 @@ def _coil_entry(name, geometry, frequency, tap):
     }
 
 
+def _varactor_size(kit, unit):
+    geometry = kit.data["mos_varactor"]["geometry"][unit]
+    return {"varactor_w_um": round(geometry["w_m"] * 1e6, 4), "varactor_l_um": round(geometry["l_m"] * 1e6, 4),
+            "varactor_ng": int(geometry["ng"])}
+
+
 def design_record(spec, kit, evaluator, point, constraints, figures, met, varactor, study, seed, trials):
     areas = area(point, kit, spec.allowances)
     spacing = floor.tank_spacing(point.tank, point.couple, point.gap)
     inductance = evaluator.coil(point.tank, "typ").inductance(spec.frequency)
     reference = evaluator.reference(point, "typ", 0.0)[1]
     parameters = {  # the coils' geometry is in cells
-        "hbt": "npn13G2", "hbt_nx": point.nx,
+        "hbt": "npn13G2", "hbt_nx": point.nx, "hbt_instances": int(spec.circuit["hbt_instances"]),
         "c1_ff": point.c1 * 1e15, "c2_ff": point.c2 * 1e15,
         "vref_v": point.vref, "r_top_ohm": round(reference, 0),
         "r_b_ohm": point.r_b, "r_e_ohm": point.r_e, "c_e_pf": point.c_e * 1e12,
         "varactor": "sg13_lv_nmos", "varactor_unit": point.varactor_unit,
+        **_varactor_size(kit, point.varactor_unit),
         "varactor_instances": point.varactor_instances, "varactor_m": point.varactor_multiplier,
         "c_fixed_ff": point.c_fixed * 1e15,
         "tail_ma": point.tail * 1e3, "iref_ua": point.tail / evaluator.ratio * 1e6,
-        "mirror_ratio": evaluator.ratio, "mirror_scale": point.mirror_scale, "mirror_filter": point.mirror_filter,
+        "mirror_ratio": evaluator.ratio, "bias_fingers": int(spec.circuit["bias_fingers"]),
+        "mirror_scale": point.mirror_scale, "mirror_filter": point.mirror_filter,
         "coil_gap_um": point.gap,
     }
     grouped = {}

@@ -66,6 +66,18 @@ def _toml(path, what):
     return data
 
 
+# Figures of the schematic benches (micqo winner) that a second pass takes in place of the equations alone;
+# with none given the sizer runs on the equations and the allowances.
+MEASURED_DEFAULTS = {
+    "lock_range_ratio": 1.0,  # lock range from the detuning fit over the coupling equation's
+    "coupled_mismatch_factor": 1.0,  # I-to-Q mismatch that the tanks' coupling sets up, over f0 k
+    "c_offset_ff": 0.0,  # capacitance on each tank node that the equations miss
+    "core_current_ratio": 1.0,  # core current of the tune bench over the equations'
+    "schematic_mismatch_mhz": 0.0,  # I-to-Q mismatch of the schematic without the coils' coupling, fitted
+    "amplitude_ratio": 1.0,  # tank amplitude of the amplitude bench over the equations', before their accuracy
+}
+
+
 class Specification:
     def __init__(self, path: Path):
         path = Path(path)
@@ -81,8 +93,14 @@ class Specification:
             self.allowances = data["allowances"]
             self.search = data["search"]
             self.ranges = data["ranges"]
+            self.measured = {**MEASURED_DEFAULTS, **data.get("measured", {})}
         except KeyError as error:
             raise SizingError(f"{path} lacks {error}") from None
+        instances = self.circuit.get("hbt_instances", 1)
+        uneven = [nx for nx in self.ranges.get("nx", []) if nx % instances]
+        if uneven:
+            raise SizingError(f"{path}: nx {', '.join(map(str, uneven))} do not split into {instances} like "
+                              f"instances (circuit.hbt_instances)")
         limits = _toml(limits_path, "limits file")
         self.limits_path = limits_path
         self.rows = _rows(limits)
@@ -190,21 +208,44 @@ class Evaluator:
             self._couple[key] = (float(figures["l"]), float(figures["q"]))
         return self._couple[key]
 
-    def bias_current(self, point, corner):
-        """Current of the bias sink, one more output unit of the tail mirror, in A."""
-        saturated = self.kit.mirror(corner, point.mirror_scale, "none", point.tail, 0.6)["current_saturated"]
-        return saturated / self.ratio * self.circuit["bias_units"]
+    def coupling_paths(self, point, op, corner, frequency):
+        """In-phase and anti-phase impedance at the coupling coil's ends at frequency, with the tail mirror's
+        outputs and the tail wiring allowance on its centre tap, in Ohm."""
+        omega = 2 * math.pi * frequency
+        wiring = self.spec.allowances["tail_wiring_ff"] * 1e-15 * self.scale_c(corner)
+        centre = op.mirror["g_out"] + 1j * omega * (op.mirror["c_out"] + wiring)
+        return model.end_impedances(point.couple, frequency, centre, self.temp(corner), True, SHEET[corner])
+
+    def bias_share(self, point):
+        """Width of the bias sink as a share of one output unit of the tail mirror: whole fingers of it."""
+        fingers = self.circuit["bias_fingers"]
+        return fingers / self.kit.mirror_unit(point.mirror_scale)["ng"]
+
+    def bias_current(self, point, corner, v_drain=None):
+        """Current of the bias sink at its drain, the base reference (default: that of the corner), in A.
+
+        The sink's drain sits near 1.05 V, far above the tail node, and the kit's short nmos draws about half
+        as much again there as at the tail's 0.25 V, so the table is read at the drain itself.
+        """
+        if v_drain is None:
+            v_drain = self.reference(point, corner, 0.0)[0]
+        current = self.kit.mirror(corner, point.mirror_scale, "none", point.tail, v_drain)["current"]
+        return current / self.ratio * self.bias_share(point)
 
     def reference(self, point, corner, base_current):
         """Base reference at the corner and the rhigh from VDD that sets it at typ (Ohm).
 
-        The bias sink draws a copy of IREF through rhigh from VDD, so the reference sits a fixed drop under
-        the supply and moves only with that drop across the corners.
+        The bias sink draws a scaled copy of IREF through rhigh from VDD, so the reference sits a fixed drop
+        under the supply and moves only with that drop across the corners. The sink's current follows its
+        drain, the reference itself, so we settle the two in a few passes.
         """
         drop_typ = self.spec.vdd - point.vref
-        resistance = drop_typ / self.bias_current(point, "typ")
-        current = self.bias_current(point, corner) + base_current
-        return self.spec.vdd - current * resistance * self.scale_r(corner, "rhigh"), resistance
+        resistance = drop_typ / self.bias_current(point, "typ", point.vref)
+        v_ref = point.vref
+        for _ in range(4):
+            current = self.bias_current(point, corner, v_ref) + base_current
+            v_ref = self.spec.vdd - current * resistance * self.scale_r(corner, "rhigh")
+        return v_ref, resistance
 
     # TANK NODE
     def node(self, point, corner, vctrl, swing, device, frequency):
@@ -224,7 +265,7 @@ class Evaluator:
         c_var = units * float(np.trapezoid(c_unit * _SIN2, _THETA) / math.pi)
         g_var = units * float(np.trapezoid(g_unit * _COS2, _THETA) / math.pi)
 
-        wiring = (self.allowances["wiring_ff"] + self.circuit["load_ff"]) * 1e-15
+        wiring = (self.allowances["wiring_ff"] + self.circuit["load_ff"] + self.spec.measured["c_offset_ff"]) * 1e-15
         capacitance = c_var + c1 * (1 - n) + device["cbc"] * (1 + n) + device["ccs"] + wiring
         omega = 2 * math.pi * frequency
         r_b = point.r_b * self.scale_r(corner, "rppd")
@@ -381,7 +422,7 @@ class Evaluator:
     def supply(self, point, corner="typ"):
         """Current from the supply at a corner, tail in oscillation plus IREF and the bias sink, in A."""
         tail = max(self.operate(point, corner, vctrl).tail for vctrl in VCTRL_ENDS)
-        return tail + point.tail / self.ratio + self.bias_current(point, corner)
+        return (tail + point.tail / self.ratio + self.bias_current(point, corner)) * self.spec.measured["core_current_ratio"]
 
     def spend(self, point):
         """Nominal tail current that draws the core current limit at typ, less its margin."""
@@ -405,10 +446,16 @@ class Evaluator:
         return on - base_collector_forward(self.spec.vdd, amplitude, op.v_base, op.n)
 
     def split_threshold(self, op):
+        """Least R_E drop that holds the split, at the drive of the simulated amplitude.
+
+        The threshold grows with the drive x, and the benches' amplitude stands over the equations' by the
+        measured ratio, so the split is held at that amplitude: at the equations' own, pass 3 met the split
+        at the fast corner with nothing to spare and its cores traded amplitude there (doc/sizing.md).
+        """
         core = op.tail / 2
         up = switching_amplitude(op.r_diff, core * 1.02, op.n, op.vt, op.resistance)
         slope = math.log(up / op.amplitude) / math.log(1.02) if op.amplitude > 0 else 1.0
-        x = drive(op.amplitude, op.n, op.vt, core, op.resistance)
+        x = drive(op.amplitude * self.spec.measured["amplitude_ratio"], op.n, op.vt, core, op.resistance)
         return split_threshold(op.vt, x, slope)
 
     def centre(self, point):
@@ -533,7 +580,7 @@ class Evaluator:
                     Constraint("span_high", max(high_ops) / 1e9, rows["span_high"].limit, "min", corner, unit="GHz"),
                 ]
                 others = point.tail / self.ratio + self.bias_current(point, corner)
-                supply = max(ends[v].tail for v in VCTRL_ENDS) + others
+                supply = (max(ends[v].tail for v in VCTRL_ENDS) + others) * spec.measured["core_current_ratio"]
                 constraints.append(Constraint("core_current", supply * 1e3,
                                               rows["core_current"].limit * (1 - margins["core_current"]), "max",
                                               corner, unit="mA"))
@@ -555,6 +602,11 @@ class Evaluator:
                 reactance = omega * l_couple - 2 / (omega * c_e)
                 constraints.append(Constraint("coupling_mode", reactance / (omega * l_couple),
                                               margins["coupling_reactance"], "min", corner, vctrl))
+                # The tail must block in-phase second harmonics: where the tail node's capacitance gives them
+                # a path of lower impedance than the anti-phase one, the cores lock at 0 or 180 degrees.
+                z_in, z_anti = self.coupling_paths(point, op, corner, second)
+                constraints.append(Constraint("in_phase_block", abs(z_in) / abs(z_anti),
+                                              1 + margins["in_phase_block"], "min", corner, vctrl))
                 r_e = point.r_e * self.scale_r(corner, "rppd")
                 constraints.append(Constraint("emitter_bypass", 1 / (omega * c_e), r_e * margins["bypass"], "max",
                                               corner, vctrl, "Ohm"))
@@ -565,10 +617,14 @@ class Evaluator:
             # quadrature and phase noise at every control voltage of the rows
             for vctrl, op in ends.items():
                 lock = coupling.lock_range(op.frequency, op.q, op.tail / 2, point.r_e * self.scale_r(corner, "rppd"),
-                                           vt, allowances["lock_floor"], allowances["lock_slope"])
+                                           vt, allowances["lock_floor"], allowances["lock_slope"]) \
+                    * spec.measured["lock_range_ratio"]
                 c_tank = 1 / ((2 * math.pi * op.frequency) ** 2 * self.coil(point.tank, corner).inductance(op.frequency))
                 asymmetry = coupling.tank_mismatch(op.frequency, c_tank, allowances["asymmetry_ff"] * 1e-15)
-                error = coupling.phase_error(asymmetry, lock)
+                # the tanks' own coupling pulls them apart in quadrature, f0 k in all (the schematic benches)
+                mismatch = asymmetry + coupling.coupled_mismatch(op.frequency, k_tanks) \
+                    * spec.measured["coupled_mismatch_factor"] + spec.measured["schematic_mismatch_mhz"] * 1e6
+                error = coupling.phase_error(mismatch, lock)
                 figures[corner].setdefault("lock_range_mhz", {})[vctrl] = lock / 1e6
                 figures[corner].setdefault("quadrature_deg", {})[vctrl] = error
                 if corner == "typ" and vctrl in rows["quadrature_error"].vctrl:

@@ -27,6 +27,9 @@ def load_cases():
 CASES = load_cases()
 TANK = CASES["tank"]
 COUPLE = CASES["couple"]
+# a tank coil of larger inductance beside a narrower coupling coil, the design of commit 3d26b41
+TANK_WIDE = CASES["tank_3d26b41"]
+COUPLE_NARROW = CASES["couple_3d26b41"]
 
 
 def grover_parallel(length, distance):
@@ -291,9 +294,9 @@ def test_coupling_falls_with_spacing():
 
 
 def test_coupling_is_symmetric_in_the_coil_order():
-    spacing = edge_to_edge(TANK, COUPLE) + 20.0
-    forward = coil_coupling(TANK, COUPLE, spacing)
-    backward = coil_coupling(COUPLE, TANK, spacing)
+    spacing = edge_to_edge(TANK_WIDE, COUPLE_NARROW) + 20.0
+    forward = coil_coupling(TANK_WIDE, COUPLE_NARROW, spacing)
+    backward = coil_coupling(COUPLE_NARROW, TANK_WIDE, spacing)
     assert abs(forward["halves"][0, 1] - forward["halves"][1, 0]) > 0.1 * abs(forward["halves"][0, 1])
     assert np.allclose(forward["halves"], backward["halves"].T, rtol=1e-12, atol=0)
     assert forward["m_diff"] == pytest.approx(backward["m_diff"], rel=1e-12, abs=0)
@@ -303,12 +306,12 @@ def test_coupling_is_symmetric_in_the_coil_order():
 
 
 def test_mirrored_layout_couples_alike():
-    # coil_coupling puts the couple coil (w 8) on the left; here it sits on the right of the tank coil.
-    spacing = edge_to_edge(TANK, COUPLE) + 20.0
-    placed = coil_coupling(TANK, COUPLE, spacing)
-    tank = drawn_halves(TANK)
+    # coil_coupling puts the coupling coil on the left; here it sits on the right of the tank coil.
+    spacing = edge_to_edge(TANK_WIDE, COUPLE_NARROW) + 20.0
+    placed = coil_coupling(TANK_WIDE, COUPLE_NARROW, spacing)
+    tank = drawn_halves(TANK_WIDE)
     couple = {name: [Bar((b.start[0] + spacing, *b.start[1:]), (b.end[0] + spacing, *b.end[1:]), b.width, b.thickness,
-                         b.layer) for b in bars] for name, bars in drawn_halves(COUPLE).items()}
+                         b.layer) for b in bars] for name, bars in drawn_halves(COUPLE_NARROW).items()}
     mirrored = np.array([[mutual_inductance(tank[one], couple[other]) for other in "AB"] for one in "AB"])
 
     # The mirror image swaps the halves of both coils; only the crossing layers tell them apart.

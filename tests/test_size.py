@@ -81,6 +81,16 @@ def test_limits_without_a_row(tmp_path):
         Specification(_spec_copy(tmp_path, limits=limits))
 
 
+def test_stripes_that_do_not_split_into_the_instances(tmp_path):
+    text = SPEC.read_text()
+    assert "nx = [2, 3, 4, 5, 6, 8]" in text and "hbt_instances = 1 " in text
+    paired = text.replace("hbt_instances = 1 ", "hbt_instances = 2 ")
+    with pytest.raises(SizingError, match="nx 3, 5 do not split into 2"):
+        Specification(_spec_copy(tmp_path, paired))
+    even = paired.replace("nx = [2, 3, 4, 5, 6, 8]", "nx = [2, 4, 6, 8]")
+    assert Specification(_spec_copy(tmp_path, even)).ranges["nx"] == [2, 4, 6, 8]
+
+
 def test_missing_pdk_root_writes_nothing(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     out = tmp_path / "qvco.json"
@@ -141,7 +151,7 @@ def _worst(evaluator, point, name):
     return worst_by_name(constraints)[name]
 
 
-@pytest.mark.parametrize("name", ["startup_gain", "tank_amplitude", "vce_peak", "headroom", "split"])
+@pytest.mark.parametrize("name", ["startup_gain", "tank_amplitude", "vce_peak", "headroom", "split", "in_phase_block"])
 def test_one_percent_past_each_limit(evaluator, chosen, name, monkeypatch):
     spec = evaluator.spec
     if name == "headroom":
@@ -166,6 +176,8 @@ def test_one_percent_past_each_limit(evaluator, chosen, name, monkeypatch):
                 spec.margins["vce"] = saved_rows["vce_peak"].limit - limit
             elif name == "headroom":
                 spec.margins["tail_headroom"] = limit
+            elif name == "in_phase_block":
+                spec.margins["in_phase_block"] = limit - 1
             else:
                 spec.margins["split"] = (1 + saved_margins["split"]) * limit / found.limit - 1
             constraints, _ = evaluator.evaluate(chosen)
@@ -176,6 +188,22 @@ def test_one_percent_past_each_limit(evaluator, chosen, name, monkeypatch):
         spec.rows.update(saved_rows)
         spec.margins.clear()
         spec.margins.update(saved_margins)
+
+
+def test_split_held_at_the_simulated_amplitude(evaluator, chosen):
+    """The measured amplitude ratio raises the split threshold; at 1 it is the equations' own."""
+    spec = evaluator.spec
+    op = evaluator.operate(chosen, "fast", 1.2)
+    saved = spec.measured["amplitude_ratio"]
+    try:
+        thresholds = []
+        for ratio in (1.0, 1.2):
+            spec.measured["amplitude_ratio"] = ratio
+            thresholds.append(evaluator.split_threshold(op))
+    finally:
+        spec.measured["amplitude_ratio"] = saved
+    assert saved > 1.0
+    assert thresholds[1] > 1.1 * thresholds[0]
 
 
 # PICKS, BOTH ORDERS

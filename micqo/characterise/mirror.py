@@ -12,8 +12,9 @@ UNIT_LENGTH = 0.3e-6
 FINGERS = 4  # per unit at scale 1, so every finger is 5 um wide
 SCALES = (1, 2, 4)
 TAIL_CURRENTS = (2.0e-3, 2.5e-3, 3.0e-3)  # A, RATIO times the reference current
-TAIL_VOLTAGES = (0.2, 0.25, 0.3, 0.35, 0.6)  # V, output drain
+TAIL_VOLTAGES = (0.2, 0.25, 0.3, 0.35, 0.6, 0.9, 1.2)  # V, output drain; the top two for the bias sink
 NOISE_FREQUENCIES = (1e5, 1e6)  # Hz
+ADMITTANCE_FREQUENCY = 8.34e9  # Hz, twice 4.17 GHz: the tail node against in-phase second harmonics
 FILTERS = {  # series resistance from the reference to the output gates, capacitance from those gates to ground
     "none": None,
     "r1m_c10p": (1e6, 10e-12),
@@ -125,7 +126,7 @@ def mirror_body(scale, element):
 
     # Eight instances rather than m=8, since the kit draws mismatch once per instance.
     lines += [_device(f"xout{index}", "tail", gate, scale) for index in range(RATIO)]
-    lines += ["vsense tail drain 0", "vtail drain 0 dc 0", "hsense sense 0 vsense 1"]
+    lines += ["vsense tail drain 0", "vtail drain 0 dc 0 ac 0", "hsense sense 0 vsense 1"]
     return "\n".join(lines)
 
 
@@ -147,6 +148,15 @@ def mirror_control(currents, voltages):
             lines += echo(f"gm_out_{point}", _device_sum("gm"))
             lines += echo(f"gm_ref_{point}", "@n.xref.nsg13_lv_nmos[gm]")
             lines += echo(f"gds_ref_{point}", "@n.xref.nsg13_lv_nmos[gds]")
+            # drain admittance of the eight outputs at 2 f0, driven from the tail source alone
+            lines += [
+                "alter @iref[acmag] = 0",
+                "alter @vtail[acmag] = 1",
+                f"ac lin 1 {ADMITTANCE_FREQUENCY:g} {ADMITTANCE_FREQUENCY:g}",
+            ]
+            lines += echo(f"g_out_{point}", "real(-i(vtail))")
+            lines += echo(f"c_out_{point}", f"imag(-i(vtail)) / {2 * math.pi * ADMITTANCE_FREQUENCY:.10g}")
+            lines += ["destroy all", "alter @vtail[acmag] = 0", "alter @iref[acmag] = 1"]
             lines += [
                 "destroy all",
                 f"noise v(sense) iref dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[1]:g}",
@@ -167,7 +177,7 @@ def mirror_points(corner, scale, element, currents, voltages, folder):
     for row in range(len(currents)):
         for column in range(len(voltages)):
             point = f"{row}_{column}"
-            names = ["current", "reference", "vdsat", "gm_out", "gm_ref", "gds_ref"]
+            names = ["current", "reference", "vdsat", "gm_out", "gm_ref", "gds_ref", "g_out", "c_out"]
             names += [f"{kind}{index}" for kind in ("frequency", "noise") for index in range(len(NOISE_FREQUENCIES))]
             values = dict(zip(names, need(figures, [f"{name}_{point}" for name in names], where)))
             for index, frequency in enumerate(NOISE_FREQUENCIES):
@@ -204,6 +214,7 @@ def mirror_table(corners, work, scales=SCALES, filters=tuple(FILTERS), currents=
         "v_tail_v": list(voltages),
         "index": "grid[tail current][v_tail]; lists by tail current",
         "noise_frequencies_hz": list(NOISE_FREQUENCIES),
+        "admittance_frequency_hz": ADMITTANCE_FREQUENCY,
         "units": {},
         "filters": {name: {"r_nominal_ohm": FILTERS[name][0], "c_nominal_f": FILTERS[name][1], **elements[name]}
                     for name in elements},
@@ -244,6 +255,8 @@ def mirror_table(corners, work, scales=SCALES, filters=tuple(FILTERS), currents=
                         "gm_out_s": _grid(points, "gm_out", rows, columns),
                         "gm_ref_s": _grid(points, "gm_ref", rows, columns),
                         "gds_ref_s": _grid(points, "gds_ref", rows, columns),
+                        "g_out_s": _grid(points, "g_out", rows, columns),
+                        "c_out_f": _grid(points, "c_out", rows, columns),
                     }
             table["worst"][key][name] = worst_noise(noise)
     return table

@@ -25,6 +25,7 @@ class Corner:
     res: str
     cap: str
     hbt: str
+    vdd: float = 1.2
 
     def libraries(self):
         models = kit_root() / "libs.tech" / "ngspice" / "models"
@@ -46,7 +47,8 @@ def corners(path: Path = LIMITS):
         result = {}
         for entry in entries:
             result[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]),
-                                           entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"))
+                                           entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"),
+                                           float(entry["vdd"]))
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise SimulationError(f"{path} holds no readable corners ({error!r})") from None
     return result

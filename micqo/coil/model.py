@@ -738,6 +738,24 @@ def differential(geometry: CoilGeometry, frequency, temp=TNOM, csub=True, sheet=
     return {"l": z.imag / omega, "r": z.real, "q": z.imag / z.real}
 
 
+def end_impedances(geometry: CoilGeometry, frequency, centre, temp=TNOM, csub=True, sheet="target"):
+    """In-phase and anti-phase impedance at LA and LB, with admittance centre (S) from LC to sub, in Ohm.
+
+    Each is the voltage at one end per unit current into each end, the currents equal (in-phase) or
+    opposite (anti-phase): the paths that in-phase and anti-phase second harmonics of the cores see.
+    """
+    y = np.array(admittance(geometry, frequency, temp, csub, sheet), dtype=complex)
+    if y.ndim != 2:
+        raise ModelError("end_impedances takes one frequency")
+    centre_index = PORTS.index("LC")
+    y[centre_index, centre_index] += centre
+    ends = [PORTS.index("LA"), PORTS.index("LB")]
+    z = np.linalg.inv(y)[np.ix_(ends, ends)]
+    in_phase = (z[0, 0] + z[0, 1] + z[1, 0] + z[1, 1]) / 2
+    anti_phase = (z[0, 0] - z[0, 1] - z[1, 0] + z[1, 1]) / 2
+    return complex(in_phase), complex(anti_phase)
+
+
 def self_resonance(geometry: CoilGeometry, temp=TNOM, csub=True, low=1e8, high=1e12, points=1200, sheet="target"):
     """First frequency where Im(Z_diff) falls through zero, in Hz, or None if it stays positive up to high."""
     grid = np.geomspace(low, high, points)

@@ -38,6 +38,16 @@ def tank_mismatch(frequency, capacitance, difference):
     return frequency * difference / (2 * capacitance)
 
 
+def coupled_mismatch(frequency, k):
+    """Frequency difference that a tank-to-tank coupling k sets up between cores locked in quadrature, in Hz.
+
+    Each coil's current is the other tank's voltage over j w L, so the emf it induces is k times that
+    voltage, 90 degrees off this tank's own. In series with the coil it acts as a node current k Q times the
+    tank current in quadrature, which moves the tank by f0 k / 2 (Adler). The two tanks move opposite ways.
+    """
+    return frequency * abs(k)
+
+
 def amplitude_error(amplitude_difference, amplitude, lock_range_hz, reference_hz, coefficient):
     """Quadrature error from the I/Q amplitude difference, in degrees.
 

@@ -129,7 +129,8 @@ class Kit:
         return _interpolate(currents, column, current)
 
     def mirror(self, corner, scale, filter_name, current, voltage):
-        """Output current, its noise at 100 kHz and 1 MHz and the saturation voltage of the tail mirror.
+        """Output current, its noise at 100 kHz and 1 MHz, the saturation voltage of the tail mirror and the
+        conductance and capacitance of its outputs at the table's admittance frequency (twice 4.17 GHz).
 
         current is the nominal tail current (8 IREF); voltage is the tail node. A voltage outside the table
         reads the nearest end, so that the operating point can iterate; the headroom constraint keeps the
@@ -156,10 +157,24 @@ class Kit:
                 "noise_100khz": self._mirror_grid(noise["noise_100khz_a_rthz"], current, clipped),
                 "noise_1mhz": self._mirror_grid(noise["noise_1mhz_a_rthz"], current, clipped),
                 "vdsat": self._mirror_grid(dc["vdsat_v"], current, clipped),
+                "g_out": self._mirror_grid(self._need(dc, "g_out_s", scale, corner), current, clipped),
+                "c_out": self._mirror_grid(self._need(dc, "c_out_f", scale, corner), current, clipped),
                 "reference_gate": _interpolate(table["tail_current_a"], dc["reference_gate_v"], current),
             }
         except TableError as error:
             raise TableError(f"mirror {scale} at {corner}, {current * 1e3:.3g} mA, {voltage:.3f} V: {error}") from None
+
+    def _need(self, entry, key, scale, corner):
+        if key not in entry:
+            raise TableError(f"{self.path}: mirror {scale} at {corner} has no {key}; run micqo characterise")
+        return entry[key]
+
+    def mirror_admittance_frequency(self):
+        """Frequency at which the table gives the outputs' drain admittance, in Hz."""
+        try:
+            return self.data["mirror"]["admittance_frequency_hz"]
+        except KeyError:
+            raise TableError(f"{self.path}: the mirror table has no admittance frequency") from None
 
     def mirror_floor(self):
         """Lowest tail voltage of the mirror table, in V."""

@@ -1,17 +1,31 @@
 # Coil geometries for the partial-inductance sum, in um; the first two are the design coils
-# of designs/qvco.json, the others span the sizer's range (tank_w8 and couple_w6 are the first cut
-# before the sizing equations, the next two the first cut of the model before its resistance and
-# capacitance were reworked).
+# of designs/qvco.json, the others span the sizer's range (the two named 3d26b41 are the design of that
+# commit, tank_w8 and couple_w6 the first cut before the sizing equations, the next two the first cut of
+# the model before its resistance and capacitance were reworked).
 
 [[coil]]
 name = "tank"
+w = 9.0
+s = 2.1
+d = 250.0
+nr_r = 2
+
+[[coil]]
+name = "couple"
+w = 12.0
+s = 2.1
+d = 276.5
+nr_r = 2
+
+[[coil]]
+name = "tank_3d26b41"
 w = 6.0
 s = 2.1
 d = 317.5
 nr_r = 2
 
 [[coil]]
-name = "couple"
+name = "couple_3d26b41"
 w = 4.0
 s = 2.1
 d = 218.5

@@ -1,0 +1,157 @@
+"""micqo bench: the QVCO decks of benches/ on the corner decks of micqo netlist, with ngspice.
+
+Each run is one deck at one corner and one set of parameters, in its own folder under build/bench, one
+ngspice thread each, in a pool no larger than the cores. We print the figures as a table and judge
+nothing: the verdict is signoff's.
+"""
+
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from micqo.bench import figures as bench_figures
+from micqo.bench.measure import WaveError
+from micqo.characterise.spice import spiceinit
+
+ROOT = Path(__file__).resolve().parents[2]
+ERRORS = ("Error", "error:", "singular matrix", "Timestep too small", "coupling to non-existent")
+VCTRL_ENDS = (0.0, 1.2)
+VCTRL_ROW = (0.0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.2)  # the locked quadrature row
+STARTS = (0, 45, 135, 225, 315)  # degrees of the Q kick after the I kick; 0 is the in-phase start
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    bench: str
+    corner: str
+    parameters: tuple = ()  # (name, value) pairs appended as .param lines
+
+    @property
+    def label(self):
+        parts = [self.corner] + [f"{name}_{value:g}" for name, value in self.parameters]
+        return "_".join(parts)
+
+    def value(self, name, default=None):
+        return dict(self.parameters).get(name, default)
+
+
+@dataclass
+class Result:
+    run: Run
+    figures: dict = field(default_factory=dict)
+    seconds: float = 0.0
+    folder: Path = None
+
+
+def plan(corners, short=True):
+    """The runs of micqo bench: the ends at every corner, and with short=False the project's own rows too."""
+    runs = []
+    for corner in corners:
+        runs.append(Run("tune", corner))
+        for vctrl in VCTRL_ENDS:
+            for bench in ("amplitude", "vce", "iq"):
+                runs.append(Run(bench, corner, (("vctrl", vctrl),)))
+    if "typ" in corners:
+        runs += [Run("iq", "typ", (("vctrl", vctrl),)) for vctrl in VCTRL_ROW if vctrl not in VCTRL_ENDS]
+    if not short:
+        for corner in corners:
+            runs.append(Run("sweep", corner))
+            for vctrl in VCTRL_ENDS:
+                runs += [Run("iq", corner, (("vctrl", vctrl), ("start_deg", start))) for start in STARTS]
+    return runs
+
+
+def deck_text(run: Run, header: Path, root: Path = ROOT):
+    """The corner deck's lines, the bench deck, and the run's parameters last."""
+    if not header.is_file():
+        raise BenchError(f"no corner deck {header}: run micqo netlist qvco --corners {run.corner}")
+    deck = root / "benches" / f"{run.bench}.sp"
+    if not deck.is_file():
+        raise BenchError(f"no bench deck {deck}")
+    lines = deck.read_text().splitlines()
+    title, rest = lines[0], lines[1:]
+    text = [title, header.read_text().rstrip(), *rest]
+    text += [f".param {name}={value:g}" for name, value in run.parameters]
+    return "\n".join(text) + "\n.end\n"
+
+
+def simulate(run: Run, build: Path, root: Path = ROOT):
+    folder = build / run.bench / run.label
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("wave*.txt"):
+        stale.unlink()
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(deck_text(run, build.parent / "netlist" / f"{run.corner}.spice", root))
+    start = time.monotonic()
+    environment = {**os.environ, "ROOT": str(root)}  # the decks' includes name $ROOT, as under signoff
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    seconds = time.monotonic() - start
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {folder / 'run.sp'} (exit {result.returncode}); see run.log")
+    for marker in ERRORS:
+        if marker in log:
+            raise BenchError(f"ngspice reported '{marker}' on {folder / 'run.sp'}; see run.log")
+    try:
+        figures = bench_figures.BENCHES[run.bench](folder)
+    except WaveError as error:
+        raise BenchError(f"{run.bench} at {run.label}: {error}") from None
+    return Result(run, figures, seconds, folder)
+
+
+def workers(count, limit=None):
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    return max(1, min(count, cores, limit or cores))
+
+
+def run_all(runs, build: Path, jobs=None, root: Path = ROOT, progress=sys.stderr):
+    """Every run in a pool, one ngspice thread each; the first failure stops the bench."""
+    results = []
+    pool_size = workers(len(runs), jobs)
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=pool_size) as pool:
+        futures = {pool.submit(simulate, run, build, root): run for run in runs}
+        for done, future in enumerate(as_completed(futures), start=1):
+            result = future.result()
+            results.append(result)
+            if progress:
+                print(f"bench: {done}/{len(runs)} done, {result.run.bench} {result.run.label} in "
+                      f"{result.seconds:.0f} s, {time.monotonic() - start:.0f} s in all", file=progress, flush=True)
+    order = {run: index for index, run in enumerate(runs)}
+    return sorted(results, key=lambda result: order[result.run])
+
+
+# TABLE
+COLUMNS = {
+    "tune": ("f_low_ghz", "f_high_ghz", "range_mhz", "icore_ma"),
+    "amplitude": ("vdiff_pk", "vdiff_i", "vdiff_q"),
+    "vce": ("peak_v", "veb_reverse_v", "vgs_varactor_v", "ic_stripe_ma"),
+    "iq": ("error_deg", "sense", "f_ghz"),
+    "sweep": ("error_deg", "points"),
+}
+
+
+def table(results):
+    lines = []
+    for bench, columns in COLUMNS.items():
+        rows = [result for result in results if result.run.bench == bench]
+        if not rows:
+            continue
+        names = [name for name in ("vctrl", "start_deg") if any(r.run.value(name) is not None for r in rows)]
+        lines.append(f"| {bench} | corner | {' | '.join(names + list(columns))} | s |")
+        lines.append("| --- " * (len(names) + len(columns) + 3) + "|")
+        for result in rows:
+            keys = [f"{result.run.value(name):g}" if result.run.value(name) is not None else "" for name in names]
+            values = [f"{result.figures[name]:.5g}" if name in result.figures else "" for name in columns]
+            lines.append(f"| | {result.run.corner} | {' | '.join(keys + values)} | {result.seconds:.0f} |")
+        lines.append("")
+    return "\n".join(lines)

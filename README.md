@@ -2,13 +2,13 @@
 
 micqo sizes, draws and signs off a superharmonic-coupled LC quadrature VCO on IHP SG13G2 at a 1.2 V supply, choosing the smallest tank coil and coupling transformer that still meet the specification. A quadrature down-conversion mixer is the second block.
 
-This release sizes the whole QVCO from its specification by equations and an area search over tables characterised from the kit, and holds the two coil cells of the chosen design. Both coils are drawn by our own klayout.db code, extracted by the kit's LVS deck as its three-terminal inductor, modelled from their geometry, checked against a partial-inductance sum over the drawn layout and taken through sign-off. Everything not built yet, and every row the equations predict as unmet, stands in `signoff/pending`, which CI prints.
+This release sizes the whole QVCO from its specification by equations and an area search over tables characterised from the kit, checks the sized design against its schematic benches and sizes again with what they measured. It holds the two coil cells of the chosen design, drawn by our own klayout.db code, extracted by the kit's LVS deck as its three-terminal inductor, modelled from their geometry and checked against a partial-inductance sum over the drawn layout, and the transistor-level schematics of `vco_core` and `qvco`, written by Hdl21 generators. signoff holds the QVCO schematic to every row of the specification at every corner until its layout exists. Everything not built yet, and every row not met, stands in `signoff/pending`, which CI prints.
 
 ## Set-up
 
 ```
 make demo    # size the default specification, draw and extract both coils and run the sign-off
-make test    # draw both coils, check their layout and run the tests
+make test    # draw both coils, check their layout, write the netlists and run the tests
 ```
 
 The machine must provide these tools:
@@ -20,7 +20,7 @@ The machine must provide these tools:
 | KLayout and its Python module | layout generation and the kit's LVS extraction |
 | Magic | wiring capacitance, called by `signoff` |
 | IHP SG13G2 under `$PDK_ROOT` | rules, LVS deck and device models |
-| Python 3.11 | the `micqo` package with NumPy, SciPy, Optuna and the KLayout module, installed into `.venv` by the Makefile |
+| Python 3.11 | the `micqo` package with NumPy, SciPy, Optuna, Matplotlib and the KLayout module, installed into `.venv` by the Makefile; Hdl21 and ihp-hdl21 in `.venv-hdl` |
 
 The last line of `signoff run signoff/qvco.toml` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
@@ -32,7 +32,9 @@ The last line of `signoff run signoff/qvco.toml` decides. Only SIGNOFF PASS is s
 | `micqo size specs/qvco_c_band.toml --objective area` | the sized QVCO, coils included, in `designs/qvco.json` |
 | `micqo table` | the sized point and its predicted figures at every corner, as tables |
 | `micqo model` | the coil model `models/coils.spice` |
-| `micqo netlist qvco` | schematic netlists in `netlists/` |
+| `micqo netlist qvco --corners typ,fast,slow` | schematic netlists in `netlists/`, the QVCO benches' include `models/qvco_bench.spice` (reference current, K lines between the placed coils), and a deck header for each corner in `build/netlist/` |
+| `micqo bench qvco --short` | the QVCO decks of `benches/` on the corner decks, a table of figures by corner and VCTRL, and plots in `build/bench/`; it judges nothing |
+| `micqo winner qvco` | the sized design's figures at typ against its schematic benches, and the lock range fitted from detuned runs |
 | `micqo layout qvco` | layouts in `build/gds/` |
 | `micqo extract qvco` | extracted netlists in `build/extracted/`, with the winding traced and a broken half carried as `open_a` or `open_b` |
 | `micqo check qvco` | one line per coil of the built layouts: symmetry, equal halves, guard ring, no loop round a coil |
@@ -41,11 +43,16 @@ The last line of `signoff run signoff/qvco.toml` decides. Only SIGNOFF PASS is s
 
 `micqo size` keeps its Optuna study in `build/size/qvco_area.db` (SQLite), started afresh on every run so that the fixed seed gives the same design file. `--storage URL` takes an Optuna RDB URL instead, for example `postgresql://user@host/micqo`, so that one worker per machine shares a study; the study is then loaded, not started afresh, and the result depends on the workers' order. No shared study is set up here. `--trials` and `--polish` set the TPE and pattern-search trial counts.
 
+## Hdl21 generators
+
+`hdl/qvco.py` builds `vco_core` and `qvco` from the device sizes that `micqo.schematic` draws from the design file, and writes each cell's subcircuit alone; the coils are the coil cells' own files. It runs in `.venv-hdl` (`hdl/requirements.txt`: hdl21 7.0.0 and ihp-hdl21 7.0.0), because ihp-hdl21 pins older versions of its dependencies. Every device comes from ihp-hdl21's primitives (`npn13G2`, `cap_cmim`, `rppd`, `rhigh`) except `sg13_lv_nmos`: ihp-hdl21's MOS parameters carry no `rfmode`, which the varactors need, so the same kit subcircuit is made through ihp-hdl21's own `xtor_module` with our parameter class, and the generator writes `rfmode` 1 on the varactors and 0 in the mirror. ihp-hdl21 also writes `m='1'` on every kit device; none of our own subcircuits carries an m.
+
 `designs/`, `models/` and `netlists/` are generated and committed. `make views` rebuilds them into `build/rebuilt/`, and signoff compares them with the committed copies. GDS, extraction output and logs stay in `build/`.
 
 ## Documents
 
-- `doc/sizing.md`: the kit tables, the sizing equations, the search, its allowances and the chosen point with its predicted figures.
+- `doc/sizing.md`: the kit tables, the sizing equations, the search, its allowances, the sizing passes against the schematic benches and the chosen point with its predicted figures.
+- `doc/benches.md`: the QVCO schematic, its benches, the project's own rows and their reasons, and the figures by corner.
 - `doc/coils.md`: the coil cells, the lumped model and its accuracy, the layout checks and the coupling between coils.
 - `doc/design_review.rst`: the review of the plan and the cases that cover each finding.
 - `doc/benchmarks.md`: run times of the build and the sign-off.

@@ -1,0 +1,113 @@
+# QVCO schematic and benches
+
+## The schematic
+
+`micqo netlist qvco` draws every device of the sized design (`micqo/schematic.py`) and the Hdl21 generators (`hdl/qvco.py`) write `netlists/vco_core.spice` and `netlists/qvco.spice` from those sizes alone. Both are generated and committed, and signoff's rebuilt check compares them with a fresh build.
+
+### Ports of qvco
+
+| port | direction | function |
+| --- | --- | --- |
+| VDD | supply | 1.2 V, tank centre taps, base reference |
+| GND | ground | substrate, tail and bias return |
+| IREF | input | reference current, sunk into the mirror's reference unit |
+| VCTRL | input | tuning voltage, 0 to 1.2 V, on the varactors' sources and drains |
+| IP, IN | output | I tank nodes |
+| QP, QN | output | Q tank nodes |
+
+### Ports of vco_core
+
+| port | function |
+| --- | --- |
+| P, N | tank nodes: collectors, varactor gates, fixed MIMs |
+| VCTRL | varactor sources and drains |
+| VREF | base reference, through R_B to each base |
+| COUPLE | coupling coil end, through R_E bypassed by C_E from the common emitters |
+| GND | HBT substrate, C2, fixed MIMs, varactor bulk |
+
+### Devices
+
+| part | kit device | drawn as |
+| --- | --- | --- |
+| core HBT | npn13G2 | `hbt_instances` instances of `hbt_nx / hbt_instances` stripes each (one instance in this design, doc/sizing.md, pass 4), bn at GND |
+| C1, C2 | cap_cmim | one square cell each, C1 from each collector to the opposite base, C2 from each base to GND |
+| R_B | rppd, 2 um wide | from VREF to each base |
+| R_E, C_E | rppd, 4 um wide; cap_cmim | from the common emitters to the coupling coil's end |
+| varactor | sg13_lv_nmos, rfmode 1 | `varactor_instances` instances of the unit on each tank node, gate on the node, source and drain at VCTRL, bulk at GND |
+| fixed MIM | cap_cmim | twice the design's differential value from each tank node to GND |
+| tail mirror | sg13_lv_nmos | one reference unit at IREF, `mirror_ratio` output units at the coupling coil's centre tap, the gate filter (rhigh and cmim) where the design has one |
+| base reference | rhigh, 6 um wide; sg13_lv_nmos | from VDD to VREF, and `bias_fingers` fingers of a mirror unit sinking a scaled copy of IREF |
+| decoupling | cap_cmim | 2 pF on VREF and 4 pF on VDD, two cells each |
+| coils | our tank_coil and couple_coil cells | XTANK_I, XTANK_Q and XCOUPLE at the qvco level, never inside vco_core |
+
+Resistor lengths and MIM sides come from the kit tables' sheet, head and width figures at typ; a test simulates the drawn R_E and holds it to the design within 2 %.
+
+## Benches
+
+Every QVCO deck includes `benches/qvco_drive.inc`: the DUT as XDUT, the supply, the bench's own reference current into IREF from a separate 1.2 V source, VCTRL, 30 fF on each tank node, and two start-up kicks of 4 fC (a 200 uA, 20 ps pulse across each tank, the Q kick a chosen share of a period after the I kick). Through it the deck includes `models/qvco_bench.spice`, written by `micqo netlist`: the reference current, the stripes of one core HBT instance, and the K lines between the three placed coils. The decks write their waveforms with `wrdata`, and `micqo.bench.figures` measures them after each run (signoff's `post`). Transient lengths are cycle counts of the nominal 4.17 GHz: 100 cycles (24 ns) for the settled benches, read over the last 40 whole periods, and 660 for the ramp. The largest step is 2 ps.
+
+| bench | runs | figures |
+| --- | --- | --- |
+| tune | VCTRL 0 and 1.2 V in one deck, from the operating point | f_low_ghz, f_high_ghz, range_mhz, icore_ma (supply current averaged over the settled periods, plus the bench's IREF; the larger of the two ends) |
+| amplitude | one VCTRL, from the operating point | vdiff_pk, the smaller of the I and Q mean per-cycle differential peaks |
+| vce | one VCTRL, from a 100 ps supply step with the operating point at 0 V | peak_v over the whole run, and the stress figures of the own rows |
+| iq | one VCTRL and one start phase, from the operating point | error_deg, sense (+1: Q lags I), f_ghz |
+| sweep | VCTRL held at 0 V for 60 cycles, then ramped to 1.2 V over 600 | error_deg, the largest over every 8 cycles of the ramp |
+
+A tank whose mean peak over the settled periods is under 50 mV has not started; one whose per-cycle peaks spread by more than 5 % of their mean has not settled (it decays or squegs, DR-1). Either prints amplitude 0 and quadrature error 90 degrees, and frequency 0 at that end of the tune bench. A lock whose per-cycle phase swings by more than 5 degrees over the settled periods counts as lost, error 90. A waveform file that is missing or garbled fails the run.
+
+### Own rows
+
+| row | figure | limit | reason |
+| --- | --- | --- | --- |
+| lock_over_range | sweep.error_deg | 10 deg, every corner | A probe saw the cores run 86 MHz apart at the fast corner with VCTRL 0.95 and 1.0 V while both ends locked (the unstable tail split of SR-2), so the ends alone do not show the lock. One slow ramp covers the whole range in one run. |
+| lock_mode | iq.error_deg | 10 deg, every corner, VCTRL 0 and 1.2 V, five starts | The two stable modes are Q leading and Q lagging; a lock near 0 or 180 degrees (DR-2) must not be reachable. The Q kick falls 45, 135, 225 or 315 degrees after the I kick, or with it (0, an in-phase start with the Q kick 10 % smaller so that the symmetry is not exact). |
+| varactor_gate_voltage | vce.vgs_varactor_v | 1.6 V | signoff does not check voltages across devices. The kit's sg13_lv_nmos model card states VGS_MAX, VGD_MAX and VGB_MAX of 1.6 V; the gate swings about VDD on the tank node. |
+| reverse_emitter_base | vce.veb_reverse_v | 1.6 V | The off transistor's base swings under its emitter; the kit's npn13G2 model card states vbe_max 1.6 V. |
+| collector_current | vce.ic_stripe_ma | 3 mA per stripe | The kit model's stated range (the micqo architecture, Benches); the core HBTs run far below their fT peak, so this row guards the emitter fault and start-up. |
+
+The stress rows read the vce run from the supply step, start-up included.
+
+## Figures
+
+`micqo bench qvco --short` on the chosen design (doc/sizing.md, pass 5), schematic with the K lines, in this working tree. signoff runs the same decks on the same netlists; its own figures are in its report.
+
+| corner | f at VCTRL 0 / 1.2 V (GHz) | range (MHz) | core current (mA) | smaller amplitude, VCTRL 0 / 1.2 V (V) | Vce peak (V) | varactor VGS (V) | Ic per stripe (mA) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | 4.0179 / 4.2811 | 263.2 | 3.167 | 0.567 / 0.624 | 1.210 | 1.508 | 0.506 |
+| fast | 4.1616 / 4.4769 | 315.3 | 3.195 | 0.624 / 0.687 | 1.231 | 1.544 | 0.550 |
+| slow | 3.8870 / 4.1069 | 219.9 | 3.202 | 0.491 / 0.540 | 1.156 | 1.479 | 0.452 |
+
+The core current row binds at typ only; at slow the tune bench reads 3.202 mA. The reverse emitter-base voltage stays under 5 nV at every corner: in this core the off HBT's base never falls under its emitter.
+
+| corner | quadrature error at VCTRL 0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.2 V (degrees) |
+| --- | --- |
+| typ | 0.85, 0.85, 0.90, 0.97, 0.95, 0.92, 0.93 |
+| fast | 0.87 (0 V), 0.91 (1.2 V) |
+| slow | 0.82 (0 V), 0.92 (1.2 V) |
+
+Every lock has Q lagging I (sense +1) from the bench's start at 90 degrees.
+
+### Own rows
+
+The same design under the project's own rows, with `micqo.bench.run.plan(..., short=False)` less the short runs:
+
+| row | typ | fast | slow |
+| --- | --- | --- | --- |
+| lock_over_range, largest error on the ramp (degrees) | 0.99 | 1.07 | 0.95 |
+| lock_mode, starts at 45, 135, 225 and 315 degrees, VCTRL 0 V | 0.84 to 0.88 | 0.83 to 0.89 | 0.82 to 0.93 |
+| lock_mode, the same at VCTRL 1.2 V | 0.90 to 0.98; 315: 89.98 | 45: 1.07, 225: 0.85; 135 and 315: 89.95 and 90.00 | 0.90 to 0.95 |
+| lock_mode, in-phase start, VCTRL 0 and 1.2 V | 89.98 and 89.98 | 89.99 and 89.98 | 89.96 and 89.99 |
+
+The lock mode row is not met. From an in-phase start the cores stay within 0.05 degrees of 0 or 180 at every corner and both VCTRL ends, and the pair then runs 3.4 to 3.8 % above its quadrature frequency (4.153 against 4.018 GHz at typ, VCTRL 0 V): a second stable mode, not a slow settling. At VCTRL 1.2 V the Q kick at 315 degrees (typ and fast) and at 135 degrees (fast) also ends there. Two probes on the same netlist, from the in-phase start at typ, VCTRL 0 V, and from 315 degrees at fast, VCTRL 1.2 V, still locked at 0 or 180 degrees with the mirror replaced by an ideal 3 mA source and, apart, with the K lines removed. So neither the tail node's capacitance, which the in-phase block holds (doc/sizing.md, pass 2), nor the tanks' coupling keeps the mode. We have not found yet what does; the next probe is the in-phase path of the second harmonics through C_E and the coupling coil's own capacitance to the substrate, which an ideal tail still leaves. It stays in `signoff/pending` with these figures.
+
+### Faults
+
+Both design faults are patches of the design file (`tests/faults/`), after which the netlists are written again; the qvco has no layout, so signoff judges the rows' schematic items.
+
+| fault | row | result |
+| --- | --- | --- |
+| `varactor_shrunk`: every MOS varactor at half its width | tuning_range/schematic | caught: 136.9 MHz at slow (limit 200) |
+| `emitter_halved`: each core HBT at half its stripes (Nx 6 to 3) | tank_amplitude/schematic | missed: 0.479 V at slow, VCTRL 0 V, against 0.491 V without the fault (limit 0.3) |
+
+The emitter fault is a listed miss, as the plan's review expected (DR-8): the tail mirror sets the core current whatever the emitter size, the npn13G2 model ignores le, and at 1.07 mA per stripe at fast the smaller HBTs still run far below high injection and under the collector current row's 3 mA. We do not weaken the design to catch it.
