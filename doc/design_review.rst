@@ -26,9 +26,14 @@ micqo architecture carries every fix. No limit was eased.
        current, R_E bypassed by C_E holds the split between the cores, and
        R_B (C1+C2) is kept well below 2Q/w0.
      - Partly. The sizer keeps R_B (C1 + C2 + Cbe) under half of 2Q/w0 at
-       every corner (doc/sizing.md). The amplitude, vce and tune rows at
-       every corner and a 500 ns envelope run at the crossed corners that
-       looks for bursts will cover it.
+       every corner (doc/sizing.md). The amplitude, vce and tune benches
+       print amplitude 0 and error 90 degrees for a tank that never starts,
+       decays or squegs (per-cycle peaks spread over 5 %), and
+       ``tests/test_bench_measure.py`` feeds them a decaying, a squegging
+       and a dead waveform. signoff holds the schematic to the amplitude,
+       vce and tune rows at every corner (doc/benches.md gives the
+       figures). The 500 ns envelope run at the crossed corners is not
+       built yet (``micqo:crossings``).
    * - DR-2
      - With the centre tap of the coupling coil grounded, in-phase
        second-harmonic currents see L(1-k) and anti-phase ones L(1+k), so the
@@ -36,10 +41,22 @@ micqo architecture carries every fix. No limit was eased.
        phases.
      - high
      - The centre tap feeds the tail, which gives in-phase current no path.
-     - Not covered yet. The iq bench, which fails a lock near 0 or
-       180 degrees, and project rows that start the QVCO from four phases and
-       from an in-phase start at every corner and both VCTRL ends will cover
-       it.
+     - The iq bench prints the error from quadrature whichever sense the
+       cores lock in, so a lock near 0 or 180 degrees reads about 90, and
+       the own rows ``lock_mode`` (five starts, every corner, both VCTRL
+       ends) and ``lock_over_range`` (a slow VCTRL ramp at every corner)
+       hold it under 10 degrees on the schematic. The tail blocks in-phase
+       current only while its node's capacitance leaves it the higher
+       impedance: the pass-2 design locked at 0 or 180 degrees at fast from
+       VCTRL 0.9 V up (doc/sizing.md), so the sizer now holds the in-phase
+       over the anti-phase impedance at 2 f0 at least 1.25
+       (``tests/test_coupling_paths.py``). That bound was fitted on coupling
+       coils near 275 um; a 144 um one locked at 180 degrees with 1.27, so
+       the own rows, not the bound, are the check. They fail on the chosen
+       design: from an in-phase start the cores stay at 0 or 180 degrees at
+       every corner and both VCTRL ends, also with an ideal tail source, so
+       the in-phase mode is stable there (doc/benches.md). It stays in
+       ``signoff/pending``.
    * - DR-3
      - The kit's LVS deck takes the coil parameter d as the inner opening,
        not the outer diameter. A 200 um coil with two turns (w = 10 um,
@@ -88,8 +105,12 @@ micqo architecture carries every fix. No limit was eased.
        for 2 degrees. The sizer holds the typical row with 1 fF of
        asymmetry and the Monte Carlo row with the probe's mismatch scaled
        by the lock range (doc/sizing.md); it predicts 1.60 and 3.25
-       degrees. The lock-range measurement of the winner and the quadrature
-       rows wait for the QVCO benches.
+       degrees. ``micqo winner qvco`` measures the winner's lock range by
+       detuning either tank by 10 and 20 fF and fitting sin(2e) against the
+       mismatch (``tests/test_bench_winner.py`` holds the fit to hand-made
+       points in both senses); pass 1 measured 157.4 MHz against the
+       equation's 80.8 MHz, and the sizer now takes the ratio in
+       (doc/sizing.md). signoff holds the schematic to both quadrature rows.
    * - DR-6
      - The current-sheet expression of Mohan et al. reads 5 to 9 % above a
        partial-inductance sum (1.396 against 1.303 nH on a 200 um two-turn
@@ -129,9 +150,11 @@ micqo architecture carries every fix. No limit was eased.
        core transistors, because the npn13G2 model ignores le, and it stays a
        listed miss with its analysis unless high injection fails the
        amplitude row.
-     - Not covered yet. The emitter fault entry and a project row that holds
-       every HBT's peak collector current within the kit model's valid range
-       will cover it.
+     - The fault entry ``emitter_halved`` plants half the stripes of every
+       core HBT in the design file and writes the netlists again, and the
+       own row ``collector_current`` holds every core HBT's peak collector
+       current per stripe within the kit model's 3 mA. Whether the amplitude
+       row catches the fault is in ``signoff/pending`` (doc/benches.md).
    * - DR-9
      - The kit grades the npn13G2 emitter-base junction with me = 0.12 and
        pe = 0.92 plus a fixed cbeo. Nx = 10 gives 22.5 fF at 0 V and 20.6 fF
@@ -204,10 +227,13 @@ exists we worked the case on our own design.
        with margin at every corner, and a project row will check the smaller
        tank amplitude with core-to-core Vbe mismatch at every corner.
      - Partly. The sizer holds the R_E drop over the per-corner threshold
-       with 25 % margin (``micqo/equations/oscillator.py``,
-       ``split_threshold``), and ``tests/test_size.py`` fails the chosen
-       design 1 % past the limit and passes it 1 % inside. The Monte Carlo
-       row on the smaller tank amplitude waits for micqo mc.
+       (``micqo/equations/oscillator.py``, ``split_threshold``), taken at
+       the simulated amplitude, with 40 % margin, and ``tests/test_size.py``
+       fails the chosen design 1 % past the limit and passes it 1 % inside.
+       With 25 % at the equations' amplitude the cores traded amplitude with
+       an 8 ns period at fast, VCTRL 1.2 V, for the whole bench (passes 3
+       and 4 of doc/sizing.md); the amplitude bench fails such a run. The
+       Monte Carlo row on the smaller tank amplitude waits for micqo mc.
    * - SR-3
      - The phase-noise figure leaves out tail and bias noise that the MOS
        varactors turn into frequency noise. An nmos mirror at 400 pA/sqrt(Hz)
@@ -233,8 +259,10 @@ exists we worked the case on our own design.
        edge to edge couples with k of 0.017 (doc/coils.md). The gap between
        coil cells is a search variable, and the sizer reads the amplitude
        on the smaller tank, A (1 - k Q), with k at 1.5 times the dipole
-       estimate (doc/sizing.md). Carrying it into both simulations waits
-       for the QVCO layout and stays on the pending list.
+       estimate (doc/sizing.md). The schematic benches carry the filament
+       sums of all three placed coils as K lines (CR-1); pass 1 measured the
+       mismatch they set up at twice f0 k (doc/sizing.md). Carrying them into
+       the extracted netlists waits for the QVCO layout.
 
 Review of the plan's changes
 ----------------------------
@@ -259,7 +287,14 @@ changed, against the requirements and signoff's help.
      - All three coils are placed at the qvco level under the same names in
        both netlists, and the QVCO benches include generated top-level K
        lines with full instance paths.
-     - Not covered yet. It waits for the QVCO schematic.
+     - ``micqo netlist`` writes the K lines between the three placed coils
+       into ``models/qvco_bench.spice``, which every QVCO deck includes, with
+       full instance paths (``L.XDUT.XTANK_I.XL1.L_A``).
+       ``tests/test_coupling_include.py`` runs an AC of the two tank coils
+       through the generated lines and holds their mutual inductance within
+       1 % of the filament sum, and a deck whose K line names a missing
+       inductor fails the run. Carrying the same coupling into the
+       extracted netlists waits for the qvco layout.
    * - CR-2
      - A fixed 80 mV floor for the R_E drop is wrong at the fast corner,
        where the threshold is about 120 mV and an rsil R_E falls to 0.68 of
