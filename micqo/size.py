@@ -602,8 +602,9 @@ class Evaluator:
                 reactance = omega * l_couple - 2 / (omega * c_e)
                 constraints.append(Constraint("coupling_mode", reactance / (omega * l_couple),
                                               margins["coupling_reactance"], "min", corner, vctrl))
-                # The tail must block in-phase second harmonics: where the tail node's capacitance gives them
-                # a path of lower impedance than the anti-phase one, the cores lock at 0 or 180 degrees.
+                # The tail must block in-phase second harmonics: where the tail node's capacitance gave them a
+                # path of lower impedance than the anti-phase one, pass 2's cores locked at 0 or 180 degrees
+                # (doc/sizing.md). The bound alone does not keep the in-phase mode out (doc/benches.md).
                 z_in, z_anti = self.coupling_paths(point, op, corner, second)
                 constraints.append(Constraint("in_phase_block", abs(z_in) / abs(z_anti),
                                               1 + margins["in_phase_block"], "min", corner, vctrl))

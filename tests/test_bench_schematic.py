@@ -24,19 +24,30 @@ def corner_deck():
     return header
 
 
-def signoff_figures(bench, vctrl):
-    """Figures that signoff sim prints for one bench at typ and one VCTRL, schematic, no mismatch samples."""
-    result = subprocess.run(["signoff", "sim", "signoff/qvco.toml", bench, "--schematic", "--corner", "typ",
-                             "--at", f"vctrl={vctrl}", "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    line = next(line for line in result.stdout.splitlines() if line.startswith(f"{bench} typ"))
+def signoff_figures(bench, vctrl=None):
+    """Figures that signoff sim prints for one bench at typ (and one VCTRL), schematic, no mismatch samples.
+
+    signoff sim exits 1 when a row that the bench serves is missed there; the figures are still its own, so
+    we take them, but only with every row line judged and the bench's figure line printed.
+    """
+    command = ["signoff", "sim", "signoff/qvco.toml", bench, "--schematic", "--corner", "typ", "--samples", "0"]
+    if vctrl is not None:
+        command += ["--at", f"vctrl={vctrl}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    rows = [line for line in result.stdout.splitlines() if line.startswith("row ")]
+    judged = all(" met on the schematic" in line or " missed on the schematic" in line for line in rows)
+    missed = any(" missed on the schematic" in line for line in rows)
+    assert rows and judged and (result.returncode == 0 or (result.returncode == 1 and missed)), output
+    heads = (f"{bench} typ vctrl={vctrl}:",) if vctrl is not None else (f"{bench} typ:",)
+    line = next((line for line in result.stdout.splitlines() if line.startswith(heads)), None)
+    assert line is not None, output
     return {name: float(value) for name, value in FIGURE.findall(line)}
 
 
 @pytest.fixture(scope="module")
 def ours(corner_deck, tmp_path_factory):
-    runs = [Run("amplitude", "typ", (("vctrl", 0.0),)), Run("iq", "typ", (("vctrl", 0.0),)),
-            Run("amplitude", "typ", (("vctrl", 0.0), ("max_step", 1e-12)))]
+    runs = [Run("amplitude", "typ", (("vctrl", 0.0),)), Run("amplitude", "typ", (("vctrl", 0.0), ("max_step", 1e-12)))]
     build = tmp_path_factory.mktemp("bench")
     (build.parent / "netlist").mkdir(exist_ok=True)
     (build.parent / "netlist" / "typ.spice").write_text(corner_deck.read_text())
@@ -51,8 +62,9 @@ def ours(corner_deck, tmp_path_factory):
 
 # SECOND SIMULATION
 def test_frequency_against_signoff(ours):
-    theirs = signoff_figures("iq", 0.0)
-    assert ours[("iq", None)]["f_ghz"] == pytest.approx(theirs["f_ghz"], rel=0.005)
+    # signoff's tune deck starts at VCTRL 0 V from the same operating point as our amplitude run
+    theirs = signoff_figures("tune")
+    assert ours[("amplitude", None)]["f_ghz"] == pytest.approx(theirs["f_vctrl0_ghz"], rel=0.005)
 
 
 def test_amplitude_against_signoff(ours):
