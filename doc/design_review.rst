@@ -137,9 +137,12 @@ micqo architecture carries every fix. No limit was eased.
        cycle counts, and its run time is recorded. The trnoise run is a CI
        step of its own, and the whole CI run is measured on two cores
        (``taskset -c 0,1``) from a cold install.
-     - Partly. The run times of the layout, extraction and signoff run are
-       recorded in the benchmark report. The 2-core measurement of the whole
-       QVCO flow is not covered yet.
+     - Not met yet. Every QVCO transient is set by cycle counts (100, and
+       660 for the ramp, at most 158 ns) with a 2 ps largest step. The whole
+       CI on a clean clone under ``taskset -c 0,1`` took 3680 s with the
+       schematic benches, over the 60 minutes; 98 transients of 38 s each
+       on one core, 70 of them the Monte Carlo and lock mode iq runs
+       (doc/benchmarks.md). It stays in ``signoff/pending``.
    * - DR-8
      - The plan dropped the tail source only so that halving the core
        emitters would fail the amplitude row, and even then the voltage-biased

@@ -17,4 +17,28 @@ The sizing tests start a short search from the committed design, twice, and size
 
 On commit 160844a, before the sizer, the whole of `.ci/run` took 127 s under the same conditions, of which 38 s were the install and the build.
 
-The QVCO benches, the Monte Carlo and the trnoise comparison are not built yet, so the budgets of the micqo architecture (60 minutes for CI on 2 cores, at most 200 ns per transient) are not measured yet.
+
+## QVCO schematic benches
+
+The whole of `.ci/run` ran on a clean clone of commit 5eb1ec1 under `taskset -c 0,1` on an 8-core machine, with an empty HOME. Other runs of ours used cores 2 to 7 meanwhile.
+
+| step | time (s) |
+| --- | --- |
+| install and build (`make venv`, `make views layout extract`, the sizing included) | 655 |
+| tests (`make test`: layout check, netlists, 544 tests and one listed miss) | 390 |
+| signoff spec check, schematic rows at every corner | 2338 |
+| signoff faults check (five faults, reusing the spec check's clean run) | 287 |
+| whole CI, `ci: signoff exit 0 after 3680 s`, SIGNOFF OPEN | 3680 (1:01:19 wall clock by /usr/bin/time) |
+
+The whole CI is over the 60 minutes that the requirements allow, and stays in `signoff/pending` (`micqo:ci_time`).
+
+| figure | count or time |
+| --- | --- |
+| transients in one signoff run, schematic rows | 98: tune 3 runs of 2 transients, amplitude 6, vce 6, iq 77 (7 for the quadrature row, 40 Monte Carlo samples, 30 for the lock mode row), sweep 3 of 660 cycles |
+| transients under the planted design faults | 12: the amplitude row's 6 and the tuning row's 3 runs of 2 |
+| one 100-cycle transient (24 ns, 2 ps largest step) of the qvco schematic, alone on one core | 38 s (amplitude deck, typ, VCTRL 0 V, `taskset -c 7`) |
+| the same 100 cycles inside a pool of eight runs on eight cores | 45 to 65 s |
+| one 660-cycle sweep in such a pool | 390 to 490 s |
+| signoff's spec check on eight cores, not pinned | 819 s |
+
+The iq runs dominate: the Monte Carlo row's 40 samples and the lock mode row's 30 runs are 70 of the 98 transients.
