@@ -142,7 +142,8 @@ micqo architecture carries every fix. No limit was eased.
        CI on a clean clone under ``taskset -c 0,1`` took 3680 s with the
        schematic benches, over the 60 minutes; 98 transients of 38 s each
        on one core, 70 of them the Monte Carlo and lock mode iq runs
-       (doc/benchmarks.md). It stays in ``signoff/pending``.
+       (doc/benchmarks.md). The locked pending list takes no new project
+       key, so the overrun stands in the benchmark report.
    * - DR-8
      - The plan dropped the tail source only so that halving the core
        emitters would fail the amplitude row, and even then the voltage-biased

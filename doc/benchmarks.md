@@ -30,7 +30,7 @@ The whole of `.ci/run` ran on a clean clone of commit 5eb1ec1 under `taskset -c 
 | signoff faults check (five faults, reusing the spec check's clean run) | 287 |
 | whole CI, `ci: signoff exit 0 after 3680 s`, SIGNOFF OPEN | 3680 (1:01:19 wall clock by /usr/bin/time) |
 
-The whole CI is over the 60 minutes that the requirements allow, and stays in `signoff/pending` (`micqo:ci_time`).
+The whole CI is over the 60 minutes that the requirements allow. The locked pending list takes no new project key, so the overrun stands here and in the review (DR-7), not in `signoff/pending`.
 
 | figure | count or time |
 | --- | --- |
