@@ -169,13 +169,6 @@ class Kit:
             raise TableError(f"{self.path}: mirror {scale} at {corner} has no {key}; run micqo characterise")
         return entry[key]
 
-    def mirror_admittance_frequency(self):
-        """Frequency at which the table gives the outputs' drain admittance, in Hz."""
-        try:
-            return self.data["mirror"]["admittance_frequency_hz"]
-        except KeyError:
-            raise TableError(f"{self.path}: the mirror table has no admittance frequency") from None
-
     def mirror_floor(self):
         """Lowest tail voltage of the mirror table, in V."""
         return self.data["mirror"]["v_tail_v"][0]
