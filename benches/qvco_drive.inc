@@ -4,7 +4,7 @@
 * VCTRL holds vctrl for settle_cycles and then ramps by ramp_span until the end of the run.
 * detune_ff, when a run sets it, adds that capacitance on each node of tank I (negative: of tank Q), for
 * the lock-range fit of micqo winner; every bench deck runs with 0. max_step is the transient's largest
-* step, 2 ps, which the time-step test halves.
+* step, 5 ps from the time-step study (doc/benches.md), which the time-step test halves.
 * start_deg is where the Q kick falls in a period of the nominal frequency after the I kick; 0 is an
 * in-phase start, both kicks together, the Q kick 10 % smaller so that the symmetry is not exact.
 .include $ROOT/models/qvco_bench.spice
@@ -33,5 +33,5 @@ Cdetune_qn qn 0 {max(-detune_ff, 0) * 1f + 1a}
 Ikick_i in ip pulse(0 {kick} {kick_at} 10p 10p 20p 1)
 Ikick_q qn qp pulse(0 {q_kick} {kick_at+q_delay} 10p 10p 20p 1)
 .option method=trap
-.param max_step=2p
+.param max_step=5p
 .tran {max_step} {cycles/f_nominal} 0 {max_step}

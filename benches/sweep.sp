@@ -3,13 +3,14 @@
 .param vctrl=0
 .param start_deg=90
 .param vdd_start={vdd}
-.param settle_cycles=60
-.param cycles=660
+.param settle_cycles=110
+.param cycles=710
 .param ramp_span=1.2
 .include $ROOT/benches/qvco_drive.inc
 
 .control
 set noaskquit
+save v(ip) v(in) v(qp) v(qn) v(vctrl)
 run
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)

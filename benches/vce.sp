@@ -4,14 +4,16 @@
 .param vctrl=0
 .param start_deg=90
 .param vdd_start=0
-.param cycles=100
-.param settle_cycles=60
+.param cycles=113
+.param settle_cycles=73
 .param ramp_span=0
 .include $ROOT/benches/qvco_drive.inc
 
 .control
 set noaskquit
-save all @q.xdut.xcore_i.xqp0.qnpn13g2[ic] @q.xdut.xcore_i.xqn0.qnpn13g2[ic] @q.xdut.xcore_q.xqp0.qnpn13g2[ic] @q.xdut.xcore_q.xqn0.qnpn13g2[ic]
+save v(ip) v(in) v(qp) v(qn) v(vctrl) v(stripes)
++ v(xdut.xcore_i.ce) v(xdut.xcore_i.bp) v(xdut.xcore_i.bn) v(xdut.xcore_q.ce) v(xdut.xcore_q.bp) v(xdut.xcore_q.bn)
++ @q.xdut.xcore_i.xqp0.qnpn13g2[ic] @q.xdut.xcore_i.xqn0.qnpn13g2[ic] @q.xdut.xcore_q.xqp0.qnpn13g2[ic] @q.xdut.xcore_q.xqn0.qnpn13g2[ic]
 run
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)

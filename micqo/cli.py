@@ -14,6 +14,7 @@ from micqo.netlist import NetlistError
 from micqo.schematic import SchematicError
 from micqo.coupling import CouplingError
 from micqo.bench.run import BenchError
+from micqo.bench.study import StudyError
 from micqo.bench.winner import WinnerError
 from micqo.kit import KitError, kit_root
 from micqo.layout.check import LayoutError
@@ -67,12 +68,14 @@ def _model(args):
 def _netlist(args):
     from micqo.characterise.spice import corners as locked_corners
     from micqo.kit import ngspice_models
-    from micqo.netlist import bench_include, schematic_texts, write_bench_include, write_corner_decks, write_texts
+    from micqo.netlist import (bench_include, qvco_texts, schematic_texts, write_bench_include, write_corner_decks,
+                               write_texts)
 
     coils, data = load(Path(args.design))
     # everything is made before anything is written, so that bad input leaves no netlist behind
     texts = schematic_texts(coils, data, args.design)
     include = bench_include(coils, data, Path(args.design).name)
+    study = {"vco_core": qvco_texts(data, merge=True)["vco_core"]} if args.corners else None
     for path in write_texts(texts, Path(args.out)):
         print(f"wrote {path}")
     print(f"wrote {write_bench_include(include, Path(args.bench))}")
@@ -81,8 +84,14 @@ def _netlist(args):
         unknown = [name for name in args.corners if name not in known]
         if unknown:
             raise DesignError(f"no locked corner {', '.join(unknown)}; the specification has {', '.join(known)}")
-        for path in write_corner_decks([known[name] for name in args.corners], BUILD / "netlist",
-                                       ngspice_models(), Path(args.out), Path("models/coils.spice")):
+        chosen = [known[name] for name in args.corners]
+        for path in write_corner_decks(chosen, BUILD / "netlist", ngspice_models(), Path(args.out),
+                                       Path("models/coils.spice")):
+            print(f"wrote {path}")
+        merged = BUILD / "netlist" / "merged"
+        written = write_texts(study, merged)
+        for path in written + write_corner_decks(chosen, merged, ngspice_models(), Path(args.out),
+                                                 Path("models/coils.spice"), {"vco_core": written[0]}):
             print(f"wrote {path}")
 
 
@@ -123,6 +132,57 @@ def _winner(args):
               "tank_shift_hz_per_ff": fit.tank_shift, "frequency_off": off}
     (out / "winner.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"wrote {out / 'winner.json'}")
+
+
+def _study(args):
+    import json
+
+    from micqo.bench import study
+    from micqo.bench.run import run_all
+
+    out = BUILD / "study"
+    record = {}
+    if args.study == "step":
+        steps = [value * 1e-12 for value in args.steps]
+        results = run_all(study.step_runs(steps, args.corners), out, args.jobs)
+        figures = {(result.run.corner, result.run.value("vctrl"), result.run.value("max_step")):
+                   study.from_wave(study.wave_of(result.folder)) for result in results}
+        pairs = {((corner, vctrl), step): (figures[(corner, vctrl, step)], figures[(corner, vctrl, step / 2)])
+                 for corner, vctrl, step in figures if (corner, vctrl, step / 2) in figures and step in steps}
+        print("| corner | VCTRL (V) | step (ps) | f against half the step (%) | amplitude (%) | error (deg) | s |")
+        print("| --- | --- | --- | --- | --- | --- | --- |")
+        seconds = {(r.run.corner, r.run.value("vctrl"), r.run.value("max_step")): r.seconds for r in results}
+        for ((corner, vctrl), step), (coarse, fine) in sorted(pairs.items()):
+            print(f"| {corner} | {vctrl:g} | {step * 1e12:g} | {(coarse.frequency / fine.frequency - 1) * 100:+.4f} | "
+                  f"{(coarse.amplitude / fine.amplitude - 1) * 100:+.3f} | {coarse.error - fine.error:+.4f} | "
+                  f"{seconds[(corner, vctrl, step)]:.1f} |")
+            record[f"{corner} {vctrl:g} {step * 1e12:g}"] = [coarse.__dict__, fine.__dict__]
+        chosen = study.chosen_step(pairs)
+        print(f"largest step within tolerance against half of it: {chosen * 1e12:g} ps")
+        record["chosen_ps"] = chosen * 1e12
+    else:
+        runs = study.settling_runs(args.corners, args.starts, args.cycles, args.samples, args.sample_vctrl)
+        results = run_all(runs, out, args.jobs)
+        print("| bench | corner | VCTRL (V) | start (deg) | sample | window | frequency | amplitude | error | all | s |")
+        print("| --- " * 11 + "|")
+        longest = {}
+        for result in results:
+            wave = study.wave_of(result.folder)
+            time, vi, vq = wave["time"], wave["vi"], wave["vq"]
+            for window in study.WINDOWS:
+                cycles = [study.settling_cycles(time, vi, vq, window, (name,)) for name in study.FIGURES]
+                every = study.settling_cycles(time, vi, vq, window)
+                longest.setdefault(window, []).append(every)
+                start = result.run.value("start_deg", 90 if result.run.bench == "iq" else "supply step")
+                print(f"| {result.run.bench} | {result.run.corner} | {result.run.value('vctrl'):g} | {start} | "
+                      f"{result.run.seed or ''} | {window} | " + " | ".join(f"{value:.0f}" for value in cycles)
+                      + f" | {every:.0f} | {result.seconds:.0f} |")
+                record[f"{result.run.label} {result.run.bench} {window}"] = cycles + [every]
+        for window, values in sorted(longest.items()):
+            print(f"window {window}: longest settling {max(values):.0f} cycles, deck length with "
+                  f"{study.MARGIN * 100:.0f} % margin {study.deck_cycles(values)} cycles")
+    (out / f"{args.study}.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"wrote {out / f'{args.study}.json'}")
 
 
 def _layout(args):
@@ -234,6 +294,22 @@ def main(argv=None):
     winner.add_argument("--jobs", type=int, help="largest number of ngspice runs at once (default: the cores)")
     winner.set_defaults(run=_winner)
 
+    study = commands.add_parser("study", help="time-step and settling studies of the QVCO decks")
+    study.add_argument("study", choices=["step", "settle"])
+    study.add_argument("--corners", type=lambda text: [name for name in text.split(",") if name],
+                       default=["typ", "fast", "slow"])
+    study.add_argument("--steps", type=lambda text: [float(value) for value in text.split(",")],
+                       default=[4.0, 5.0, 6.0], help="candidate largest steps, ps")
+    study.add_argument("--starts", type=lambda text: [float(value) for value in text.split(",")],
+                       default=[90.0, 0.0, 45.0, 135.0, 225.0, 315.0], help="start phases of the Q kick, degrees")
+    study.add_argument("--cycles", type=int, default=250, help="length of the settling runs")
+    study.add_argument("--samples", type=lambda text: [int(value) for value in text.split(",")], default=[],
+                       help="mismatch samples (signoff's seeds) to run at typ as well")
+    study.add_argument("--sample-vctrl", type=lambda text: [float(value) for value in text.split(",")],
+                       default=[0.6, 0.9])
+    study.add_argument("--jobs", type=int, help="largest number of ngspice runs at once (default: the cores)")
+    study.set_defaults(run=_study)
+
     for name, run, text in (("layout", _layout, "draw the layouts into build/gds"),
                             ("extract", _extract, "extract the layouts into build/extracted")):
         command = commands.add_parser(name, help=text)
@@ -259,7 +335,7 @@ def main(argv=None):
         return args.run(args) or 0
     except (DesignError, GeometryError, KitError, ExtractionError, SizingError, LayoutError, NeumannError,
             SimulationError, TableError, NetlistError, SchematicError, CouplingError,
-            BenchError, WinnerError) as error:
+            BenchError, WinnerError, StudyError) as error:
         print(f"micqo: {error}", file=sys.stderr)
         return 2
 

@@ -34,9 +34,21 @@ def coil_texts(coils, design_path):
 
 
 # CORE AND TOP
-def qvco_texts(data, kit=None, python=HDL_PYTHON):
-    """vco_core and qvco subcircuits from the Hdl21 generators, by cell name."""
+MERGED_NOTE = ("* Study view: each varactor bank is one instance with m. It is exact only without mismatch, because "
+               "the kit draws\n* a device's w and l mismatch once, unscaled by m. Never signed off.\n")
+
+
+def merged(sizes):
+    """Drawn sizes with each varactor bank as one instance of m devices."""
+    varactor = sizes["varactor"]
+    return {**sizes, "varactor": {**varactor, "instances": 1, "m": varactor["instances"] * varactor["m"]}}
+
+
+def qvco_texts(data, kit=None, python=HDL_PYTHON, merge=False):
+    """vco_core and qvco subcircuits from the Hdl21 generators, by cell name; merge writes the study view."""
     sizes = drawn(data, kit or load_kit())
+    if merge:
+        sizes = merged(sizes)
     if not Path(python).is_file():
         raise NetlistError(f"no Hdl21 environment at {python}: run make venv-hdl")
     with tempfile.TemporaryDirectory(prefix="micqo-hdl") as folder:
@@ -53,7 +65,7 @@ def qvco_texts(data, kit=None, python=HDL_PYTHON):
             if not path.is_file():
                 raise NetlistError(f"the Hdl21 generator wrote no {name}.spice")
             header = (f"* {name} schematic, written by micqo netlist through the Hdl21 generator hdl/qvco.py from "
-                      "the design file; not edited by hand\n")
+                      "the design file; not edited by hand\n") + (MERGED_NOTE if merge else "")
             texts[name] = header + path.read_text()
     return texts
 
@@ -118,14 +130,16 @@ def corner_header(corner, models):
     ])
 
 
-def write_corner_decks(corners, folder: Path, models, cells: Path, library: Path):
-    """build/netlist/CORNER.spice: the corner's models, the coil library and every cell's schematic."""
+def write_corner_decks(corners, folder: Path, models, cells: Path, library: Path, replaced=None):
+    """build/netlist/CORNER.spice: the corner's models, the coil library and every cell's schematic;
+    replaced maps a cell to another file of it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    replaced = replaced or {}
     written = []
     for corner in corners:
         lines = [corner_header(corner, models).rstrip(), f".include {Path(library).resolve()}"]
-        lines += [f".include {(Path(cells) / f'{name}.spice').resolve()}"
+        lines += [f".include {Path(replaced.get(name, Path(cells) / f'{name}.spice')).resolve()}"
                   for name in ("tank_coil", "couple_coil", *CELLS)]
         path = folder / f"{corner.name}.spice"
         path.write_text("\n".join(lines) + "\n")

@@ -1,20 +1,18 @@
-"""micqo bench against signoff's own run of the same decks, and the time-step independence of the transients.
-
-Both run the QVCO schematic at typ, VCTRL 0 V. These are the slow tests of the benches (about two minutes
-on two cores); they need build/netlist from make netlist, which make test runs first.
-"""
-
 import re
+import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from micqo.bench.measure import read_wave, tank
-from micqo.bench.run import Run, run_all
+from micqo.bench import figures as bench_figures
+from micqo.bench import study
+from micqo.bench.run import BenchError, Run, run_all, simulate, workers
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
+STEP = 5e-12  # s, the decks' largest step (benches/qvco_drive.inc)
 
 
 @pytest.fixture(scope="module")
@@ -45,37 +43,116 @@ def signoff_figures(bench, vctrl=None):
     return {name: float(value) for name, value in FIGURE.findall(line)}
 
 
+def scratch_project(folder: Path, corner_deck: Path, options=True, save=True, drop=None):
+    """A project tree holding the QVCO decks and their includes; without options signoff's [spice] options
+    are left out, without save each deck's save list, and drop takes one vector out of the iq deck's list."""
+    (folder / "benches").mkdir(parents=True)
+    (folder / "models").mkdir()
+    (folder / "signoff").mkdir()
+    (folder / "build" / "netlist").mkdir(parents=True)
+    for deck in (ROOT / "benches").glob("*"):
+        text = deck.read_text()
+        if not save:
+            text = "\n".join(line for line in text.splitlines() if not line.startswith(("save ", "+ ")))
+        if drop and deck.name == "iq.sp":
+            text = "\n".join(line.replace(f" {drop}", "") if line.startswith("save ") else line
+                             for line in text.splitlines())
+        (folder / "benches" / deck.name).write_text(text)
+    shutil.copy(ROOT / "models" / "qvco_bench.spice", folder / "models")
+    config = (ROOT / "signoff" / "qvco.toml").read_text()
+    if not options:
+        config = re.sub(r'(?m)^options = ".*"\n', "", config)
+    (folder / "signoff" / "qvco.toml").write_text(config)
+    shutil.copy(corner_deck, folder / "build" / "netlist")
+    merged = ROOT / "build" / "netlist" / "merged"
+    if merged.is_dir():
+        shutil.copytree(merged, folder / "build" / "netlist" / "merged")
+    return folder
+
+
+def printed(result):
+    return bench_figures.lines(result.figures)
+
+
 @pytest.fixture(scope="module")
 def ours(corner_deck, tmp_path_factory):
-    runs = [Run("amplitude", "typ", (("vctrl", 0.0),)), Run("amplitude", "typ", (("vctrl", 0.0), ("max_step", 1e-12)))]
-    build = tmp_path_factory.mktemp("bench")
-    (build.parent / "netlist").mkdir(exist_ok=True)
-    (build.parent / "netlist" / "typ.spice").write_text(corner_deck.read_text())
-    results = run_all(runs, build, jobs=2, progress=None)
-    figures = {}
-    for result in results:
-        wave = read_wave(result.folder / "wave.txt")
-        own = dict(result.figures, f_ghz=tank(wave["time"], wave["vi"]).frequency / 1e9)
-        figures[(result.run.bench, result.run.value("max_step"))] = own
-    return figures
+    """Our runs at typ, VCTRL 0 V, by what they differ in."""
+    plain = scratch_project(tmp_path_factory.mktemp("plain"), corner_deck, options=False, save=False)
+    project = scratch_project(tmp_path_factory.mktemp("project"), corner_deck)
+    at = (("vctrl", 0.0),)
+    cases = {
+        "as signed off": (project, Run("amplitude", "typ", at)),
+        "plain": (plain, Run("amplitude", "typ", at)),
+        "merged": (project, Run("amplitude", "typ", at, view="merged")),
+        "step": (project, Run("iq", "typ", at)),
+        "half step": (project, Run("iq", "typ", at + (("max_step", STEP / 2),))),
+    }
+    def one(name):
+        root, run = cases[name]
+        return run_all([run], root / "build" / name.replace(" ", "_"), jobs=1, root=root, progress=None)[0]
+
+    with ThreadPoolExecutor(max_workers=workers(len(cases))) as pool:
+        return dict(zip(cases, pool.map(one, cases)))
+
+
+# SOLVER AND SAVE LIST
+def test_klu_and_save_list_change_no_printed_figure(ours):
+    assert "klu" in (ROOT / "signoff" / "qvco.toml").read_text()
+    assert printed(ours["as signed off"]) == printed(ours["plain"])
+
+
+def test_klu_reaches_our_runs(ours):
+    assert "\n.option klu\n" in (ours["as signed off"].folder / "run.sp").read_text()
+    assert ".option klu" not in (ours["plain"].folder / "run.sp").read_text()
+
+
+def test_missing_saved_vector_names_it(corner_deck, tmp_path):
+    project = scratch_project(tmp_path / "project", corner_deck, drop="v(qn)")
+    run = Run("iq", "typ", (("cycles", 20), ("settle_cycles", 10)))
+    with pytest.raises(BenchError, match=r"vector qn is not available"):
+        simulate(run, project / "build" / "bench", project)
+
+
+# STUDY VIEW
+def test_merged_view_holds_the_drawn_figures(ours):
+    assert printed(ours["merged"]) == printed(ours["as signed off"])
+
+
+def test_merged_view_is_labelled_and_merged():
+    text = (ROOT / "build" / "netlist" / "merged" / "vco_core.spice").read_text()
+    assert "exact only without mismatch" in text
+    assert "m='11'" in text and "xvarp1" not in text
+    assert "m='11'" not in (ROOT / "netlists" / "vco_core.spice").read_text()
+
+
+def test_merged_view_runs_no_mismatch_sample(tmp_path):
+    with pytest.raises(BenchError, match="only without mismatch"):
+        simulate(Run("iq", "typ", (), seed=3, view="merged"), tmp_path / "bench")
+
+
+def test_signoff_never_reads_the_merged_view():
+    assert "merged" not in (ROOT / "signoff" / "qvco.toml").read_text()
 
 
 # SECOND SIMULATION
 def test_frequency_against_signoff(ours):
     # signoff's tune deck starts at VCTRL 0 V from the same operating point as our amplitude run
     theirs = signoff_figures("tune")
-    assert ours[("amplitude", None)]["f_ghz"] == pytest.approx(theirs["f_vctrl0_ghz"], rel=0.005)
+    wave = study.wave_of(ours["as signed off"].folder)
+    assert study.from_wave(wave).frequency / 1e9 == pytest.approx(theirs["f_vctrl0_ghz"], rel=0.005)
 
 
 def test_amplitude_against_signoff(ours):
     theirs = signoff_figures("amplitude", 0.0)
-    assert ours[("amplitude", None)]["vdiff_pk"] == pytest.approx(theirs["vdiff_pk"], rel=0.03)
+    assert ours["as signed off"].figures["vdiff_pk"] == pytest.approx(theirs["vdiff_pk"], rel=0.03)
 
 
 # TIME STEP
-def test_amplitude_at_half_the_step(ours):
-    assert ours[("amplitude", 1e-12)]["vdiff_pk"] == pytest.approx(ours[("amplitude", None)]["vdiff_pk"], rel=0.02)
+def test_deck_step_is_the_studied_step():
+    assert ".param max_step=5p" in (ROOT / "benches" / "qvco_drive.inc").read_text()
 
 
-def test_frequency_at_half_the_step(ours):
-    assert ours[("amplitude", 1e-12)]["f_ghz"] == pytest.approx(ours[("amplitude", None)]["f_ghz"], rel=0.003)
+def test_figures_at_half_the_step(ours):
+    coarse = study.from_wave(study.wave_of(ours["step"].folder))
+    fine = study.from_wave(study.wave_of(ours["half step"].folder))
+    assert max(study.deviation(coarse, fine)) <= 1

@@ -1,14 +1,8 @@
-"""micqo bench: the QVCO decks of benches/ on the corner decks of micqo netlist, with ngspice.
-
-Each run is one deck at one corner and one set of parameters, in its own folder under build/bench, one
-ngspice thread each, in a pool no larger than the cores. We print the figures as a table and judge
-nothing: the verdict is signoff's.
-"""
-
 import os
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -18,7 +12,12 @@ from micqo.bench.measure import WaveError
 from micqo.characterise.spice import spiceinit
 
 ROOT = Path(__file__).resolve().parents[2]
-ERRORS = ("Error", "error:", "singular matrix", "Timestep too small", "coupling to non-existent")
+CONFIG = ROOT / "signoff" / "qvco.toml"
+ERRORS = ("is not available or has zero length", "Error", "error:", "singular matrix", "Timestep too small",
+          "coupling to non-existent")
+RECOVERABLE = "Warning: singular matrix"
+GMIN_DONE = "Dynamic gmin stepping completed"
+GMIN_FAILED = "gmin stepping failed"
 VCTRL_ENDS = (0.0, 1.2)
 VCTRL_ROW = (0.0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.2)  # the locked quadrature row
 STARTS = (0, 45, 135, 225, 315)  # degrees of the Q kick after the I kick; 0 is the in-phase start
@@ -33,11 +32,14 @@ class Run:
     bench: str
     corner: str
     parameters: tuple = ()  # (name, value) pairs appended as .param lines
+    seed: int = None  # a mismatch sample, drawn as signoff draws it
+    view: str = "drawn"  # or "merged", the study view with each varactor bank as one instance
 
     @property
     def label(self):
         parts = [self.corner] + [f"{name}_{value:g}" for name, value in self.parameters]
-        return "_".join(parts)
+        parts += [f"sample_{self.seed}"] if self.seed is not None else []
+        return "_".join(parts + ([self.view] if self.view != "drawn" else []))
 
     def value(self, name, default=None):
         return dict(self.parameters).get(name, default)
@@ -69,18 +71,79 @@ def plan(corners, short=True):
     return runs
 
 
-def deck_text(run: Run, header: Path, root: Path = ROOT):
-    """The corner deck's lines, the bench deck, and the run's parameters last."""
+def spice_options(config: Path = CONFIG):
+    """signoff's [spice] options, so that our runs solve as its runs do."""
+    if not config.is_file():
+        raise BenchError(f"no signoff configuration {config}")
+    try:
+        options = tomllib.loads(config.read_text()).get("spice", {}).get("options", "")
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{config} is not readable TOML ({error})") from None
+    if not isinstance(options, str):
+        raise BenchError(f"[spice] options in {config} is not a string")
+    return options.strip()
+
+
+def mismatch_header(text, seed):
+    """A corner deck with the kit's mismatch sections of its model libraries, and the sample's seed."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise BenchError(f"a mismatch sample needs a whole seed of at least 1, not {seed!r}")
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".lib" and len(words) == 3:
+            line = f"{line}_mismatch"
+        lines.append(line)
+    if not any(line.endswith("_mismatch") for line in lines):
+        raise BenchError("the corner deck loads no model section to draw mismatch from")
+    return "\n".join(lines + [f".option seed={seed}"])
+
+
+def deck_text(run: Run, header: Path, root: Path = ROOT, options=None):
+    """The corner deck's lines, signoff's options, the bench deck, and the run's parameters last."""
+    options = spice_options(root / "signoff" / "qvco.toml") if options is None else options
     if not header.is_file():
         raise BenchError(f"no corner deck {header}: run micqo netlist qvco --corners {run.corner}")
+    corner = header.read_text().rstrip()
+    if run.seed is not None:
+        corner = mismatch_header(corner, run.seed)
     deck = root / "benches" / f"{run.bench}.sp"
     if not deck.is_file():
         raise BenchError(f"no bench deck {deck}")
     lines = deck.read_text().splitlines()
     title, rest = lines[0], lines[1:]
-    text = [title, header.read_text().rstrip(), *rest]
+    text = [title, corner, *([f".option {options}"] if options else []), *rest]
     text += [f".param {name}={value:g}" for name, value in run.parameters]
     return "\n".join(text) + "\n.end\n"
+
+
+def log_error(log):
+    """The first line of an ngspice log that voids the run, or None.
+
+    With KLU the operating point at the slow corner can meet a singular matrix, and ngspice's dynamic gmin
+    stepping then finds it. We accept that recovery when every such warning has its completed stepping and
+    none failed; the log holds stdout before stderr, so we count rather than rely on the order.
+    """
+    lines = log.splitlines()
+    warnings = [line.strip() for line in lines if RECOVERABLE in line]
+    recovered = sum(GMIN_DONE in line for line in lines)
+    if warnings and (recovered < len(warnings) or any(GMIN_FAILED in line for line in lines)):
+        return warnings[0]
+    for line in lines:
+        if RECOVERABLE not in line and any(marker in line for marker in ERRORS):
+            return line.strip()
+    return None
+
+
+def corner_deck(run: Run, build: Path):
+    """The corner deck of the run's netlist view, beside build."""
+    if run.view == "drawn":
+        return build.parent / "netlist" / f"{run.corner}.spice"
+    if run.view != "merged":
+        raise BenchError(f"no netlist view {run.view!r}; the views are drawn and merged")
+    if run.seed is not None:
+        raise BenchError("the merged view is exact only without mismatch, so it runs no mismatch sample")
+    return build.parent / "netlist" / "merged" / f"{run.corner}.spice"
 
 
 def simulate(run: Run, build: Path, root: Path = ROOT):
@@ -89,7 +152,7 @@ def simulate(run: Run, build: Path, root: Path = ROOT):
     for stale in folder.glob("wave*.txt"):
         stale.unlink()
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(deck_text(run, build.parent / "netlist" / f"{run.corner}.spice", root))
+    (folder / "run.sp").write_text(deck_text(run, corner_deck(run, build), root))
     start = time.monotonic()
     environment = {**os.environ, "ROOT": str(root)}  # the decks' includes name $ROOT, as under signoff
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
@@ -98,9 +161,9 @@ def simulate(run: Run, build: Path, root: Path = ROOT):
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {folder / 'run.sp'} (exit {result.returncode}); see run.log")
-    for marker in ERRORS:
-        if marker in log:
-            raise BenchError(f"ngspice reported '{marker}' on {folder / 'run.sp'}; see run.log")
+    problem = log_error(log)
+    if problem:
+        raise BenchError(f"ngspice reported '{problem}' on {folder / 'run.sp'}; see run.log")
     try:
         figures = bench_figures.BENCHES[run.bench](folder)
     except WaveError as error:

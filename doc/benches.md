@@ -44,7 +44,7 @@ Resistor lengths and MIM sides come from the kit tables' sheet, head and width f
 
 ## Benches
 
-Every QVCO deck includes `benches/qvco_drive.inc`: the DUT as XDUT, the supply, the bench's own reference current into IREF from a separate 1.2 V source, VCTRL, 30 fF on each tank node, and two start-up kicks of 4 fC (a 200 uA, 20 ps pulse across each tank, the Q kick a chosen share of a period after the I kick). Through it the deck includes `models/qvco_bench.spice`, written by `micqo netlist`: the reference current, the stripes of one core HBT instance, and the K lines between the three placed coils. The decks write their waveforms with `wrdata`, and `micqo.bench.figures` measures them after each run (signoff's `post`). Transient lengths are cycle counts of the nominal 4.17 GHz: 100 cycles (24 ns) for the settled benches, read over the last 40 whole periods, and 660 for the ramp. The largest step is 2 ps.
+Every QVCO deck includes `benches/qvco_drive.inc`: the DUT as XDUT, the supply, the bench's own reference current into IREF from a separate 1.2 V source, VCTRL, 30 fF on each tank node, and two start-up kicks of 4 fC (a 200 uA, 20 ps pulse across each tank, the Q kick a chosen share of a period after the I kick). Through it the deck includes `models/qvco_bench.spice`, written by `micqo netlist`: the reference current, the stripes of one core HBT instance, and the K lines between the three placed coils. Each deck saves only the vectors it reads and writes them with `wrdata`, and `micqo.bench.figures` measures them after each run (signoff's `post`). Transient lengths are cycle counts of the nominal 4.17 GHz, set from the settling study below: 207 cycles for iq, 93 for tune and amplitude, 113 for vce from the supply step, each read over its last 40 whole periods, and 710 for the sweep. The largest step is 5 ps, and ngspice solves with KLU.
 
 | bench | runs | figures |
 | --- | --- | --- |
@@ -52,7 +52,7 @@ Every QVCO deck includes `benches/qvco_drive.inc`: the DUT as XDUT, the supply, 
 | amplitude | one VCTRL, from the operating point | vdiff_pk, the smaller of the I and Q mean per-cycle differential peaks |
 | vce | one VCTRL, from a 100 ps supply step with the operating point at 0 V | peak_v over the whole run, and the stress figures of the own rows |
 | iq | one VCTRL and one start phase, from the operating point | error_deg, sense (+1: Q lags I), f_ghz |
-| sweep | VCTRL held at 0 V for 60 cycles, then ramped to 1.2 V over 600 | error_deg, the largest over every 8 cycles of the ramp |
+| sweep | VCTRL held at 0 V for 110 cycles, then ramped to 1.2 V over 600 | error_deg, the largest over every 8 cycles of the ramp |
 
 A tank whose mean peak over the settled periods is under 50 mV has not started; one whose per-cycle peaks spread by more than 5 % of their mean has not settled (it decays or squegs, DR-1). Either prints amplitude 0 and quadrature error 90 degrees, and frequency 0 at that end of the tune bench. A lock whose per-cycle phase swings by more than 5 degrees over the settled periods counts as lost, error 90. A waveform file that is missing or garbled fails the run.
 
@@ -67,6 +67,63 @@ A tank whose mean peak over the settled periods is under 50 mV has not started; 
 | collector_current | vce.ic_stripe_ma | 3 mA per stripe | The kit model's stated range (the micqo architecture, Benches); the core HBTs run far below their fT peak, so this row guards the emitter fault and start-up. |
 
 The stress rows read the vce run from the supply step, start-up included.
+
+## Transient cost
+
+The rfmode 1 varactors dominate each transient: their non-quasi-static card holds about 1,800 of the deck's 2,071 equations. We cut the cost with the solver, the step and the length of each deck, and left the circuit alone.
+
+### Solver and save list
+
+signoff's `[spice] options` select KLU, and `micqo bench` writes the same options into its decks, so both solve alike. Each deck saves only the vectors it reads. A deck whose save list lacks a vector fails its run with ngspice's message naming it.
+
+On the amplitude deck at typ, VCTRL 0 V, the printed figures with and without KLU and the save list are the same to the last digit (`tests/test_bench_schematic.py`). At the other corners and VCTRL ends, in a run of the amplitude deck with and without `.option klu` on the working tree of commit 8f0c2d1, KLU moved the amplitude by at most 0.011 % (typ, 1.2 V) and the quadrature error by at most 0.004 degrees. Those differences lie far inside the time-step tolerances below.
+
+With KLU the operating point at the slow corner meets a singular matrix at one varactor's or one base's node, and ngspice's dynamic gmin stepping then finds the same point. Our runner accepts that recovery when the log reports every stepping as completed, and signoff does not count it as an error either.
+
+### Time step
+
+`micqo study step` runs the iq deck at typ, fast and slow and both VCTRL ends at each candidate step and at half of it, and keeps the largest step whose figures agree with those at half of it within 0.1 % in frequency, 1 % in amplitude and 0.1 degree of quadrature error, with every smaller candidate passing too. The run on the working tree of commit 8f0c2d1 (iq deck of 207 cycles):
+
+| corner | VCTRL (V) | 4 ps: f, amplitude, error | 5 ps | 6 ps |
+| --- | --- | --- | --- | --- |
+| typ | 0 | -0.054 %, -0.09 %, +0.010 | -0.083 %, -0.15 %, +0.017 | -0.117 %, -0.22 %, +0.026 |
+| typ | 1.2 | -0.057 %, -0.10 %, +0.014 | -0.077 %, -0.16 %, +0.017 | -0.064 %, -0.13 %, +0.015 |
+| fast | 0 | -0.053 %, -0.13 %, +0.015 | -0.081 %, -0.22 %, +0.023 | -0.113 %, -0.33 %, +0.034 |
+| fast | 1.2 | -0.054 %, -0.18 %, +0.016 | -0.074 %, -0.21 %, +0.025 | -0.068 %, -0.18 %, +0.020 |
+| slow | 0 | -0.053 %, -0.07 %, +0.006 | -0.082 %, -0.10 %, +0.010 | -0.118 %, -0.16 %, +0.014 |
+| slow | 1.2 | -0.058 %, -0.07 %, +0.009 | -0.089 %, -0.11 %, +0.015 | -0.093 %, -0.11 %, +0.016 |
+
+The frequency binds. 6 ps misses at typ, fast and slow with VCTRL 0 V, so the decks take 5 ps, whose worst case is -0.089 % at slow, VCTRL 1.2 V. The frequency error falls with the square of the step, so at 5 ps the figures sit about 0.11 % under the converged frequency. The time-step test runs the iq deck at typ, VCTRL 0 V, at 5 and 2.5 ps and holds the same tolerances.
+
+### Deck lengths
+
+`micqo study settle --samples 23,19` runs 250-cycle transients at typ, fast and slow and both VCTRL ends: the iq deck from the bench's own start (90 degrees), from the in-phase start and from the four starts of the lock-mode row, the vce deck from its supply step, and the iq deck with the Monte Carlo samples 23 and 19 at typ, VCTRL 0.6 and 0.9 V (the two largest errors of the locked 40 samples at both points). For each run it reads the figures over a window of whole cycles ending at every cycle, and takes a figure as settled once every later window stays within a tenth of its tolerance (0.01 % in frequency, 0.1 % in amplitude, 0.01 degree of error) of the last window. A window of 40 cycles settles earliest: 10 and 20 cycles average too little of a slow ringing of the phase at the fast corner (largest settling 246 and 242 cycles), and 60 and 80 cycles reach 162 and 178.
+
+Settling in cycles of 4.17 GHz, 40-cycle window, run on the working tree of commit 8f0c2d1:
+
+| case | frequency | amplitude | error |
+| --- | --- | --- | --- |
+| iq from 90 degrees, worst of six corner and VCTRL cases | 61 (fast, 1.2 V) | 74 (fast, 1.2 V) | 138 (fast, 1.2 V) |
+| iq from the lock-mode row's starts, worst | 102 (slow, 0 V, 225) | 134 (fast, 1.2 V, 135) | 165 (fast, 1.2 V, 45) |
+| iq, Monte Carlo sample 23 at 0.6 and 0.9 V | 59, 69 | 63, 89 | 90, 121 |
+| iq, Monte Carlo sample 19 at 0.6 and 0.9 V | 58, 66 | 62, 86 | 88, 102 |
+| vce from the supply step, worst | 77 (fast, 1.2 V) | 90 (fast, 1.2 V) | 153 (fast, 1.2 V) |
+
+The slow part is the phase at the fast corner with VCTRL 1.2 V, which rings at about 20 cycles a period and decays over about 100 cycles; both the quadrature and the in-phase states settle within the run. Each deck takes the longest settling of the figures it prints, over the cases it runs, plus 25 %:
+
+| deck | figures it prints | longest settling (cycles) | length (cycles) |
+| --- | --- | --- | --- |
+| iq | error, sense, frequency | 165 | 207 |
+| tune | frequency, core current (settles with the amplitude) | 74 | 93 |
+| amplitude | amplitude | 74 | 93 |
+| vce | peak over the whole run, from the supply step | 90 (amplitude) | 113 |
+| sweep, before the ramp | error | 88 (fast, VCTRL 0 V, 90 degrees) | 110 |
+
+The sweep then ramps over 600 cycles as before. The ramp's rate is not part of the study. The iq deck is twice as long as before, because the 100 cycles that it ran did not settle the phase to 0.01 degree in 21 of its 40 cases.
+
+### Study view
+
+`micqo netlist --corners` also writes `build/netlist/merged/`, a vco_core with each varactor bank as one sg13_lv_nmos instance with m = 11, and a corner deck for each corner that includes it. It is exact only without mismatch, because the kit draws a device's w and l mismatch once, unscaled by m, so the runner refuses a mismatch sample on it and signoff never reads it. At typ, VCTRL 0 V, its amplitude deck prints the drawn netlist's figures to the last digit (`tests/test_bench_schematic.py`). `micqo winner` fits the lock range on it, and the start maps and the trnoise study will run on it too.
 
 ## Figures
 
