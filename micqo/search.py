@@ -2,6 +2,7 @@ import json
 import logging
 import math
 from dataclasses import asdict
+from functools import lru_cache
 from pathlib import Path
 
 from micqo.coil import model
@@ -45,17 +46,27 @@ def area(point: Point, kit: Kit, allowances):
 
 
 # COIL ROWS
+@lru_cache(maxsize=4096)
+def coil_q(geometry, frequency, temp):
+    """Q of the differential drive; the pattern search meets most coils again."""
+    return float(model.differential(geometry, frequency, temp)["q"])
+
+
+@lru_cache(maxsize=4096)
+def coil_self_resonance(geometry):
+    return model.self_resonance(geometry, points=240) or math.inf
+
+
 def coil_constraints(point: Point, evaluator: Evaluator):
     result = []
     for corner in evaluator.spec.corners:
         temp = evaluator.temp(corner)
-        tank = model.differential(point.tank, 4.17e9, temp)
-        couple = model.differential(point.couple, 8.34e9, temp)
-        result.append(Constraint("tank_coil_q", float(tank["q"]), COIL_ROWS["tank_coil_q"], "min", corner))
-        result.append(Constraint("couple_coil_q", float(couple["q"]), COIL_ROWS["couple_coil_q"], "min", corner))
+        result.append(Constraint("tank_coil_q", coil_q(point.tank, 4.17e9, temp), COIL_ROWS["tank_coil_q"], "min",
+                                 corner))
+        result.append(Constraint("couple_coil_q", coil_q(point.couple, 8.34e9, temp), COIL_ROWS["couple_coil_q"],
+                                 "min", corner))
     for name, geometry in (("tank_coil_srf", point.tank), ("couple_coil_srf", point.couple)):
-        srf = model.self_resonance(geometry, points=240) or math.inf
-        result.append(Constraint(name, srf, COIL_ROWS[name], "min", "typ", unit="Hz"))
+        result.append(Constraint(name, coil_self_resonance(geometry), COIL_ROWS[name], "min", "typ", unit="Hz"))
     return result
 
 
@@ -148,13 +159,13 @@ def search(spec: Specification, storage=None, trials=None, study_name=STUDY, bui
     settings = spec.search
     trials = int(trials or settings["trials"])
 
+    database = None
     if storage is None:
         folder = Path(build) / "size"
         folder.mkdir(parents=True, exist_ok=True)
         database = folder / f"{study_name}.db"
         if database.exists():
             database.unlink()  # a fresh study, so that the seed fixes the result
-        storage = f"sqlite:///{database}"
         load = False
     else:
         load = True  # workers on several machines share one study
@@ -162,6 +173,8 @@ def search(spec: Specification, storage=None, trials=None, study_name=STUDY, bui
     import warnings
     with warnings.catch_warnings():
         warnings.simplefilter("ignore")
+        if database is not None:
+            storage = fresh_sqlite(database)
         study = optuna.create_study(study_name=study_name, storage=storage, sampler=sampler, direction="minimize",
                                     load_if_exists=load)
         if not study.trials and "start" in spec.data:
@@ -170,6 +183,25 @@ def search(spec: Specification, storage=None, trials=None, study_name=STUDY, bui
         study.optimize(objective, n_trials=trials, n_jobs=1, gc_after_trial=False)
         polish(study, objective, spec, kit, int(polish_trials if polish_trials is not None else settings["polish"]))
     return study, kit, evaluator
+
+
+def fresh_sqlite(database):
+    """Optuna storage on a new SQLite file whose commits do not wait for the disk.
+
+    The file is deleted and written again on every run, so a crash loses nothing that the next run does not
+    rebuild. A commit that waits for the disk takes about 1 ms here, and a trial makes some 25 of them.
+    """
+    import sqlite3
+
+    import optuna
+
+    def connect():
+        connection = sqlite3.connect(database, check_same_thread=False)
+        connection.execute("PRAGMA journal_mode = MEMORY")
+        connection.execute("PRAGMA synchronous = OFF")
+        return connection
+
+    return optuna.storages.RDBStorage(f"sqlite:///{database}", engine_kwargs={"creator": connect})
 
 
 # POLISH
@@ -212,7 +244,8 @@ def polish(study, objective, spec, kit, budget):
     if budget <= 0:
         return
     numeric, choices = _steps(spec, kit)
-    best = min(study.trials, key=_rank)
+    # Trials are read without the deep copy that study.trials makes of every one of them on each call.
+    best = min(study.get_trials(deepcopy=False), key=_rank)
     if _rank(best)[0] == math.inf:
         return
     steps = {name: first for name, (first, least, low, high) in numeric.items()}
@@ -235,7 +268,7 @@ def polish(study, objective, spec, kit, budget):
             study.enqueue_trial(params)
             study.optimize(objective, n_trials=1, n_jobs=1, gc_after_trial=False)
             used += 1
-            trial = study.trials[-1]
+            trial = study.get_trials(deepcopy=False)[-1]
             if _rank(trial) < _rank(best):
                 best = trial
                 improved = True

@@ -1,17 +1,22 @@
 import math
 
+import numpy as np
 import pytest
 from scipy.integrate import quad
+from scipy.optimize import brentq
 from scipy.special import iv
 
+from micqo.coil import model
+from micqo.coil.geometry import CoilGeometry
 from micqo.equations import area, coupling, noise
 from micqo.equations.limits import Constraint, ConstraintError, worst, worst_by_name
+from micqo.equations.lookup import Line, Trapezoid
 from micqo.equations.oscillator import (EquationError, base_collector_forward, collector_emitter_peak,
                                         degenerated_gm, emitter_lift, envelope_time, loop_gain, split_threshold,
                                         stiff_lift, switching_amplitude, switching_fundamental, tail_voltage,
                                         thermal_voltage)
-from micqo.equations.tank import (Node, choose_varactor, describing_capacitance, junction_capacitance, resonance,
-                                  tuning_ratio_needed, varactor_ratio)
+from micqo.equations.tank import (GRID, CoilResponse, Node, choose_varactor, describing_capacitance,
+                                  junction_capacitance, resonance, tuning_ratio_needed, varactor_ratio)
 
 VT = 0.025865  # V at 27 C
 
@@ -245,3 +250,53 @@ def test_worst_pick_both_orders(values, expected):
     assert worst_by_name(constraints)["amplitude"].corner == worst(constraints).corner
     with pytest.raises(ConstraintError):
         worst([])
+
+
+# TABLE READS, TO THE BIT
+def test_line_reads_as_np_interp():
+    points = np.array([0.0, 0.25, 0.3, 1.0, 2.5, 2.6, 4.0])
+    values = np.array([1.5, -2.0, 3.25, 3.25, 0.1, 7.0, -1e-3])
+    line = Line(points, values)
+    probes = np.concatenate([np.linspace(-1.0, 5.0, 2001), points, np.nextafter(points, 10.0)])
+    for x in probes.tolist():
+        assert line(x) == np.interp(x, points, values), x
+    assert math.isnan(line(math.nan))
+
+
+def test_trapezoid_as_np_trapezoid():
+    theta = np.linspace(0.0, math.pi, 721)
+    integrate = Trapezoid(theta)
+    for x in (0.3, 7.0):
+        samples = np.log(np.cosh(x * np.cos(theta)))
+        assert integrate(samples) == np.trapezoid(samples, theta)
+
+
+def _grid_read(z, frequency):
+    return complex(np.interp(frequency, GRID, z.real), np.interp(frequency, GRID, z.imag))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_coil_response_reads_the_whole_grid_solve(order):
+    # Points solved one at a time, shared by both span margins, read as np.interp reads the solved grid.
+    coils = [(CoilGeometry(9.0, 2.1, 250.0), 27.0, "target"), (CoilGeometry(12.0, 2.1, 276.5), 125.0, "max")]
+    frequencies = [GRID[0], 3.61e9, GRID[40], 4.1703e9, 4.2e9, GRID[-1]]
+    for index in order:
+        geometry, temp, sheet = coils[index]
+        whole = model.differential_impedance(geometry, GRID, temp, True, sheet)
+        for scale in (1.02, 1.0, 0.98):
+            response = CoilResponse(geometry, temp, sheet, scale)
+            for frequency in frequencies:
+                assert response.impedance(frequency) == _grid_read(whole * scale, frequency)
+    with pytest.raises(EquationError):
+        response.impedance(7e9)
+
+
+def test_self_resonance_as_the_whole_grid_scan():
+    geometry = CoilGeometry(9.0, 2.1, 250.0)
+    grid = np.geomspace(1e8, 1e12, 240)
+    reactance = model.differential_impedance(geometry, grid).imag
+    i = next(i for i in range(len(grid) - 1) if reactance[i] > 0 and reactance[i + 1] <= 0)
+    expected = brentq(lambda f: model.differential_impedance(geometry, f).imag, grid[i], grid[i + 1], xtol=1.0,
+                      rtol=1e-10)
+    assert model.self_resonance(geometry, points=240) == expected
+    assert model.self_resonance(geometry, high=grid[i], points=i + 1) is None

@@ -1,17 +1,21 @@
 import json
+import math
 from dataclasses import replace
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from micqo.cli import main
+from micqo.coil import model
 from micqo.coil.geometry import CoilGeometry
 from micqo.equations import area as floor
-from micqo.equations.devices import Kit
+from micqo.equations.devices import NPN_COLUMNS, Kit, TableError
 from micqo.equations.limits import worst_by_name
 from micqo.kit import KitError
 from micqo.layout.coil import CoilShapes
-from micqo.search import CONSTRAINTS, ESTIMATES, judge, pick, size, varactor_choice
+from micqo.search import (CONSTRAINTS, ESTIMATES, coil_q, coil_self_resonance, judge, pick, search, size,
+                          varactor_choice)
 from micqo.size import Evaluator, Point, SizingError, Specification
 
 from conftest import DESIGN, ROOT
@@ -79,6 +83,20 @@ def test_limits_without_a_row(tmp_path):
     limits = LIMITS.read_text().replace('name = "vce_peak"', 'name = "vce_top"')
     with pytest.raises(SizingError, match="vce_peak"):
         Specification(_spec_copy(tmp_path, limits=limits))
+
+
+def test_monte_carlo_row_without_its_fitted_point(tmp_path):
+    limits = LIMITS.read_text().replace("at = {vctrl = [0.6, 0.9]}", "at = {vctrl = [0.8, 0.9]}")
+    assert limits != LIMITS.read_text()
+    with pytest.raises(SizingError, match="quadrature_error_mc does not hold at VCTRL 0.6"):
+        Specification(_spec_copy(tmp_path, limits=limits))
+
+
+def test_monte_carlo_estimate_held_at_its_fitted_point_alone(evaluator, chosen):
+    assert set(evaluator.spec.rows["quadrature_error_mc"].vctrl) == {0.6, 0.9}
+    constraints, _ = evaluator.evaluate(chosen)
+    held = [constraint for constraint in constraints if constraint.name == "quadrature_error_mc"]
+    assert [(constraint.corner, constraint.vctrl) for constraint in held] == [("typ", 0.6)]
 
 
 def test_stripes_that_do_not_split_into_the_instances(tmp_path):
@@ -298,3 +316,106 @@ def test_headroom_keeps_the_tail_inside_the_mirror_table(evaluator, chosen, monk
         headroom = [c for c in constraints if c.name == "headroom" and c.corner == lowest.corner
                     and c.vctrl == lowest.vctrl]
         assert headroom and headroom[0].met is met, (offset, headroom)
+
+
+# CACHES AND FAST READS
+def _npn_by_np_interp(kit, corner, nx, current):
+    entry = kit.data["npn13G2"][corner][str(nx)]
+    grid = entry["ic_per_stripe_a"]
+    return {key: float(np.interp(math.log(current / nx), np.log(grid), entry[column]))
+            for key, column in NPN_COLUMNS}
+
+
+def _mirror_by_np_interp(kit, grid, current, voltage):
+    table = kit.data["mirror"]
+    column = [float(np.interp(voltage, table["v_tail_v"], row)) for row in grid]
+    return float(np.interp(current, table["tail_current_a"], column))
+
+
+def test_npn_reads_as_np_interp(evaluator):
+    kit = evaluator.kit
+    grid = kit.data["npn13G2"]["typ"]["4"]["ic_per_stripe_a"]
+    for corner in ("typ", "slow"):
+        for current in (grid[0] * 4, 0.8e-3, 1.37e-3, grid[3] * 4, grid[-1] * 4):
+            figures = kit.npn(corner, 4, current)
+            for key, value in _npn_by_np_interp(kit, corner, 4, current).items():
+                assert figures[key] == value, (corner, current, key)
+    with pytest.raises(TableError, match="lies outside"):
+        kit.npn("typ", 4, grid[-1] * 4 * 1.01)
+
+
+def test_mirror_reads_as_np_interp(evaluator):
+    kit = evaluator.kit
+    table = kit.data["mirror"]
+    grid = table["dc"]["x1"]["fast"]["output_current_a"]
+    currents = table["tail_current_a"]
+    voltages = table["v_tail_v"]
+    for current in (currents[0], 1.83e-3, currents[2], 2.61e-3, currents[-1]):
+        for voltage in (voltages[0], 0.273, voltages[3], 0.41, voltages[-1]):
+            assert kit._mirror_grid(grid, current, voltage) == _mirror_by_np_interp(kit, grid, current, voltage)
+    with pytest.raises(TableError, match="lies outside"):
+        kit._mirror_grid(grid, currents[-1] * 1.01, voltages[0])
+
+
+@pytest.mark.parametrize("order", [(0.0, 0.9), (0.9, 0.0)])
+def test_varactor_rows_follow_the_control_voltage(evaluator, order):
+    kit = evaluator.kit
+    unit = kit.varactor_units()[0]
+    gate = np.linspace(0.9, 1.5, 7)
+    kept = kit.varactor("typ", unit)
+    for vctrl in order:
+        fresh = Kit(kit.path).varactor("typ", unit)
+        for got, expected in zip(kept.at(vctrl, gate), fresh.at(vctrl, gate)):
+            assert np.array_equal(got, expected)
+    assert not np.array_equal(kept.at(order[0], gate)[0], kept.at(order[1], gate)[0])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_kept_operating_points_equal_fresh_ones(evaluator, chosen, order):
+    points = [chosen, replace(chosen, c_fixed=chosen.c_fixed + 20e-15)]
+    for index in order:
+        kept = evaluator.operate(points[index], "fast", 1.2)
+        fresh = Evaluator(evaluator.spec, evaluator.kit).operate(points[index], "fast", 1.2)
+        assert kept == fresh
+        kept.amplitude = -1.0  # a caller's change stays with its copy
+        assert evaluator.operate(points[index], "fast", 1.2) == fresh
+    assert evaluator.operate(points[0], "fast", 1.2).frequency != evaluator.operate(points[1], "fast", 1.2).frequency
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_kept_corner_scales_equal_the_kit_ratios(order):
+    spec = Specification(SPEC)
+    kit = Kit(spec.tables_path)
+    evaluator = Evaluator(spec, kit)
+    for corner in order:
+        assert evaluator.scale_r(corner, "rppd") == kit.sheet(corner, "rppd") / kit.sheet("typ", "rppd")
+        assert evaluator.scale_r(corner, "rhigh") == kit.sheet(corner, "rhigh") / kit.sheet("typ", "rhigh")
+        assert evaluator.scale_c(corner) == kit.cmim(corner)[0] / kit.cmim("typ")[0]
+    assert evaluator.scale_r("slow", "rppd") != evaluator.scale_r("fast", "rppd")
+
+
+def test_kept_coils_follow_the_point(chosen):
+    wider = replace(chosen, tank_d=chosen.tank_d + 10.0)
+    assert chosen.tank == CoilGeometry(chosen.tank_w, 2.1, chosen.tank_d, 2)
+    assert wider.tank == CoilGeometry(chosen.tank_w, 2.1, chosen.tank_d + 10.0, 2)
+    assert wider.couple == chosen.couple
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_kept_coil_rows_equal_the_model(order):
+    geometries = [CoilGeometry(9.0, 2.1, 250.0), CoilGeometry(12.0, 2.1, 276.5)]
+    for index in order:
+        geometry = geometries[index]
+        assert coil_q(geometry, 4.17e9, 125.0) == float(model.differential(geometry, 4.17e9, 125.0)["q"])
+        assert coil_self_resonance(geometry) == model.self_resonance(geometry, points=240)
+    assert coil_q(geometries[0], 4.17e9, 27.0) != coil_q(geometries[1], 4.17e9, 27.0)
+
+
+def test_storage_url_takes_the_study(tmp_path):
+    spec = Specification(SPEC)
+    url = f"sqlite:///{tmp_path / 'shared.db'}"
+    study, _, _ = search(spec, url, trials=2, build=tmp_path / "build", polish_trials=0)
+    assert len(study.trials) == 2
+    assert (tmp_path / "shared.db").is_file() and not (tmp_path / "build" / "size").exists()
+    again, _, _ = search(spec, url, trials=1, build=tmp_path / "build", polish_trials=0)
+    assert len(again.trials) == 3  # loaded, not started afresh

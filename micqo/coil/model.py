@@ -1,6 +1,6 @@
 import math
 from dataclasses import dataclass, replace
-from functools import lru_cache
+from functools import cached_property, lru_cache
 
 import numpy as np
 from scipy.optimize import brentq
@@ -105,7 +105,7 @@ class Segment:
     width: float  # um
     thickness: float = None  # um, the layer's when not given
 
-    @property
+    @cached_property
     def section(self):
         """Width and thickness of the bar, in um."""
         if self.thickness is not None:
@@ -114,11 +114,11 @@ class Segment:
             raise ModelError(f"no thickness for a {self.layer} segment; give it one")
         return (self.width, METALS[self.layer].thickness)
 
-    @property
+    @cached_property
     def length(self):
         return math.dist(self.start, self.end)
 
-    @property
+    @cached_property
     def direction(self):
         return ((self.end[0] - self.start[0]) / self.length, (self.end[1] - self.start[1]) / self.length)
 
@@ -648,6 +648,10 @@ def substrate_network(geometry: CoilGeometry):
 # NETWORK
 PORTS = ("LA", "LC", "LB")
 _NODES = ("LA", "LC", "LB", "A1", "A2", "B1", "B2", "SIL")
+_OUTER = [_NODES.index(port) for port in PORTS]
+_HIDDEN = [i for i in range(len(_NODES)) if i not in _OUTER]
+_KRON = {"oo": np.ix_(_OUTER, _OUTER), "oh": np.ix_(_OUTER, _HIDDEN), "ho": np.ix_(_HIDDEN, _OUTER),
+         "hh": np.ix_(_HIDDEN, _HIDDEN)}  # index blocks of the Kron reduction
 
 
 def admittance(geometry: CoilGeometry, frequency, temp=TNOM, csub=True, sheet="target"):
@@ -705,12 +709,10 @@ def admittance(geometry: CoilGeometry, frequency, temp=TNOM, csub=True, sheet="t
         stamp("LC", "LB", s * e.c_bc)
 
         # Kron reduction onto the ports
-        outer = [index[port] for port in PORTS]
-        hidden = [i for i in range(size) if i not in outer]
-        yoo = y[np.ix_(outer, outer)]
-        yoh = y[np.ix_(outer, hidden)]
-        yho = y[np.ix_(hidden, outer)]
-        yhh = y[np.ix_(hidden, hidden)]
+        yoo = y[_KRON["oo"]]
+        yoh = y[_KRON["oh"]]
+        yho = y[_KRON["ho"]]
+        yhh = y[_KRON["hh"]]
         result[n] = yoo - yoh @ np.linalg.solve(yhh, yho)
 
     return result if np.ndim(frequency) else result[0]
@@ -756,11 +758,20 @@ def end_impedances(geometry: CoilGeometry, frequency, centre, temp=TNOM, csub=Tr
     return complex(in_phase), complex(anti_phase)
 
 
+SCAN = 16  # grid points solved at a time while looking for the self-resonance
+
+
 def self_resonance(geometry: CoilGeometry, temp=TNOM, csub=True, low=1e8, high=1e12, points=1200, sheet="target"):
     """First frequency where Im(Z_diff) falls through zero, in Hz, or None if it stays positive up to high."""
     grid = np.geomspace(low, high, points)
-    reactance = differential_impedance(geometry, grid, temp, csub, sheet).imag
+    # The grid is solved from the low end a block at a time, since only the points up to the first fall count.
+    reactance = np.empty(len(grid))
+    solved = 0
     for i in range(len(grid) - 1):
+        if solved < i + 2:
+            stop = min(solved + SCAN, len(grid))
+            reactance[solved:stop] = differential_impedance(geometry, grid[solved:stop], temp, csub, sheet).imag
+            solved = stop
         if reactance[i] > 0 and reactance[i + 1] <= 0:
             return brentq(lambda f: differential_impedance(geometry, f, temp, csub, sheet).imag, grid[i], grid[i + 1],
                           xtol=1.0, rtol=1e-10)

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from micqo.equations.lookup import Line, between, bracket
 from micqo.kit import check_kit
 
 TABLES = Path(__file__).resolve().parents[2] / "models" / "kit_tables.json"
@@ -22,9 +23,33 @@ def _interpolate_log(points, values, point):
 
 
 def _interpolate(points, values, point):
+    _inside(points, point)
+    return float(np.interp(point, points, values))
+
+
+def _inside(points, point):
     if not points[0] - 1e-9 <= point <= points[-1] + 1e-9:
         raise TableError(f"{point:.4g} lies outside the table's {points[0]:.4g} to {points[-1]:.4g}")
-    return float(np.interp(point, points, values))
+
+
+def _across(points, rows, x, y):
+    """np.interp over points of the rows' values at y, reading only the rows that it weighs."""
+    if x != x:
+        return x
+    j = bracket(points, x)
+    k = bracket(rows[0].points, y)
+    last = len(points) - 1
+    if j < 0 or j >= last:
+        return rows[0 if j < 0 else last].at(y, k)
+    low = rows[j].at(y, k)
+    if points[j] == x:
+        return low
+    high = rows[j + 1].at(y, k)
+    return between(x, points[j], points[j + 1], low, high, (high - low) / (points[j + 1] - points[j]))
+
+
+NPN_COLUMNS = (("vbe", "vbe_v"), ("gm", "gm_s"), ("beta", "beta"), ("cbe", "cbe_f"), ("cbc", "cbc_f"), ("ccs", "ccs_f"),
+               ("ft", "ft_hz"))
 
 
 class Kit:
@@ -49,6 +74,8 @@ class Kit:
         self.corners = list(data["passives"])
         self._varactor_cache = {}
         self._mirror_cache = {}
+        self._npn_lines = {}  # (corner, nx): the columns over log current
+        self._mirror_rows = {}  # id of a mirror grid: the grid and its rows over the tail voltage
 
     def _corner(self, section, corner):
         try:
@@ -64,15 +91,24 @@ class Kit:
             raise TableError(f"{self.path}: no npn13G2 with Nx = {nx} at {corner}")
         per_stripe = current / nx
         grid = entry["ic_per_stripe_a"]
-        try:
-            result = {key: _interpolate_log(grid, entry[column], per_stripe)
-                      for key, column in (("vbe", "vbe_v"), ("gm", "gm_s"), ("beta", "beta"), ("cbe", "cbe_f"),
-                                          ("cbc", "cbc_f"), ("ccs", "ccs_f"), ("ft", "ft_hz"))}
-        except TableError as error:
-            raise TableError(f"npn13G2 Nx = {nx} at {corner}, {per_stripe * 1e3:.3g} mA per stripe: {error}") from None
+        if not grid[0] * (1 - 1e-9) <= per_stripe <= grid[-1] * (1 + 1e-9):
+            error = f"{per_stripe:.4g} lies outside the table's {grid[0]:.4g} to {grid[-1]:.4g}"
+            raise TableError(f"npn13G2 Nx = {nx} at {corner}, {per_stripe * 1e3:.3g} mA per stripe: {error}")
         # Vbe is linear in log current over the grid; interpolating gm in log keeps it close to Ic / (n Vt).
+        columns = self._npn_columns(corner, nx, entry)
+        position = math.log(per_stripe)
+        j = bracket(columns[0][1].points, position)
+        result = {key: float(line.at(position, j)) for key, line in columns}
         result["ft_peak"] = entry["ft_peak_a"]
         return result
+
+    def _npn_columns(self, corner, nx, entry):
+        key = (corner, nx)
+        if key not in self._npn_lines:
+            # The grid's log comes from np.log, as _interpolate_log takes it, so the figures keep every bit.
+            logs = np.log(entry["ic_per_stripe_a"])
+            self._npn_lines[key] = [(name, Line(logs, entry[column])) for name, column in NPN_COLUMNS]
+        return self._npn_lines[key]
 
     def npn_resistance(self, corner, nx):
         """Emitter and base series resistance (re, rb) of npn13G2 with nx stripes, in Ohm."""
@@ -122,11 +158,17 @@ class Kit:
         table = self.data["mirror"]
         currents = table["tail_current_a"]
         voltages = table["v_tail_v"]
-        rows = np.array(grid, dtype=float)
-        if rows.shape != (len(currents), len(voltages)):
-            raise TableError(f"{self.path}: mirror grid is {rows.shape}, not {len(currents)} x {len(voltages)}")
-        column = [_interpolate(voltages, row, voltage) for row in rows]
-        return _interpolate(currents, column, current)
+        known = self._mirror_rows.get(id(grid))
+        if known is None or known[0] is not grid:
+            rows = np.array(grid, dtype=float)
+            if rows.shape != (len(currents), len(voltages)):
+                raise TableError(f"{self.path}: mirror grid is {rows.shape}, not {len(currents)} x {len(voltages)}")
+            known = self._mirror_rows[id(grid)] = (grid, [Line(voltages, row) for row in rows],
+                                                  np.asarray(currents, dtype=float).tolist())
+        _, rows, points = known
+        _inside(voltages, voltage)
+        _inside(currents, current)
+        return float(_across(points, rows, current, voltage))
 
     def mirror(self, corner, scale, filter_name, current, voltage):
         """Output current, its noise at 100 kHz and 1 MHz, the saturation voltage of the tail mirror and the
@@ -202,6 +244,7 @@ class Varactor:
         if self.c.shape != (len(self.control), len(self.gate)) or self.g.shape != self.c.shape:
             raise TableError(f"varactor grid is {self.c.shape}, not {len(self.control)} x {len(self.gate)}")
         self.geometry = geometry
+        self._at_control = {}  # VCTRL: the C and G rows there
 
     def least_q(self, rest, swing, frequency=4.17e9):
         """Least Q = omega C / G over the table's control range and a gate swing of rest +- swing."""
@@ -225,5 +268,11 @@ class Varactor:
         That takes a single-ended swing over 0.6 V, which the Vce and saturation constraints keep the design from.
         """
         gate_voltages = np.asarray(gate_voltages, dtype=float)
-        return (np.interp(gate_voltages, self.gate, self._row(self.c, vctrl)),
-                np.interp(gate_voltages, self.gate, self._row(self.g, vctrl)))
+        c_row, g_row = self._rows(vctrl)
+        return np.interp(gate_voltages, self.gate, c_row), np.interp(gate_voltages, self.gate, g_row)
+
+    def _rows(self, vctrl):
+        rows = self._at_control.get(vctrl)
+        if rows is None:
+            rows = self._at_control[vctrl] = (self._row(self.c, vctrl), self._row(self.g, vctrl))
+        return rows

@@ -4,9 +4,13 @@ import numpy as np
 from scipy.optimize import brentq
 from scipy.special import i0e, i1e
 
+from micqo.equations.lookup import Line, Trapezoid
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 _THETA = np.linspace(0.0, math.pi, 721)
+_COS = np.cos(_THETA)
+_TRAPEZOID = Trapezoid(_THETA)
 
 
 class EquationError(ValueError):
@@ -20,7 +24,7 @@ def thermal_voltage(temp):
 
 def _mean(values):
     """Mean over theta in [0, pi] by the trapezoid rule."""
-    return float(np.trapezoid(values, _THETA) / math.pi)
+    return float(_TRAPEZOID(values) / math.pi)
 
 
 # SWITCHING PAIR
@@ -31,11 +35,12 @@ def switching_fundamental_exact(x):
     """
     if x < 0:
         raise EquationError(f"base drive x = {x} must not be negative")
-    return 2 * _mean(np.tanh(x * np.cos(_THETA)) * np.cos(_THETA))
+    return 2 * _mean(np.tanh(x * _COS) * _COS)
 
 
 _DRIVES = np.concatenate([np.linspace(0.0, 20.0, 2001), np.linspace(20.05, 200.0, 600)])
 _FUNDAMENTALS = np.array([switching_fundamental_exact(x) for x in _DRIVES])
+_FUNDAMENTAL = Line(_DRIVES, _FUNDAMENTALS)
 
 
 def switching_fundamental(x):
@@ -44,12 +49,12 @@ def switching_fundamental(x):
         raise EquationError(f"base drive x = {x} must not be negative")
     if x > _DRIVES[-1]:
         return 4 / math.pi
-    return float(np.interp(x, _DRIVES, _FUNDAMENTALS))
+    return float(_FUNDAMENTAL(x))
 
 
 def emitter_lift(x):
     """Mean rise of the common-emitter node over its rest value, in units of Vt, for a pair with its tail held."""
-    return _mean(np.log(np.cosh(x * np.cos(_THETA))))
+    return _mean(np.log(np.cosh(x * _COS)))
 
 
 def stiff_lift(x):

@@ -1,10 +1,12 @@
 import math
 from dataclasses import dataclass
+from functools import lru_cache
 
 import numpy as np
 from scipy.optimize import brentq
 
 from micqo.coil import model
+from micqo.equations.lookup import between, bracket
 from micqo.equations.oscillator import EquationError
 
 _THETA = np.linspace(0.0, 2 * math.pi, 145)
@@ -19,21 +21,63 @@ class OutsideGrid(EquationError):
 
 # COIL
 class CoilResponse:
-    """Differential impedance of a coil at one temperature and sheet resistance, on a frequency grid."""
+    """Differential impedance of a coil at one temperature and sheet resistance, on a frequency grid.
+
+    A grid point is solved when the tank first reads next to it, since a tank reads few of them; each reads as
+    np.interp would read the whole solved grid.
+    """
 
     def __init__(self, geometry, temp, sheet="target", scale=1.0):
         self.geometry = geometry
         self.scale = scale  # L and R together, for the 2 % margin on the span
-        self.z = model.differential_impedance(geometry, GRID, temp, True, sheet) * scale
+        self._solved = grid_points(geometry, temp, sheet)
+        self._points = GRID.tolist()
+        self._values = [None] * len(GRID)  # impedance at each grid point, scaled, once solved
 
     def impedance(self, frequency):
         if not GRID[0] <= frequency <= GRID[-1]:
             raise EquationError(f"{frequency / 1e9:.3f} GHz is outside the tank grid of "
                                 f"{GRID[0] / 1e9:g} to {GRID[-1] / 1e9:g} GHz")
-        return complex(np.interp(frequency, GRID, self.z.real), np.interp(frequency, GRID, self.z.imag))
+        points = self._points
+        j = bracket(points, frequency)
+        if j >= len(points) - 1 or points[j] == frequency:
+            return self._value(min(j, len(points) - 1))
+        low = self._value(j)
+        high = self._value(j + 1)
+        step = points[j + 1] - points[j]
+        real = between(frequency, points[j], points[j + 1], low.real, high.real, (high.real - low.real) / step)
+        imag = between(frequency, points[j], points[j + 1], low.imag, high.imag, (high.imag - low.imag) / step)
+        return complex(real, imag)
+
+    def _value(self, j):
+        value = self._values[j]
+        if value is None:
+            value = self._values[j] = complex((self._solved.at(j) * self.scale)[0])
+        return value
 
     def inductance(self, frequency):
         return self.impedance(frequency).imag / (2 * math.pi * frequency)
+
+
+class GridPoints:
+    """Differential impedance of one coil at the GRID points solved so far, unscaled."""
+
+    def __init__(self, geometry, temp, sheet):
+        self.geometry = geometry
+        self.temp = temp
+        self.sheet = sheet
+        self._solved = {}  # grid index: impedance there, as a one-point array
+
+    def at(self, j):
+        if j not in self._solved:
+            self._solved[j] = model.differential_impedance(self.geometry, GRID[j:j + 1], self.temp, True, self.sheet)
+        return self._solved[j]
+
+
+@lru_cache(maxsize=1024)
+def grid_points(geometry, temp, sheet="target"):
+    """Solved points of a coil, shared by the responses at each span margin."""
+    return GridPoints(geometry, temp, sheet)
 
 
 # LARGE-SIGNAL CAPACITANCE

@@ -32,9 +32,11 @@ The last line of `signoff run signoff/qvco.toml` decides. Only SIGNOFF PASS is s
 | `micqo size specs/qvco_c_band.toml --objective area` | the sized QVCO, coils included, in `designs/qvco.json` |
 | `micqo table` | the sized point and its predicted figures at every corner, as tables |
 | `micqo model` | the coil model `models/coils.spice` |
-| `micqo netlist qvco --corners typ,fast,slow` | schematic netlists in `netlists/`, the QVCO benches' include `models/qvco_bench.spice` (reference current, K lines between the placed coils), and a deck header for each corner in `build/netlist/` |
+| `micqo netlist qvco --corners typ,fast,slow` | schematic netlists in `netlists/`, the QVCO benches' include `models/qvco_bench.spice` (reference current, K lines between the placed coils), a deck header for each corner in `build/netlist/`, and in `build/netlist/merged/` the study view with each varactor bank as one instance, exact only without mismatch and never signed off |
 | `micqo bench qvco --short` | the QVCO decks of `benches/` on the corner decks, a table of figures by corner and VCTRL, and plots in `build/bench/`; it judges nothing |
-| `micqo winner qvco` | the sized design's figures at typ against its schematic benches, and the lock range fitted from detuned runs |
+| `micqo winner qvco` | the sized design's figures at typ against its schematic benches, and the lock range fitted from detuned runs on the study view |
+| `micqo study step` | the iq deck at each corner and VCTRL end at candidate steps and at half of each, and the largest step within the tolerances |
+| `micqo study settle --samples 23,19` | long iq and vce runs from every start, and of the named mismatch samples, with the cycles each figure takes to settle |
 | `micqo layout qvco` | layouts in `build/gds/` |
 | `micqo extract qvco` | extracted netlists in `build/extracted/`, with the winding traced and a broken half carried as `open_a` or `open_b` |
 | `micqo check qvco` | one line per coil of the built layouts: symmetry, equal halves, guard ring, no loop round a coil |
