@@ -76,13 +76,13 @@ The rfmode 1 varactors dominate each transient: their non-quasi-static card hold
 
 signoff's `[spice] options` select KLU, and `micqo bench` writes the same options into its decks, so both solve alike. Each deck saves only the vectors it reads. A deck whose save list lacks a vector fails its run with ngspice's message naming it.
 
-On the amplitude deck at typ, VCTRL 0 V, the printed figures with and without KLU and the save list are the same to the last digit (`tests/test_bench_schematic.py`). At the other corners and VCTRL ends, in a run of the amplitude deck with and without `.option klu` on the working tree of commit 8f0c2d1, KLU moved the amplitude by at most 0.011 % (typ, 1.2 V) and the quadrature error by at most 0.004 degrees. Those differences lie far inside the time-step tolerances below.
+On the amplitude deck at typ, VCTRL 0 V, the printed figures with and without KLU and the save list are the same to the last digit (`tests/test_bench_schematic.py`). At the other corners and VCTRL ends, in a run of the amplitude deck with and without `.option klu` in the working tree that became commit bea5f5a, KLU moved the amplitude by at most 0.011 % (typ, 1.2 V) and the quadrature error by at most 0.004 degrees. Those differences lie far inside the time-step tolerances below.
 
 With KLU the operating point at the slow corner meets a singular matrix at one varactor's or one base's node, and ngspice's dynamic gmin stepping then finds the same point. Our runner accepts that recovery when the log reports every stepping as completed, and signoff does not count it as an error either.
 
 ### Time step
 
-`micqo study step` runs the iq deck at typ, fast and slow and both VCTRL ends at each candidate step and at half of it, and keeps the largest step whose figures agree with those at half of it within 0.1 % in frequency, 1 % in amplitude and 0.1 degree of quadrature error, with every smaller candidate passing too. The run on the working tree of commit 8f0c2d1 (iq deck of 207 cycles):
+`micqo study step` runs the iq deck at typ, fast and slow and both VCTRL ends at each candidate step and at half of it, and keeps the largest step whose figures agree with those at half of it within 0.1 % in frequency, 1 % in amplitude and 0.1 degree of quadrature error, with every smaller candidate passing too. The run in the working tree that became commit bea5f5a (iq deck of 207 cycles):
 
 | corner | VCTRL (V) | 4 ps: f, amplitude, error | 5 ps | 6 ps |
 | --- | --- | --- | --- | --- |
@@ -99,7 +99,7 @@ The frequency binds. 6 ps misses at typ, fast and slow with VCTRL 0 V, so the de
 
 `micqo study settle --samples 23,19` runs 250-cycle transients at typ, fast and slow and both VCTRL ends: the iq deck from the bench's own start (90 degrees), from the in-phase start and from the four starts of the lock-mode row, the vce deck from its supply step, and the iq deck with the Monte Carlo samples 23 and 19 at typ, VCTRL 0.6 and 0.9 V (the two largest errors of the locked 40 samples at both points). For each run it reads the figures over a window of whole cycles ending at every cycle, and takes a figure as settled once every later window stays within a tenth of its tolerance (0.01 % in frequency, 0.1 % in amplitude, 0.01 degree of error) of the last window. A window of 40 cycles settles earliest: 10 and 20 cycles average too little of a slow ringing of the phase at the fast corner (largest settling 246 and 242 cycles), and 60 and 80 cycles reach 162 and 178.
 
-Settling in cycles of 4.17 GHz, 40-cycle window, run on the working tree of commit 8f0c2d1:
+Settling in cycles of 4.17 GHz, 40-cycle window, run in the working tree that became commit bea5f5a:
 
 | case | frequency | amplitude | error |
 | --- | --- | --- | --- |
