@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from micqo.bench import study
+from micqo.bench.run import Result
 from micqo.bench.study import Figures, StudyError, chosen_step, deck_cycles, deviation, settling_cycles
+from micqo.cli import main
 
 STEP = 2e-12  # s, sample step
 F0 = 4.17e9  # Hz, the nominal frequency, so cycles count as the decks count them
@@ -142,3 +144,45 @@ def test_settling_runs_hold_every_start_and_the_samples():
     assert {run.value("start_deg") for run in runs if run.bench == "iq" and run.seed is None} == {90, 0}
     assert sum(run.bench == "vce" for run in runs) == 2
     assert all(run.value("cycles") == 200 for run in runs)
+
+
+# COMMAND
+def _write_wave(folder, time, vi, vq):
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = np.column_stack([time, vi, vq])
+    text = ["time vi vq"] + [" ".join(repr(float(value)) for value in row) for row in rows]
+    (folder / "wave.txt").write_text("\n".join(text) + "\n")
+
+
+def _fake_runs(shape):
+    def run_all(runs, build, jobs=None, **_):
+        results = []
+        for run in runs:
+            folder = build / run.bench / run.label
+            _write_wave(folder, *shape(run))
+            results.append(Result(run, {}, 1.0, folder))
+        return results
+    return run_all
+
+
+def test_step_command_picks_the_largest_passing_step(project, monkeypatch, capsys):
+    def shape(run):
+        # frequency low by 0.004 % per ps^2 of step, so 5 ps against 2.5 ps is 0.075 % and 6 ps against 3 ps 0.108 %
+        step = run.value("max_step") * 1e12
+        frequency = F0 * (1 - 4e-5 * step ** 2)
+        time = np.arange(int(round(120 / F0 / STEP))) * STEP
+        return time, PEAK * np.sin(2 * math.pi * frequency * time), PEAK * np.sin(2 * math.pi * frequency * time - math.pi / 2)
+
+    monkeypatch.setattr("micqo.bench.run.run_all", _fake_runs(shape))
+    assert main(["study", "step", "--corners", "typ"]) == 0
+    assert "largest step within tolerance against half of it: 5 ps" in capsys.readouterr().out
+
+
+def test_settle_command_sets_the_deck_length(project, monkeypatch, capsys):
+    monkeypatch.setattr("micqo.bench.run.run_all", _fake_runs(lambda run: _settling_wave(2e-9)))
+    assert main(["study", "settle", "--corners", "typ", "--starts", "90", "--cycles", "120"]) == 0
+    out = capsys.readouterr().out
+    line = next(line for line in out.splitlines() if line.startswith("window 40:"))
+    settled = settling_cycles(*_settling_wave(2e-9), 40)
+    assert line.endswith(f"deck length with 25 % margin {math.ceil(settled * 1.25)} cycles")
+    assert (project / "build" / "study" / "settle.json").is_file()

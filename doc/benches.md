@@ -127,21 +127,23 @@ The sweep then ramps over 600 cycles as before. The ramp's rate is not part of t
 
 ## Figures
 
-`micqo bench qvco --short` on the chosen design (doc/sizing.md, pass 5), schematic with the K lines, in this working tree. signoff runs the same decks on the same netlists; its own figures are in its report.
+`micqo bench qvco --short` on the chosen design (doc/sizing.md, pass 5), schematic with the K lines, on the decks of commit bea5f5a (5 ps, KLU, the lengths above). signoff runs the same decks on the same netlists; its own figures are in its report.
 
 | corner | f at VCTRL 0 / 1.2 V (GHz) | range (MHz) | core current (mA) | smaller amplitude, VCTRL 0 / 1.2 V (V) | Vce peak (V) | varactor VGS (V) | Ic per stripe (mA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | 4.0179 / 4.2811 | 263.2 | 3.167 | 0.567 / 0.624 | 1.210 | 1.508 | 0.506 |
-| fast | 4.1616 / 4.4769 | 315.3 | 3.195 | 0.624 / 0.687 | 1.231 | 1.544 | 0.550 |
-| slow | 3.8870 / 4.1069 | 219.9 | 3.202 | 0.491 / 0.540 | 1.156 | 1.479 | 0.452 |
+| typ | 4.0142 / 4.2774 | 263.1 | 3.167 | 0.566 / 0.623 | 1.210 | 1.507 | 0.504 |
+| fast | 4.1579 / 4.4731 | 315.2 | 3.194 | 0.623 / 0.685 | 1.230 | 1.544 | 0.547 |
+| slow | 3.8834 / 4.1028 | 219.3 | 3.201 | 0.491 / 0.539 | 1.156 | 1.480 | 0.451 |
 
-The core current row binds at typ only; at slow the tune bench reads 3.202 mA. The reverse emitter-base voltage stays under 5 nV at every corner: in this core the off HBT's base never falls under its emitter.
+The core current row binds at typ only; at slow the tune bench reads 3.201 mA. The reverse emitter-base voltage stays under 5 nV at every corner: in this core the off HBT's base never falls under its emitter.
 
 | corner | quadrature error at VCTRL 0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.2 V (degrees) |
 | --- | --- |
-| typ | 0.85, 0.85, 0.90, 0.97, 0.95, 0.92, 0.93 |
-| fast | 0.87 (0 V), 0.91 (1.2 V) |
-| slow | 0.82 (0 V), 0.92 (1.2 V) |
+| typ | 0.87, 0.87, 0.91, 1.01, 0.99, 0.95, 0.95 |
+| fast | 0.89 (0 V), 0.97 (1.2 V) |
+| slow | 0.83 (0 V), 0.93 (1.2 V) |
+
+Against the same benches at 2 ps, with Sparse and 100 cycles (commit a8c32d3), the frequencies sit 0.09 % lower, the amplitudes 0.2 % lower and the quadrature errors 0.02 to 0.04 degrees higher, all inside the time-step tolerances (doc/benchmarks.md gives the typ figures side by side).
 
 Every lock has Q lagging I (sense +1) from the bench's start at 90 degrees.
 
