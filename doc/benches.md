@@ -97,7 +97,7 @@ The frequency binds. 6 ps misses at typ, fast and slow with VCTRL 0 V, so the de
 
 ### Deck lengths
 
-`micqo study settle --samples 23,19` runs 250-cycle transients at typ, fast and slow and both VCTRL ends: the iq deck from the bench's own start (90 degrees), from the in-phase start and from the four starts of the lock-mode row, the vce deck from its supply step, and the iq deck with the Monte Carlo samples 23 and 19 at typ, VCTRL 0.6 and 0.9 V (the two largest errors of the locked 40 samples at both points). For each run it reads the figures over a window of whole cycles ending at every cycle, and takes a figure as settled once every later window stays within a tenth of its tolerance (0.01 % in frequency, 0.1 % in amplitude, 0.01 degree of error) of the last window. A window of 40 cycles settles earliest: 10 and 20 cycles average too little of a slow ringing of the phase at the fast corner (largest settling 246 and 242 cycles), and 60 and 80 cycles reach 162 and 178.
+`micqo study settle --samples 23,19` runs 250-cycle transients at typ, fast and slow and both VCTRL ends: the iq deck from the bench's own start (90 degrees), from the in-phase start and from the four starts of the lock-mode row, the vce deck from its supply step, and the iq deck with the Monte Carlo samples 23 and 19 at typ, VCTRL 0.6 and 0.9 V (the two largest errors of the locked 40 samples at both points). Our runner draws a sample as signoff does, from the kit's mismatch sections with `.option seed`, and sample 23 gave signoff's errors to the printed digits at both points (3.59736 and 10.3848 degrees at 100 cycles, in the working tree that became commit bea5f5a). For each run it reads the figures over a window of whole cycles ending at every cycle, and takes a figure as settled once every later window stays within a tenth of its tolerance (0.01 % in frequency, 0.1 % in amplitude, 0.01 degree of error) of the last window. A window of 40 cycles settles earliest: 10 and 20 cycles average too little of a slow ringing of the phase at the fast corner (largest settling 246 and 242 cycles), and 60 and 80 cycles reach 162 and 178.
 
 Settling in cycles of 4.17 GHz, 40-cycle window, run in the working tree that became commit bea5f5a:
 

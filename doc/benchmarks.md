@@ -1,6 +1,49 @@
 # Benchmarks
 
-Run times of the flow as it stands. The whole of `.ci/run` ran on a clean clone of commit 7e5d882 under `taskset -c 0,1` on an 8-core machine, with an empty HOME and the virtual environment installed from PyPI.
+Run times of the flow as it stands. The whole of `.ci/run` ran on a clean clone of commit 18e30f0 under `taskset -c 0,1` on an 8-core machine, with an empty HOME and both virtual environments installed from PyPI, as `env HOME= CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run`. It took 2041 s (34:00 wall clock) and ended `SIGNOFF OPEN` with exit 0. Other runs of ours used cores 2 to 7 meanwhile.
+
+| step | before, 5eb1ec1 (s) | now, 18e30f0 (s) |
+| --- | --- | --- |
+| install and build (`make venv`, `make views layout extract`) | 655 | 230 |
+| of which the sizing, 500 trials | 334 (review run at a8c32d3) | 116 |
+| tests (`make test`: layout check, netlists, pytest) | 390 | about 185, pytest 170 for 621 tests and one listed miss |
+| signoff spec check, schematic rows at every corner | 2338 | 1538 |
+| signoff faults check (five faults) | 287 | 94 |
+| whole CI | 3680 | 2041 |
+
+The whole CI is inside the 45 minutes that leave room for the extraction, so `micqo:ci_time` has left `signoff/pending`.
+
+| figure | before | now |
+| --- | --- | --- |
+| QVCO transients in one signoff run | 98 | 138: tune 3 runs of 2, amplitude 6, vce 6, iq 117 (7 for the quadrature row, 80 Monte Carlo samples at VCTRL 0.6 and 0.9 V, 30 for the lock mode row), sweep 3 |
+| transients under the planted design faults | 12 | 12: the amplitude row's 6 and the tuning row's 3 runs of 2 |
+| amplitude deck at typ, VCTRL 0 V, alone on one core | 24.0 s (100 cycles, 2 ps, Sparse) | 7.1 s (93 cycles, 5 ps, KLU) |
+| iq deck at typ, VCTRL 0 V, alone on one core | about 24 s (100 cycles) | 15.8 s (207 cycles) |
+| amplitude deck on the merged study view, alone on one core | | 2.0 s |
+| cost per simulated cycle | 0.24 s | 0.072 s |
+
+The one-core times were taken with four runs at once on cores 0 to 3 (`taskset -c N`), the old deck from a worktree of a8c32d3. The same old deck took 38 s on 5eb1ec1 in a busier machine. The iq deck is twice as long as before because the settling study asks for it (doc/benches.md), so the signoff run holds more simulated cycles than before and still takes a third less time.
+
+## Figures at typ before and after
+
+`micqo bench qvco --short --corners typ` on the same design, the old decks from a worktree of a8c32d3 against the new ones of bea5f5a:
+
+| figure | a8c32d3 | bea5f5a | change |
+| --- | --- | --- | --- |
+| f at VCTRL 0 / 1.2 V (GHz) | 4.0179 / 4.2811 | 4.0142 / 4.2774 | -0.092 % / -0.086 % |
+| range (MHz) | 263.16 | 263.13 | -0.01 % |
+| core current (mA) | 3.1674 | 3.1667 | -0.02 % |
+| smaller amplitude, VCTRL 0 / 1.2 V (V) | 0.5673 / 0.62373 | 0.56636 / 0.62257 | -0.17 % / -0.19 % |
+| Vce peak, VCTRL 0 / 1.2 V (V) | 1.2095 / 1.1979 | 1.2098 / 1.1982 | +0.03 % |
+| quadrature error at VCTRL 0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.2 V (degrees) | 0.846, 0.854, 0.898, 0.974, 0.951, 0.916, 0.933 | 0.865, 0.874, 0.915, 1.013, 0.994, 0.946, 0.949 | +0.016 to +0.043 |
+
+Every figure moved less than the tolerances of the time-step study (0.1 % in frequency, 1 % in amplitude, 0.1 degree of error). The frequency shift is the 5 ps step's; the larger error at 0.8 and 0.9 V is partly the longer iq deck, which the 100 cycles had left short of settled. signoff's own figures of the run on 18e30f0 agree with the right-hand column to the printed digits.
+
+## Earlier runs
+
+### Sizer, before the QVCO benches
+
+The whole of `.ci/run` ran on a clean clone of commit 7e5d882 under `taskset -c 0,1` on an 8-core machine, with an empty HOME and the virtual environment installed from PyPI.
 
 | step | command | time (s) |
 | --- | --- | --- |
@@ -18,7 +61,7 @@ The sizing tests start a short search from the committed design, twice, and size
 On commit 160844a, before the sizer, the whole of `.ci/run` took 127 s under the same conditions, of which 38 s were the install and the build.
 
 
-## QVCO schematic benches
+### QVCO schematic benches
 
 The whole of `.ci/run` ran on a clean clone of commit 5eb1ec1 under `taskset -c 0,1` on an 8-core machine, with an empty HOME. Other runs of ours used cores 2 to 7 meanwhile.
 
@@ -30,7 +73,7 @@ The whole of `.ci/run` ran on a clean clone of commit 5eb1ec1 under `taskset -c 
 | signoff faults check (five faults, reusing the spec check's clean run) | 287 |
 | whole CI, `ci: signoff exit 0 after 3680 s`, SIGNOFF OPEN | 3680 (1:01:19 wall clock by /usr/bin/time) |
 
-The whole CI is over the 60 minutes that the requirements allow. The locked pending list takes no new project key, so the overrun stands here and in the review (DR-7), not in `signoff/pending`.
+The whole CI was over the 60 minutes that the requirements allow. The locked pending list then took no new project key, so the overrun stood here and in the review (DR-7).
 
 | figure | count or time |
 | --- | --- |
