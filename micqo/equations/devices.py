@@ -15,10 +15,14 @@ class TableError(ValueError):
     pass
 
 
-def _interpolate_log(points, values, point):
-    """Linear in log(point); stops outside the table."""
+def _inside_log(points, point):
     if not points[0] * (1 - 1e-9) <= point <= points[-1] * (1 + 1e-9):
         raise TableError(f"{point:.4g} lies outside the table's {points[0]:.4g} to {points[-1]:.4g}")
+
+
+def _interpolate_log(points, values, point):
+    """Linear in log(point); stops outside the table."""
+    _inside_log(points, point)
     return float(np.interp(math.log(point), np.log(points), values))
 
 
@@ -91,9 +95,10 @@ class Kit:
             raise TableError(f"{self.path}: no npn13G2 with Nx = {nx} at {corner}")
         per_stripe = current / nx
         grid = entry["ic_per_stripe_a"]
-        if not grid[0] * (1 - 1e-9) <= per_stripe <= grid[-1] * (1 + 1e-9):
-            error = f"{per_stripe:.4g} lies outside the table's {grid[0]:.4g} to {grid[-1]:.4g}"
-            raise TableError(f"npn13G2 Nx = {nx} at {corner}, {per_stripe * 1e3:.3g} mA per stripe: {error}")
+        try:
+            _inside_log(grid, per_stripe)
+        except TableError as error:
+            raise TableError(f"npn13G2 Nx = {nx} at {corner}, {per_stripe * 1e3:.3g} mA per stripe: {error}") from None
         # Vbe is linear in log current over the grid; interpolating gm in log keeps it close to Ic / (n Vt).
         columns = self._npn_columns(corner, nx, entry)
         position = math.log(per_stripe)
