@@ -246,6 +246,9 @@ def mirror_table(corners, work, scales=SCALES, filters=tuple(FILTERS), currents=
                     "noise_100khz_a_rthz": _grid(points, "noise0", rows, columns),
                     "noise_1mhz_a_rthz": _grid(points, "noise1", rows, columns),
                     "output_current_a": _grid(points, "current", rows, columns),
+                    # the outputs' drain admittance with this filter's gate: the hold capacitors short it at 2 f0
+                    "g_out_s": _grid(points, "g_out", rows, columns),
+                    "c_out_f": _grid(points, "c_out", rows, columns),
                 }
                 if name == order[0]:
                     table["dc"][key][corner.name] = {

@@ -159,15 +159,25 @@ class Kit:
     def mirror_filters(self):
         return ["none", *self.data["mirror"]["filters"]]
 
-    def _mirror_grid(self, grid, current, voltage):
+    def _numbers(self, values, shape, name):
+        """values as a float array of the shape, or one TableError naming the mirror table's entry."""
+        try:
+            array = np.array(values, dtype=float)
+        except (TypeError, ValueError):
+            raise TableError(f"{self.path}: mirror {name} is not a grid of numbers") from None
+        if array.shape != shape:
+            raise TableError(f"{self.path}: mirror {name} is {array.shape}, not {' x '.join(map(str, shape))}")
+        if not np.isfinite(array).all():
+            raise TableError(f"{self.path}: mirror {name} holds a value that is not finite")
+        return array
+
+    def _mirror_grid(self, grid, current, voltage, name="grid"):
         table = self.data["mirror"]
         currents = table["tail_current_a"]
         voltages = table["v_tail_v"]
         known = self._mirror_rows.get(id(grid))
         if known is None or known[0] is not grid:
-            rows = np.array(grid, dtype=float)
-            if rows.shape != (len(currents), len(voltages)):
-                raise TableError(f"{self.path}: mirror grid is {rows.shape}, not {len(currents)} x {len(voltages)}")
+            rows = self._numbers(grid, (len(currents), len(voltages)), name)
             known = self._mirror_rows[id(grid)] = (grid, [Line(voltages, row) for row in rows],
                                                   np.asarray(currents, dtype=float).tolist())
         _, rows, points = known
@@ -197,23 +207,33 @@ class Kit:
             raise TableError(f"{self.path}: no mirror {scale} with filter {filter_name} at {corner}") from None
         voltages = table["v_tail_v"]
         clipped = min(max(voltage, voltages[0]), voltages[-1])
+
+        def grid(entry, part, key, at=clipped):
+            name = f"{part} table {scale}{'' if part == 'dc' else ' ' + filter_name} at {corner}, {key},"
+            values = self._need(entry, key, scale, corner, part)
+            return self._mirror_grid(values, current, at, name)
+
         try:
+            gate = self._numbers(self._need(dc, "reference_gate_v", scale, corner),
+                                 (len(table["tail_current_a"]),), f"dc table {scale} at {corner}, reference_gate_v,")
             return {
-                "current": self._mirror_grid(dc["output_current_a"], current, clipped),
-                "current_saturated": self._mirror_grid(dc["output_current_a"], current, voltages[-1]),
-                "noise_100khz": self._mirror_grid(noise["noise_100khz_a_rthz"], current, clipped),
-                "noise_1mhz": self._mirror_grid(noise["noise_1mhz_a_rthz"], current, clipped),
-                "vdsat": self._mirror_grid(dc["vdsat_v"], current, clipped),
-                "g_out": self._mirror_grid(self._need(dc, "g_out_s", scale, corner), current, clipped),
-                "c_out": self._mirror_grid(self._need(dc, "c_out_f", scale, corner), current, clipped),
-                "reference_gate": _interpolate(table["tail_current_a"], dc["reference_gate_v"], current),
+                "current": grid(dc, "dc", "output_current_a"),
+                "current_saturated": grid(dc, "dc", "output_current_a", voltages[-1]),
+                "noise_100khz": grid(noise, "noise", "noise_100khz_a_rthz"),
+                "noise_1mhz": grid(noise, "noise", "noise_1mhz_a_rthz"),
+                "vdsat": grid(dc, "dc", "vdsat_v"),
+                # the filter's hold capacitors short the gate at 2 f0, so the admittance is the filter's own
+                "g_out": grid(noise, "noise", "g_out_s"),
+                "c_out": grid(noise, "noise", "c_out_f"),
+                "reference_gate": _interpolate(table["tail_current_a"], gate, current),
             }
         except TableError as error:
             raise TableError(f"mirror {scale} at {corner}, {current * 1e3:.3g} mA, {voltage:.3f} V: {error}") from None
 
-    def _need(self, entry, key, scale, corner):
-        if key not in entry:
-            raise TableError(f"{self.path}: mirror {scale} at {corner} has no {key}; run micqo characterise")
+    def _need(self, entry, key, scale, corner, part="dc"):
+        if not isinstance(entry, dict) or key not in entry:
+            raise TableError(f"{self.path}: mirror {part} table {scale} at {corner} has no {key}; "
+                             "run micqo characterise")
         return entry[key]
 
     def mirror_floor(self):
