@@ -16,6 +16,7 @@ from micqo.coupling import CouplingError
 from micqo.bench.run import BenchError
 from micqo.bench.study import StudyError
 from micqo.bench.winner import WinnerError
+from micqo.bench.mode import ModeError
 from micqo.kit import KitError, kit_root
 from micqo.layout.check import LayoutError
 
@@ -185,6 +186,59 @@ def _study(args):
     print(f"wrote {out / f'{args.study}.json'}")
 
 
+def _map(args):
+    import json
+
+    from micqo.bench import mode
+    from micqo.bench.run import run_all
+    from micqo.bench.winner import lock_fit, lock_points
+
+    _, data = load(Path(args.design))
+    out = BUILD / "map"
+    saved = out / f"{args.map}.json"
+    record = json.loads(saved.read_text()) if saved.is_file() else {}  # maps of earlier calls are kept
+    if args.map == "mode":
+        print("| variant | corner | VCTRL (V) | start (deg) | mode | final (deg) | grown (ns) | left in phase (ns) | "
+              "settled (ns) | angle (deg) | s |")
+        print("| --- " * 11 + "|")
+    else:
+        print("| variant | f_L (MHz) | mismatch (MHz) | misfit (deg) | angle at typ, 0 V (deg) |")
+        print("| --- " * 5 + "|")
+    for text in args.variant:
+        name, _, changes = text.partition(":")
+        chosen = mode.variant(data, mode.parse_changes(changes))
+        corners = args.corners if args.map == "mode" else ["typ"]
+        root = mode.write_variant(chosen, out / name, corners)
+        if args.map == "mode":
+            runs = mode.map_runs(corners, args.vctrl, args.starts, args.cycles)
+        else:
+            runs = mode.lock_runs(args.detunes)
+        results = run_all(runs, root / "build" / "study", args.jobs, root=root, progress=None)
+        if args.map == "lock":
+            fit = lock_fit(lock_points(results))
+            angle = mode.predicted(chosen, "typ", 0.0)["angle_deg"]
+            print(f"| {name} | {fit.lock_range / 1e6:.1f} | {fit.offset / 1e6:+.2f} | {fit.residual:.2f} | {angle:.1f} |",
+                  flush=True)
+            record[name] = {"design": Path(args.design).name, "changes": changes, "lock_range_hz": fit.lock_range,
+                            "mismatch_hz": fit.offset,
+                            "residual_deg": fit.residual, "couple_nh": chosen["cells"]["couple_coil"]["target_nh"]}
+            continue
+        angles = {}
+        for result in results:
+            corner, vctrl = result.run.corner, result.run.value("vctrl")
+            if (corner, vctrl) not in angles:
+                angles[(corner, vctrl)] = mode.predicted(chosen, corner, vctrl)
+            found = mode.outcome_of(result.folder)
+            print(f"| {name} | {corner} | {vctrl:g} | {result.run.value('start_deg'):g} | {found.mode} | "
+                  f"{found.final_deg:.2f} | {found.grown_ns:.1f} | {found.leave_ns:.1f} | {found.settle_ns:.1f} | "
+                  f"{angles[(corner, vctrl)]['angle_deg']:.1f} | {result.seconds:.0f} |", flush=True)
+            record[f"{name} {result.run.label}"] = {"design": Path(args.design).name, "changes": changes,
+                                                    **found.__dict__, **angles[(corner, vctrl)]}
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{args.map}.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"wrote {out / f'{args.map}.json'}")
+
+
 def _layout(args):
     from micqo.layout.coil import write_coil
 
@@ -310,6 +364,22 @@ def main(argv=None):
     study.add_argument("--jobs", type=int, help="largest number of ngspice runs at once (default: the cores)")
     study.set_defaults(run=_study)
 
+    maps = commands.add_parser("map", help="start maps and lock-range fits of design variants on the merged view")
+    maps.add_argument("map", choices=["mode", "lock"])
+    maps.add_argument("--variant", action="append", default=[],
+                      help="NAME:LEVER=VALUE ... (levers: couple_d, couple_w, r_e_ohm, c_e_pf, mirror_scale, "
+                           "c_fixed_ff, tail_ma); NAME: alone is the design itself")
+    maps.add_argument("--corners", type=lambda text: [name for name in text.split(",") if name],
+                      default=["typ", "fast"])
+    maps.add_argument("--vctrl", type=lambda text: [float(value) for value in text.split(",")], default=[0.0, 1.2])
+    maps.add_argument("--starts", type=lambda text: [float(value) for value in text.split(",")], default=[5.0, -5.0],
+                      help="start phases of the Q kick, degrees")
+    maps.add_argument("--cycles", type=int, default=300, help="length of the map runs")
+    maps.add_argument("--detunes", type=lambda text: [float(value) for value in text.split(",")],
+                      default=[-20.0, -10.0, 0.0, 10.0, 20.0], help="detuning of the lock fit, fF per node")
+    maps.add_argument("--jobs", type=int, help="largest number of ngspice runs at once (default: the cores)")
+    maps.set_defaults(run=_map)
+
     for name, run, text in (("layout", _layout, "draw the layouts into build/gds"),
                             ("extract", _extract, "extract the layouts into build/extracted")):
         command = commands.add_parser(name, help=text)
@@ -335,7 +405,7 @@ def main(argv=None):
         return args.run(args) or 0
     except (DesignError, GeometryError, KitError, ExtractionError, SizingError, LayoutError, NeumannError,
             SimulationError, TableError, NetlistError, SchematicError, CouplingError,
-            BenchError, WinnerError, StudyError) as error:
+            BenchError, WinnerError, StudyError, ModeError) as error:
         print(f"micqo: {error}", file=sys.stderr)
         return 2
 

@@ -18,9 +18,9 @@ FAILED = 10.0  # violation of every constraint when a trial cannot be evaluated
 ESTIMATES = ("quadrature_error", "quadrature_error_mc", "phase_noise")  # rows the equations only estimate
 COIL_ROWS = {"tank_coil_q": 10.0, "couple_coil_q": 8.0, "tank_coil_srf": 12.5e9, "couple_coil_srf": 16.7e9}
 CONSTRAINTS = (
-    "startup_gain", "tank_amplitude", "vce_peak", "saturation", "headroom", "peak_current", "split",
+    "startup_gain", "tank_amplitude", "vce_peak", "varactor_gate", "saturation", "headroom", "peak_current", "split",
     "squegging", "tuning_range", "span_low", "span_high", "core_current", "span_low_all_corners",
-    "span_high_all_corners", "coupling_mode", "in_phase_block", "emitter_bypass", "split_bandwidth", "tank_coil_q",
+    "span_high_all_corners", "coupling_mode", "in_phase_mode", "emitter_bypass", "split_bandwidth", "tank_coil_q",
     "couple_coil_q", "tank_coil_srf", "couple_coil_srf", "quadrature_error", "quadrature_error_mc", "phase_noise",
 )
 ESTIMATE_INDICES = tuple(CONSTRAINTS.index(name) for name in ESTIMATES)
@@ -427,7 +427,7 @@ def write_design(record, out: Path):
     return out
 
 
-def size(spec_path, out, storage=None, trials=None, build=Path("build"), polish_trials=None):
+def size(spec_path, out, storage=None, trials=None, build=Path("build"), polish_trials=None, start_map=True):
     from micqo.kit import kit_root
 
     spec = Specification(Path(spec_path))
@@ -441,4 +441,21 @@ def size(spec_path, out, storage=None, trials=None, build=Path("build"), polish_
         raise SizingError(f"the chosen trial no longer evaluates: {failure}")
     record = design_record(spec, kit, evaluator, solved, constraints, figures, met, varactor, study,
                            spec.search["seed"], len(study.trials))
+    if start_map:
+        record["qvco"]["start_map"] = check_mode(record, Path(build) / "size" / "winner")
     return write_design(record, out), record
+
+
+def check_mode(record, folder):
+    """The winner's start map where its mode margin is least; a start that keeps the in-phase state stops
+    the sizing, because the boundary of the mode constraint was fitted on other designs."""
+    from micqo.bench.mode import winner_map
+
+    corner, vctrl, outcomes = winner_map(record, folder)
+    runs = [{"start_deg": start, "mode": found.mode, "left_in_phase_ns": _round(found.leave_ns, 2)}
+            for start, found in outcomes]
+    held = [run for run in runs if run["mode"] != "quadrature"]
+    if held:
+        raise SizingError(f"the winner ends {held[0]['mode']} from a {held[0]['start_deg']:g} degree start at "
+                          f"{corner}, VCTRL {vctrl:g} V, where its mode margin is least")
+    return {"corner": corner, "vctrl": vctrl, "runs": runs}

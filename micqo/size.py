@@ -10,7 +10,7 @@ import numpy as np
 from micqo.coil import model
 from micqo.coil.geometry import CoilGeometry
 from micqo.equations import area as floor
-from micqo.equations import coupling, noise
+from micqo.equations import coupling, mode, noise
 from micqo.equations.devices import Kit
 from micqo.equations.limits import Constraint
 from micqo.equations.lookup import Trapezoid
@@ -162,6 +162,21 @@ class Point:
         return self.varactor_instances * self.varactor_multiplier
 
 
+def point_of(record):
+    """The design point of a design file's record."""
+    try:
+        p = record["qvco"]["parameters"]
+        tank, couple = record["cells"]["tank_coil"], record["cells"]["couple_coil"]
+        return Point(tank_w=tank["w"], tank_d=tank["d"], couple_w=couple["w"], couple_d=couple["d"], nx=p["hbt_nx"],
+                     c1=p["c1_ff"] * 1e-15, c2=p["c2_ff"] * 1e-15, vref=p["vref_v"], varactor_unit=p["varactor_unit"],
+                     mirror_scale=p["mirror_scale"], mirror_filter=p["mirror_filter"], gap=p["coil_gap_um"],
+                     varactor_instances=p["varactor_instances"], varactor_multiplier=p["varactor_m"],
+                     tail=p["tail_ma"] * 1e-3, c_e=p["c_e_pf"] * 1e-12, r_e=p["r_e_ohm"], r_b=p["r_b_ohm"],
+                     c_fixed=p["c_fixed_ff"] * 1e-15)
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"the design record lacks {error}") from None
+
+
 @dataclass
 class Operating:
     """One core at one corner and control voltage, in oscillation."""
@@ -235,6 +250,48 @@ class Evaluator:
         wiring = self.spec.allowances["tail_wiring_ff"] * 1e-15 * self.scale_c(corner)
         centre = op.mirror["g_out"] + 1j * omega * (op.mirror["c_out"] + wiring)
         return model.end_impedances(point.couple, frequency, centre, self.temp(corner), True, SHEET[corner])
+
+    def amplitude_accuracy(self):
+        """The equations' stated accuracy, or the smaller one left once the benches measured each corner."""
+        measured = isinstance(self.spec.measured["amplitude_ratio"], dict)
+        return self.margins["amplitude_accuracy_measured" if measured else "amplitude_accuracy"]
+
+    def amplitude_ratio(self, corner):
+        """The amplitude bench over the equations at the corner: one figure, or one for each corner."""
+        ratio = self.spec.measured["amplitude_ratio"]
+        if isinstance(ratio, dict):
+            if corner not in ratio:
+                raise SizingError(f"measured.amplitude_ratio holds no figure at {corner}")
+            ratio = ratio[corner]
+        return float(ratio)
+
+    def lock_range(self, point, op, corner):
+        """Lock range of the pair at an operating point, from the anti-phase voltage at the emitters, in Hz."""
+        _, z_anti, load = self.emitter_paths(point, op, corner)
+        a = self.allowances
+        return coupling.lock_range(op.frequency, op.q, abs(mode.parallel(z_anti, load)),
+                                   point.r_e * self.scale_r(corner, "rppd"), a["lock_floor"], a["lock_slope"],
+                                   a["lock_r_e_ohm"], a["lock_r_e_power"]) * self.spec.measured["lock_range_ratio"]
+
+    def mode_boundary(self, corner):
+        """Transfer angle under which the start maps found the in-phase state held, at the corner, degrees."""
+        boundary = self.allowances.get("mode_boundary_deg")
+        if not isinstance(boundary, dict) or corner not in boundary:
+            raise SizingError(f"allowances.mode_boundary_deg holds no boundary at {corner}")
+        return float(boundary[corner])
+
+    def emitter_paths(self, point, op, corner):
+        """In-phase impedance from one emitter node at twice the in-phase state's frequency, anti-phase at
+        twice the quadrature frequency, and the pair's emitter load, in Ohm."""
+        r_e = point.r_e * self.scale_r(corner, "rppd")
+        c_e = point.c_e * self.scale_c(corner)
+        second = 2 * op.frequency
+        in_phase = second * (1 + self.allowances["in_phase_shift"])
+        ends_in, _ = self.coupling_paths(point, op, corner, in_phase)
+        _, ends_anti = self.coupling_paths(point, op, corner, second)
+        z_in = mode.emitter_impedances(ends_in, 0j, r_e, c_e, in_phase)[0]
+        z_anti = mode.emitter_impedances(0j, ends_anti, r_e, c_e, second)[1]
+        return z_in, z_anti, mode.emitter_load(op.vt, op.tail / 2, op.resistance)
 
     def bias_share(self, point):
         """Width of the bias sink as a share of one output unit of the tail mirror: whole fingers of it."""
@@ -472,7 +529,52 @@ class Evaluator:
         tail = math.floor(tail * 1e5) / 1e5  # 10 uA grid, under the limit
         while tail > low and self.supply(replace(point, tail=tail)) > limit:
             tail -= 1e-5
-        return replace(point, tail=round(tail, 5))
+        if self.swings(replace(point, tail=round(tail, 5))):
+            return replace(point, tail=round(tail, 5))
+
+        # The swing outgrows the HBTs or the varactors first: the largest tail within 50 uA that keeps both.
+        least, most = low, tail
+        if not self.swings(replace(point, tail=least)):
+            return replace(point, tail=round(least, 5))
+        while most - least > 5.5e-5:
+            middle = math.floor((least + most) / 2 * 1e5) / 1e5
+            if self.swings(replace(point, tail=middle)):
+                least = middle
+            else:
+                most = middle
+        return replace(point, tail=round(least, 5))
+
+    def settled_amplitude(self, op, k_tanks):
+        """Larger tank's settled amplitude with the amplitude bench's correction and the equations' accuracy."""
+        return op.amplitude * (1 + k_tanks * op.q) * self.amplitude_ratio(op.corner) \
+            * (1 + self.amplitude_accuracy())
+
+    def swings(self, point):
+        """Whether the settled swing keeps the conducting HBT out of saturation and the varactor gates under
+        their limit at every corner and VCTRL end."""
+        # The fixed MIM is not centred again for each trial current: the swing hardly moves with f0.
+        centre = point
+        k_tanks = self.tank_coupling(centre)
+        for corner in self.spec.corners:
+            for vctrl in VCTRL_ENDS:
+                op = self.operate(centre, corner, vctrl)
+                settled = self.settled_amplitude(op, k_tanks)
+                if self.trough(centre, op, corner, settled) < self.kit.knee(corner, op.tail / 2 / centre.nx) \
+                        + self.margins["saturation"]:
+                    return False
+                if self.varactor_gate(settled) > self.circuit["varactor_gate_max_v"] - self.margins["varactor_gate"]:
+                    return False
+        return True
+
+    def varactor_gate(self, settled):
+        """Largest varactor gate voltage against its source, drain and bulk: a tank node's crest with the
+        start-up overshoot, over VCTRL 0 V or the grounded bulk."""
+        return self.spec.vdd + settled * (1 + self.margins["overshoot"]) / 2
+
+    def tank_coupling(self, point):
+        return floor.dipole_coupling(point.tank, self.coil(point.tank, "typ").inductance(self.spec.frequency),
+                                     floor.tank_spacing(point.tank, point.couple, point.gap)) \
+            * self.allowances["coupling_factor"]
 
     def trough(self, point, op, corner, amplitude):
         """Vce of the conducting transistor at its collector trough, where the whole core current flows in it."""
@@ -489,7 +591,7 @@ class Evaluator:
         core = op.tail / 2
         up = switching_amplitude(op.r_diff, core * 1.02, op.n, op.vt, op.resistance)
         slope = math.log(up / op.amplitude) / math.log(1.02) if op.amplitude > 0 else 1.0
-        x = drive(op.amplitude * self.spec.measured["amplitude_ratio"], op.n, op.vt, core, op.resistance)
+        x = drive(op.amplitude * self.amplitude_ratio(op.corner), op.n, op.vt, core, op.resistance)
         return split_threshold(op.vt, x, slope)
 
     def centre(self, point):
@@ -528,10 +630,8 @@ class Evaluator:
         allowances = self.allowances
         constraints = []
         figures = {}
-        accuracy = margins["amplitude_accuracy"]
-        k_tanks = floor.dipole_coupling(point.tank, self.coil(point.tank, "typ").inductance(spec.frequency),
-                                        floor.tank_spacing(point.tank, point.couple, point.gap)) \
-            * allowances["coupling_factor"]
+        accuracy = self.amplitude_accuracy()
+        k_tanks = self.tank_coupling(point)
 
         for corner in spec.corners:
             temp = self.temp(corner)
@@ -540,7 +640,8 @@ class Evaluator:
             ends = {}
             for vctrl in sorted(set(VCTRL_ENDS) | set(rows["phase_noise"].vctrl)):
                 op = self.operate(point, corner, vctrl)
-                op.amplitude_small = op.amplitude * (1 - k_tanks * op.q)
+                # the amplitude bench's figure where a pass has measured it
+                op.amplitude_small = op.amplitude * (1 - k_tanks * op.q) * self.amplitude_ratio(corner)
                 ends[vctrl] = op
 
             # start-up at the rest point
@@ -558,13 +659,16 @@ class Evaluator:
             for vctrl in VCTRL_ENDS:
                 op = ends[vctrl]
                 low = op.amplitude_small * (1 - accuracy)
-                settled = op.amplitude * (1 + k_tanks * op.q) * (1 + accuracy)
+                settled = self.settled_amplitude(op, k_tanks)
                 high = settled * (1 + margins["overshoot"])
                 x_high = drive(high, op.n, vt, op.tail / 2, op.resistance)
                 constraints += [
                     Constraint("tank_amplitude", low, rows["tank_amplitude"].limit, "min", corner, vctrl, "V"),
                     Constraint("vce_peak", collector_emitter_peak(spec.vdd, high, op.v_base, op.vbe_half, vt, x_high),
                                rows["vce_peak"].limit - margins["vce"], "max", corner, vctrl, "V"),
+                    Constraint("varactor_gate", self.varactor_gate(settled),
+                               self.circuit["varactor_gate_max_v"] - margins["varactor_gate"], "max", corner, vctrl,
+                               "V"),
                     Constraint("saturation", self.trough(point, op, corner, settled),
                                self.kit.knee(corner, op.tail / 2 / point.nx) + margins["saturation"], "min", corner,
                                vctrl, "V"),
@@ -636,12 +740,12 @@ class Evaluator:
                 reactance = omega * l_couple - 2 / (omega * c_e)
                 constraints.append(Constraint("coupling_mode", reactance / (omega * l_couple),
                                               margins["coupling_reactance"], "min", corner, vctrl))
-                # The tail must block in-phase second harmonics: where the tail node's capacitance gave them a
-                # path of lower impedance than the anti-phase one, pass 2's cores locked at 0 or 180 degrees
-                # (doc/sizing.md). The bound alone does not keep the in-phase mode out (doc/benches.md).
-                z_in, z_anti = self.coupling_paths(point, op, corner, second)
-                constraints.append(Constraint("in_phase_block", abs(z_in) / abs(z_anti),
-                                              1 + margins["in_phase_block"], "min", corner, vctrl))
+                # in-phase state left: the transfer angle over the start maps' boundary (doc/sizing.md)
+                angle = mode.mode_angle(*self.emitter_paths(point, op, corner))
+                above = angle - self.mode_boundary(corner)
+                constraints.append(Constraint("in_phase_mode", above, margins["in_phase_mode_deg"], "min", corner,
+                                              vctrl, "deg"))
+                figures[corner].setdefault("mode_angle_deg", {})[vctrl] = angle
                 r_e = point.r_e * self.scale_r(corner, "rppd")
                 constraints.append(Constraint("emitter_bypass", 1 / (omega * c_e), r_e * margins["bypass"], "max",
                                               corner, vctrl, "Ohm"))
@@ -651,9 +755,7 @@ class Evaluator:
 
             # quadrature and phase noise at every control voltage of the rows
             for vctrl, op in ends.items():
-                lock = coupling.lock_range(op.frequency, op.q, op.tail / 2, point.r_e * self.scale_r(corner, "rppd"),
-                                           vt, allowances["lock_floor"], allowances["lock_slope"]) \
-                    * spec.measured["lock_range_ratio"]
+                lock = self.lock_range(point, op, corner)
                 c_tank = 1 / ((2 * math.pi * op.frequency) ** 2 * self.coil(point.tank, corner).inductance(op.frequency))
                 asymmetry = coupling.tank_mismatch(op.frequency, c_tank, allowances["asymmetry_ff"] * 1e-15)
                 # the tanks' own coupling pulls them apart in quadrature, f0 k in all (the schematic benches)

@@ -26,20 +26,30 @@ def test_singular_matrix_recovered_by_gmin_stepping():
     assert log_error("Circuit: * iq\n" + RECOVERED + "Doing analysis\n") is None
 
 
-def test_recovery_counted_in_a_log_of_stdout_then_stderr():
-    log = ("No. of Data Rows : 12038\nNote: Dynamic gmin stepping completed\n"
-           "Warning: singular matrix:  check node xdut.xcore_q.bp\nThe temperature limiting function received NaN.\n")
+def test_second_warning_inside_the_stepping_recovered():
+    # the slow corner's vce run at VCTRL 0 V: stdout first, then stderr in its own order
+    log = ("No. of Data Rows : 12038\n"
+           "Warning: singular matrix:  check node n.xdut.xcore_q.xvarn10.nsg13_lv_nmos#SI\n\n"
+           "Note: Starting dynamic gmin stepping\n"
+           "Warning: singular matrix:  check node n.xdut.xcore_i.xvarp0.nsg13_lv_nmos#SI\n\n"
+           "Note: Dynamic gmin stepping completed\n")
     assert log_error(log) is None
 
 
-@pytest.mark.parametrize("tail", [
-    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n",
-    "",
-    "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nWarning: singular matrix: y\n",
+def test_warning_after_the_last_stepping_counts():
+    log = RECOVERED + "Warning: singular matrix:  check node xdut.xcore_q.bp\n"
+    assert log_error(log) == "Warning: singular matrix:  check node xdut.xcore_q.bp"
+
+
+@pytest.mark.parametrize("tail, unrecovered", [
+    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n", "check node x"),
+    ("", "check node x"),
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nWarning: singular matrix: y\n",
+     "singular matrix: y"),
 ])
-def test_singular_matrix_not_recovered(tail):
+def test_singular_matrix_not_recovered(tail, unrecovered):
     log = "Warning: singular matrix:  check node x\n\n" + tail
-    assert log_error(log) == "Warning: singular matrix:  check node x"
+    assert unrecovered in log_error(log)
 
 
 def test_error_after_a_recovery_still_counts():

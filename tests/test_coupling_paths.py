@@ -129,8 +129,8 @@ def test_mirror_drain_capacitance_against_its_devices(typ, table):
 
 def test_table_without_drain_admittance_fails(tmp_path):
     data = json.loads((ROOT / "models" / "kit_tables.json").read_text())
-    for scale in data["mirror"]["dc"].values():
-        for entry in scale.values():
+    for scale in data["mirror"]["noise"].values():
+        for entry in scale["none"].values():
             entry.pop("c_out_f")
     path = tmp_path / "tables.json"
     path.write_text(json.dumps(data))
@@ -158,32 +158,6 @@ def sized():
     evaluator = Evaluator(spec, Kit(spec.tables_path))
     record = json.loads(DESIGN.read_text())
     return evaluator, _design_point(record), record
-
-
-@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not on PATH")
-def test_in_phase_block_against_ngspice(sized, tmp_path):
-    """The sizer's ratio at typ, VCTRL 0, against an AC run of the coil library and the design's eight mirror
-    outputs at the sizer's tail voltage (held there through an inductor), wiring allowance included."""
-    evaluator, point, record = sized
-    op = evaluator.operate(point, "typ", 0.0)
-    second = 2 * op.frequency
-    z_in, z_anti = evaluator.coupling_paths(point, op, "typ", second)
-    ratio = abs(z_in) / abs(z_anti)
-
-    unit = evaluator.kit.mirror_unit(point.mirror_scale)
-    device = f"sg13_lv_nmos w={unit['w_m']:g} l={unit['l_m']:g} ng={unit['ng']}"
-    wiring = evaluator.spec.allowances["tail_wiring_ff"]
-    centre = [f"Xref ref ref 0 0 {device}", f"Iref 0 ref dc {point.tail / mirror.RATIO:g}",
-              *[f"Xout{index} tail ref 0 0 {device}" for index in range(mirror.RATIO)],
-              f"Cwiring tail 0 {wiring:g}f", "Lhold tail hold 1", f"Vhold hold 0 dc {op.v_tail:g}"]
-    library = write_library(tmp_path / "inductor3.spice", [(point.couple, 8.34e9)])
-    deck = _end_deck(library, centre, f".lib {evaluator_lib('mos_tt')}").replace(
-        "w=12u s=2.1u d=278u", f"w={point.couple.w:g}u s=2.1u d={point.couple.d:g}u").replace(
-        f"{SECOND:g} {SECOND:g}", f"{second:g} {second:g}")
-    printed = _ngspice(deck, tmp_path / "design")
-    simulated = abs(complex(printed["in_re"], printed["in_im"])) / abs(complex(printed["anti_re"], printed["anti_im"]))
-    print(f"in-phase over anti-phase at {second / 1e9:.3f} GHz: sizer {ratio:.4f}, ngspice {simulated:.4f}")
-    assert ratio == pytest.approx(simulated, rel=0.03)
 
 
 def evaluator_lib(section):

@@ -177,12 +177,17 @@ def test_dr5_phase_error():
 
 
 def test_lock_range_by_hand():
-    value = coupling.lock_range(4.0e9, 10.0, 1.25e-3, 50.0, VT, 0.257, 0.368)
-    assert value == pytest.approx(4.0e9 / 20 * (0.257 + 0.368 * VT / (1.25e-3 * 50)), rel=1e-12)
-    assert value == pytest.approx(82.0e6, rel=0.02)  # the probe's 82 MHz at 50 Ohm, if its Q was 10
-    assert coupling.lock_range(4.0e9, 10.0, 1.25e-3, 25.0, VT, 0.257, 0.368) > value
-    with pytest.raises(EquationError):
-        coupling.lock_range(4.0e9, 10.0, 1.25e-3, 0.0, VT, 0.257, 0.368)
+    value = coupling.lock_range(4.0e9, 10.0, 20.0, 180.0, 0.333, 0.0217, 180.0, 0.82)
+    assert value == pytest.approx(4.0e9 / 20 * (0.333 + 0.0217 * 20.0), rel=1e-12)
+    assert value == pytest.approx(153.4e6, rel=1e-3)
+    assert coupling.lock_range(4.0e9, 10.0, 20.0, 360.0, 0.333, 0.0217, 180.0, 0.82) \
+        == pytest.approx(value * 0.5 ** 0.82, rel=1e-12)
+    assert coupling.lock_range(4.0e9, 10.0, 10.0, 180.0, 0.333, 0.0217, 180.0, 0.82) < value \
+        < coupling.lock_range(4.0e9, 10.0, 21.0, 180.0, 0.333, 0.0217, 180.0, 0.82)
+    assert coupling.lock_range(4.0e9, 20.0, 20.0, 180.0, 0.333, 0.0217, 180.0, 0.82) == pytest.approx(value / 2, rel=1e-12)
+    for q, impedance, r_e in ((0.0, 20.0, 180.0), (10.0, 0.0, 180.0), (10.0, -5.0, 180.0), (10.0, 20.0, 0.0)):
+        with pytest.raises(EquationError):
+            coupling.lock_range(4.0e9, q, impedance, r_e, 0.333, 0.0217, 180.0, 0.82)
 
 
 def test_tank_mismatch_one_femtofarad():

@@ -141,8 +141,10 @@ def test_fixed_seed_writes_the_same_bytes(tmp_path, design_data):
     start = "\n".join(f"{key} = {json.dumps(value)}" for key, value in values.items())
     text = text[:text.index("[start]")] + "[start]\n" + start + "\n\n" + text[text.index("[search]"):]
     path = _spec_copy(tmp_path, text)
-    first, _ = size(path, tmp_path / "first.json", trials=6, build=tmp_path / "build", polish_trials=6)
-    second, _ = size(path, tmp_path / "second.json", trials=6, build=tmp_path / "build", polish_trials=6)
+    # the winner's start map is left out here; the rebuilt design of signoff's check carries it
+    first, _ = size(path, tmp_path / "first.json", trials=6, build=tmp_path / "build", polish_trials=6, start_map=False)
+    second, _ = size(path, tmp_path / "second.json", trials=6, build=tmp_path / "build", polish_trials=6,
+                     start_map=False)
     assert first.read_bytes() == second.read_bytes()
     assert json.loads(first.read_text())["generated"].startswith("by micqo size")
 
@@ -169,7 +171,8 @@ def _worst(evaluator, point, name):
     return worst_by_name(constraints)[name]
 
 
-@pytest.mark.parametrize("name", ["startup_gain", "tank_amplitude", "vce_peak", "headroom", "split", "in_phase_block"])
+@pytest.mark.parametrize("name", ["startup_gain", "tank_amplitude", "vce_peak", "headroom", "split", "in_phase_mode",
+                                  "varactor_gate"])
 def test_one_percent_past_each_limit(evaluator, chosen, name, monkeypatch):
     spec = evaluator.spec
     if name == "headroom":
@@ -194,8 +197,10 @@ def test_one_percent_past_each_limit(evaluator, chosen, name, monkeypatch):
                 spec.margins["vce"] = saved_rows["vce_peak"].limit - limit
             elif name == "headroom":
                 spec.margins["tail_headroom"] = limit
-            elif name == "in_phase_block":
-                spec.margins["in_phase_block"] = limit - 1
+            elif name == "in_phase_mode":
+                spec.margins["in_phase_mode_deg"] = limit
+            elif name == "varactor_gate":
+                spec.margins["varactor_gate"] = evaluator.circuit["varactor_gate_max_v"] - limit
             else:
                 spec.margins["split"] = (1 + saved_margins["split"]) * limit / found.limit - 1
             constraints, _ = evaluator.evaluate(chosen)
@@ -220,8 +225,31 @@ def test_split_held_at_the_simulated_amplitude(evaluator, chosen):
             thresholds.append(evaluator.split_threshold(op))
     finally:
         spec.measured["amplitude_ratio"] = saved
-    assert saved > 1.0
+    assert min(evaluator.amplitude_ratio(corner) for corner in spec.corners) > 1.0
     assert thresholds[1] > 1.1 * thresholds[0]
+
+
+def test_amplitude_ratio_at_each_corner(evaluator, chosen):
+    """A ratio for each corner scales that corner's amplitude alone and narrows the accuracy; a corner missing
+    from it fails."""
+    spec = evaluator.spec
+    saved = spec.measured["amplitude_ratio"]
+    try:
+        spec.measured["amplitude_ratio"] = {"typ": 1.0, "fast": 1.0, "slow": 1.0}
+        _, base = evaluator.evaluate(chosen)
+        narrow = evaluator.amplitude_accuracy()
+        spec.measured["amplitude_ratio"] = {"typ": 1.0, "fast": 1.5, "slow": 1.0}
+        _, raised = evaluator.evaluate(chosen)
+        spec.measured["amplitude_ratio"] = 1.0
+        wide = evaluator.amplitude_accuracy()
+        spec.measured["amplitude_ratio"] = {"typ": 1.0, "fast": 1.5}
+        with pytest.raises(SizingError, match="at slow"):
+            evaluator.evaluate(chosen)
+    finally:
+        spec.measured["amplitude_ratio"] = saved
+    assert raised["fast"]["amplitude_v"][0.0] == pytest.approx(1.5 * base["fast"]["amplitude_v"][0.0], rel=1e-12)
+    assert raised["typ"]["amplitude_v"][0.0] == base["typ"]["amplitude_v"][0.0]
+    assert narrow == spec.margins["amplitude_accuracy_measured"] < wide == spec.margins["amplitude_accuracy"]
 
 
 # PICKS, BOTH ORDERS

@@ -20,7 +20,7 @@ GMIN_DONE = "Dynamic gmin stepping completed"
 GMIN_FAILED = "gmin stepping failed"
 VCTRL_ENDS = (0.0, 1.2)
 VCTRL_ROW = (0.0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.2)  # the locked quadrature row
-STARTS = (0, 45, 135, 225, 315)  # degrees of the Q kick after the I kick; 0 is the in-phase start
+STARTS = (0, 5, -5, 45, 135, 225, 315)  # degrees of the Q kick after the I kick; 0 is the in-phase start
 
 
 class BenchError(RuntimeError):
@@ -121,14 +121,16 @@ def log_error(log):
     """The first line of an ngspice log that voids the run, or None.
 
     With KLU the operating point at the slow corner can meet a singular matrix, and ngspice's dynamic gmin
-    stepping then finds it. We accept that recovery when every such warning has its completed stepping and
-    none failed; the log holds stdout before stderr, so we count rather than rely on the order.
+    stepping then finds it. ngspice writes the warnings and the stepping notes to stderr in order, and a
+    second warning can come while the stepping runs, so we accept a warning that a completed stepping
+    follows, when no stepping failed.
     """
     lines = log.splitlines()
-    warnings = [line.strip() for line in lines if RECOVERABLE in line]
-    recovered = sum(GMIN_DONE in line for line in lines)
-    if warnings and (recovered < len(warnings) or any(GMIN_FAILED in line for line in lines)):
-        return warnings[0]
+    done = [index for index, line in enumerate(lines) if GMIN_DONE in line]
+    failed = any(GMIN_FAILED in line for line in lines)
+    for index, line in enumerate(lines):
+        if RECOVERABLE in line and (failed or not any(later > index for later in done)):
+            return line.strip()
     for line in lines:
         if RECOVERABLE not in line and any(marker in line for marker in ERRORS):
             return line.strip()

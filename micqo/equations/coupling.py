@@ -20,17 +20,19 @@ def lock_range_needed(mismatch, error_max):
     return abs(mismatch) / math.sin(math.radians(2 * error_max))
 
 
-def lock_range(frequency, q, current, resistance, vt, floor, slope):
-    """Lock range of the pair of cores, in Hz: f_L = f0/(2Q) (floor + slope Vt / (I R_E)).
+def lock_range(frequency, q, anti_phase, r_e, floor, slope, reference, power):
+    """Lock range of the pair of cores, in Hz: f_L = f0/(2Q) (R_ref/R_E)^p (floor + slope |Z|), |Z| in Ohm.
 
-    The injection at 2 f0 is limited by the core current, so the lock range scales with the tank's own
-    bandwidth. Part of it passes C_E whatever R_E (floor); the rest falls with the drop on R_E. Both
-    constants are fitted to a probe of this circuit at two values of R_E (see doc/sizing.md).
+    In quadrature the emitters' second harmonics are in anti-phase, and the voltage each core's own
+    second-harmonic current sets up on its emitter node, |Z| = |Z_anti || Z_e|, is what it mixes down
+    into the other core's injection. The tank turns that injection into a lock range of its own
+    bandwidth f0/(2Q), and a larger R_E takes part of it. The constants are fitted to detuning runs of
+    seventeen coupling networks on two designs (doc/sizing.md).
     """
-    if q <= 0 or frequency <= 0 or current * resistance <= 0:
-        raise EquationError(f"lock range needs a positive Q, frequency and R_E drop (got {q}, {frequency}, "
-                            f"{current * resistance})")
-    return frequency / (2 * q) * (floor + slope * vt / (current * resistance))
+    if q <= 0 or frequency <= 0 or anti_phase <= 0 or r_e <= 0:
+        raise EquationError(f"lock range needs a positive Q, frequency, anti-phase impedance and R_E (got {q}, "
+                            f"{frequency}, {anti_phase}, {r_e})")
+    return frequency / (2 * q) * (reference / r_e) ** power * (floor + slope * anti_phase)
 
 
 def tank_mismatch(frequency, capacitance, difference):
