@@ -5,8 +5,9 @@
 * detune_ff, when a run sets it, adds that capacitance on each node of tank I (negative: of tank Q), for
 * the lock-range fit of micqo winner; every bench deck runs with 0. max_step is the transient's largest
 * step, 5 ps from the time-step study (doc/benches.md), which the time-step test halves.
-* start_deg is where the Q kick falls in a period of the nominal frequency after the I kick; 0 is an
-* in-phase start, both kicks together, the Q kick 10 % smaller so that the symmetry is not exact.
+* start_deg is where the Q kick falls in a period of the nominal frequency after the I kick (negative:
+* before it); 0 is an in-phase start, both kicks together, the Q kick 10 % smaller so that the symmetry is
+* not exact.
 .include $ROOT/models/qvco_bench.spice
 .param f_nominal=4.17e9
 .param kick_at=0.5n

@@ -343,6 +343,99 @@ changed, against the requirements and signoff's help.
        allowances wait for the parts that measure them, and the second
        sizing for those measurements.
 
+Quadrature at the first sized design
+------------------------------------
+
+Measurements of the first sized design (commit a8c32d3) reopened the lock
+mode and the Monte Carlo row, and a reading of the plan's answer to them
+against the requirements, the sized design and the benchmark report
+followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - QR-1
+     - The in-phase state attracts. The mirror's drain (about 0.25 pF)
+       passes in-phase second-harmonic current, and starts up to 15 degrees
+       from in phase returned to 0 within about 20 ns at typ and fast.
+     - high
+     - A mode constraint from the 2f impedances, its boundary fitted from
+       start maps, the coupling coil as the first lever.
+     - The sizer holds ``in_phase_mode``, the phase of the loaded transfer
+       impedance between the emitters over a boundary fitted at each corner
+       from start maps along seven coupling coils (doc/sizing.md, pass 6).
+       ``tests/test_mode_maps.py`` holds the boundary to the committed maps
+       and the constraint to the maps on both sides of it, and
+       ``tests/test_mode_equation.py`` holds the impedances to an AC run of
+       the same network with kit devices. ``micqo size`` runs a start map of
+       the winner before it writes the design, and the ``lock_mode`` row
+       runs starts 5 degrees either side of in phase.
+   * - QR-2
+     - The Monte Carlo row looked at one point of the tuning range, and the
+       error grows where the tuning is steepest (0 of 80 samples over
+       3 degrees at VCTRL 0.6 V, 10 of 40 at 0.9 V).
+     - high
+     - The locked row holds at 0.6 and 0.9 V.
+     - The locked row, which signoff judges at both points.
+   * - QR-3
+     - The CI budget does not close once the second Monte Carlo point, pn,
+       start-up and longer lock-mode runs join the schematic benches.
+     - high
+     - The transient-cost issue first, the start maps and the trnoise
+       comparison on the merged study view.
+     - doc/benchmarks.md at every issue; the start maps run on the merged
+       view (``micqo map``).
+   * - QR-4
+     - The sizer cannot see the levers of the Monte Carlo row at 0.9 V: its
+       estimate has no tuning-slope term, and its lock range had no
+       coupling-coil term, so shrinking the coil looked free.
+     - high
+     - The lock range as a function of the coupling network, fitted from
+       detuning runs at several coils, and the slope in the Monte Carlo
+       equation.
+     - Partly. The lock range is f0/(2Q) (180 Ohm/R_E)^0.82 (0.333 +
+       0.0217 |Z_anti || Z_e|), fitted to detuning runs of seventeen
+       coupling networks on two designs, and ``tests/test_mode_maps.py``
+       holds it to them within 16 %. The slope term of the Monte Carlo
+       equation is not covered yet.
+   * - QR-5
+     - From both kicks together the only offset is the schematic's own
+       asymmetry, and a 24 ns run cannot tell an unstable but slow in-phase
+       state from a stable one.
+     - medium
+     - Starts a few degrees off as well, the in-phase start as long as its
+       escape needs, and a design that leaves the in-phase state within a few
+       nanoseconds.
+     - The ``lock_mode`` row with starts at 0, 5 and -5 degrees beside the
+       four quadrature starts, on the iq deck of 207 cycles, which holds the
+       measured escape with margin (doc/benches.md).
+   * - QR-6
+     - The magnitude ratio of the 2f impedances does not separate the modes,
+       and it was taken at twice the quadrature frequency while the in-phase
+       state runs about 3.5 % higher.
+     - medium
+     - A discriminant that keeps the real parts, taken at each state's own
+       frequency, fitted along every lever, and a start map of the winner.
+     - ``in_phase_mode`` takes the in-phase impedance at 2 f0 (1 + 0.034)
+       and the anti-phase one at 2 f0, as complex figures. Along the C_E,
+       R_E and mirror levers the maps do not follow the angle as they do
+       along the coupling coil (doc/sizing.md, pass 6), which the winner's
+       start map stands in for.
+   * - QR-7
+     - The kit's npn13G2 mismatch is one area factor per instance whatever
+       its stripes, while the Monte Carlo estimate scales it by the square
+       root of 4/Nx.
+     - medium
+     - No stripe scaling in the Monte Carlo equation, and several instances
+       as a lever.
+     - Not covered yet (the Monte Carlo issue).
+
 Coil model against an electromagnetic simulation
 ------------------------------------------------
 

@@ -93,14 +93,16 @@ def vco_core(drawn):
     core.add(resistor(RPPD, drawn["r_e"])(p=emitter, n=couple, b=gnd), name="re")
     core.add(cmim(drawn["c_e"])(p=emitter, n=couple), name="ce")
 
-    # tank: varactors from each node to VCTRL, fixed MIMs from each node to GND
+    # tank: varactors from each node to VCTRL, the fixed MIM across the tank as an anti-parallel pair
     varactor = drawn["varactor"]
     params = MosParams(w=metres(varactor["w"]), l=metres(varactor["l"]), ng=varactor["ng"],
                             m=varactor["m"], rfmode=varactor["rfmode"])
     for side, node in (("p", p), ("n", n)):
         for index in range(varactor["instances"]):
             core.add(LV_NMOS(params)(d=vctrl, g=node, s=vctrl, b=gnd), name=f"var{side}{index}")
-        core.add(cmim(drawn["c_fixed"])(p=node, n=gnd), name=f"cfix{side}")
+    # Each node carries one top and one bottom plate, so the pair loads both nodes alike.
+    core.add(cmim(drawn["c_fixed"])(p=p, n=n), name="cfixp")
+    core.add(cmim(drawn["c_fixed"])(p=n, n=p), name="cfixn")
     return core
 
 

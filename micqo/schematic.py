@@ -135,8 +135,8 @@ def drawn(data, kit: Kit):
         "c1": cap(parameters["c1_ff"]),
         "c2": cap(parameters["c2_ff"]),
         "c_e": cap(parameters["c_e_pf"] * 1e3),
-        # the differential MIM across each tank is drawn as twice its value from each node to GND
-        "c_fixed": cap(2 * parameters["c_fixed_ff"]),
+        # the differential MIM across each tank is drawn as two of half its value, anti-parallel
+        "c_fixed": cap(parameters["c_fixed_ff"] / 2),
         "r_b": {"w": RPPD_WIDTHS["r_b"], "l": resistor_length(parameters["r_b_ohm"], "rppd", RPPD_WIDTHS["r_b"], kit)},
         "r_e": {"w": RPPD_WIDTHS["r_e"], "l": resistor_length(parameters["r_e_ohm"], "rppd", RPPD_WIDTHS["r_e"], kit)},
         "r_top": {"w": RHIGH_WIDTH, "l": resistor_length(parameters["r_top_ohm"], "rhigh", RHIGH_WIDTH, kit)},

@@ -41,7 +41,7 @@ xmref
 xrfilter
 + IREF GATE GND 
 + rhigh
-+ w='0.5u' l='77.105u' m='1' 
++ w='0.5u' l='308.72u' m='1' 
 
 xchold0
 + GATE GND 
@@ -101,7 +101,7 @@ xmtail7
 xrtop
 + VDD VREF GND 
 + rhigh
-+ w='6u' l='1.92u' m='1' 
++ w='6u' l='2.6u' m='1' 
 
 xmbias
 + VREF GATE GND GND 

@@ -6,12 +6,12 @@
 xqp0
 + P BP CE GND 
 + npn13G2
-+ Nx='6' Ny='1' m='1' 
++ Nx='5' Ny='1' m='1' 
 
 xqn0
 + N BN CE GND 
 + npn13G2
-+ Nx='6' Ny='1' m='1' 
++ Nx='5' Ny='1' m='1' 
 
 xc1p
 + N BP 
@@ -36,22 +36,22 @@ xc2n
 xrbp
 + VREF BP GND 
 + rppd
-+ w='2u' l='4.37u' m='1' 
++ w='2u' l='4.76u' m='1' 
 
 xrbn
 + VREF BN GND 
 + rppd
-+ w='2u' l='4.37u' m='1' 
++ w='2u' l='4.76u' m='1' 
 
 xre
 + CE COUPLE GND 
 + rppd
-+ w='4u' l='2.515u' m='1' 
++ w='4u' l='3.665u' m='1' 
 
 xce
 + CE COUPLE 
 + cap_cmim
-+ w='29.61u' l='29.61u' m='1' 
++ w='25.765u' l='25.765u' m='1' 
 
 xvarp0
 + VCTRL P VCTRL GND 
@@ -108,10 +108,10 @@ xvarp10
 + sg13_lv_nmos
 + w='5u' l='0.25u' ng='2' m='1' rfmode='1' 
 
-xcfixp
-+ P GND 
-+ cap_cmim
-+ w='24.855u' l='24.855u' m='1' 
+xvarp11
++ VCTRL P VCTRL GND 
++ sg13_lv_nmos
++ w='5u' l='0.25u' ng='2' m='1' rfmode='1' 
 
 xvarn0
 + VCTRL N VCTRL GND 
@@ -168,9 +168,19 @@ xvarn10
 + sg13_lv_nmos
 + w='5u' l='0.25u' ng='2' m='1' rfmode='1' 
 
-xcfixn
-+ N GND 
+xvarn11
++ VCTRL N VCTRL GND 
++ sg13_lv_nmos
++ w='5u' l='0.25u' ng='2' m='1' rfmode='1' 
+
+xcfixp
++ P N 
 + cap_cmim
-+ w='24.855u' l='24.855u' m='1' 
++ w='12.795u' l='12.795u' m='1' 
+
+xcfixn
++ N P 
++ cap_cmim
++ w='12.795u' l='12.795u' m='1' 
 
 .ENDS

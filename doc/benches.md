@@ -19,11 +19,11 @@
 
 | port | function |
 | --- | --- |
-| P, N | tank nodes: collectors, varactor gates, fixed MIMs |
+| P, N | tank nodes: collectors, varactor gates, the fixed MIM pair |
 | VCTRL | varactor sources and drains |
 | VREF | base reference, through R_B to each base |
 | COUPLE | coupling coil end, through R_E bypassed by C_E from the common emitters |
-| GND | HBT substrate, C2, fixed MIMs, varactor bulk |
+| GND | HBT substrate, C2, varactor bulk |
 
 ### Devices
 
@@ -34,7 +34,7 @@
 | R_B | rppd, 2 um wide | from VREF to each base |
 | R_E, C_E | rppd, 4 um wide; cap_cmim | from the common emitters to the coupling coil's end |
 | varactor | sg13_lv_nmos, rfmode 1 | `varactor_instances` instances of the unit on each tank node, gate on the node, source and drain at VCTRL, bulk at GND |
-| fixed MIM | cap_cmim | twice the design's differential value from each tank node to GND |
+| fixed MIM | cap_cmim | two cells of half the design's differential value across each tank, anti-parallel, so that each node carries one top and one bottom plate |
 | tail mirror | sg13_lv_nmos | one reference unit at IREF, `mirror_ratio` output units at the coupling coil's centre tap, the gate filter (rhigh and cmim) where the design has one |
 | base reference | rhigh, 6 um wide; sg13_lv_nmos | from VDD to VREF, and `bias_fingers` fingers of a mirror unit sinking a scaled copy of IREF |
 | decoupling | cap_cmim | 2 pF on VREF and 4 pF on VDD, two cells each |
@@ -61,7 +61,7 @@ A tank whose mean peak over the settled periods is under 50 mV has not started; 
 | row | figure | limit | reason |
 | --- | --- | --- | --- |
 | lock_over_range | sweep.error_deg | 10 deg, every corner | A probe saw the cores run 86 MHz apart at the fast corner with VCTRL 0.95 and 1.0 V while both ends locked (the unstable tail split of SR-2), so the ends alone do not show the lock. One slow ramp covers the whole range in one run. |
-| lock_mode | iq.error_deg | 10 deg, every corner, VCTRL 0 and 1.2 V, five starts | The two stable modes are Q leading and Q lagging; a lock near 0 or 180 degrees (DR-2) must not be reachable. The Q kick falls 45, 135, 225 or 315 degrees after the I kick, or with it (0, an in-phase start with the Q kick 10 % smaller so that the symmetry is not exact). |
+| lock_mode | iq.error_deg | 10 deg, every corner, VCTRL 0 and 1.2 V, seven starts | The two stable modes are Q leading and Q lagging; a lock near 0 or 180 degrees (DR-2, QR-1) must not be reachable. The Q kick falls 45, 135, 225 or 315 degrees after the I kick, 5 degrees after or before it, or with it (0, an in-phase start with the Q kick 10 % smaller so that the symmetry is not exact). From both kicks together the only offset is the schematic's own asymmetry, so an unstable in-phase state that is slow to leave would pass that start alone (QR-5); the starts at 5 and -5 degrees show it. |
 | varactor_gate_voltage | vce.vgs_varactor_v | 1.6 V | signoff does not check voltages across devices. The kit's sg13_lv_nmos model card states VGS_MAX, VGD_MAX and VGB_MAX of 1.6 V; the gate swings about VDD on the tank node. |
 | reverse_emitter_base | vce.veb_reverse_v | 1.6 V | The off transistor's base swings under its emitter; the kit's npn13G2 model card states vbe_max 1.6 V. |
 | collector_current | vce.ic_stripe_ma | 3 mA per stripe | The kit model's stated range (the micqo architecture, Benches); the core HBTs run far below their fT peak, so this row guards the emitter fault and start-up. |
@@ -95,6 +95,8 @@ With KLU the operating point at the slow corner meets a singular matrix at one v
 
 The frequency binds. 6 ps misses at typ, fast and slow with VCTRL 0 V, so the decks take 5 ps, whose worst case is -0.089 % at slow, VCTRL 1.2 V. The frequency error falls with the square of the step, so at 5 ps the figures sit about 0.11 % under the converged frequency. The time-step test runs the iq deck at typ, VCTRL 0 V, at 5 and 2.5 ps and holds the same tolerances.
 
+On the design of pass 6 (doc/sizing.md) `micqo study step --steps 4,5` finds that no step of 4 ps or more holds the frequency tolerance: against half of it, 5 ps reads -0.100 to -0.122 % and 4 ps -0.064 to -0.104 %, the worst at fast, VCTRL 1.2 V, while the amplitude stays within 0.37 % and the error within 0.065 degree. The decks keep 5 ps. At 3 ps every transient would cost about 1.7 times as much, which the CI budget does not hold. The frequency then reads up to 0.12 % (5.5 MHz) low, against margins of 3.4 % on the span rows and 12 % on the tuning range. The time-step test's frequency case stays in as a listed miss, and `micqo:time_step` stands in `signoff/pending`.
+
 ### Deck lengths
 
 `micqo study settle --samples 23,19` runs 250-cycle transients at typ, fast and slow and both VCTRL ends: the iq deck from the bench's own start (90 degrees), from the in-phase start and from the four starts of the lock-mode row, the vce deck from its supply step, and the iq deck with the Monte Carlo samples 23 and 19 at typ, VCTRL 0.6 and 0.9 V (the two largest errors of the locked 40 samples at both points). Our runner draws a sample as signoff does, from the kit's mismatch sections with `.option seed`, and sample 23 gave signoff's errors to the printed digits at both points (3.59736 and 10.3848 degrees at 100 cycles, in the working tree that became commit bea5f5a). For each run it reads the figures over a window of whole cycles ending at every cycle, and takes a figure as settled once every later window stays within a tenth of its tolerance (0.01 % in frequency, 0.1 % in amplitude, 0.01 degree of error) of the last window. A window of 40 cycles settles earliest: 10 and 20 cycles average too little of a slow ringing of the phase at the fast corner (largest settling 246 and 242 cycles), and 60 and 80 cycles reach 162 and 178.
@@ -121,44 +123,45 @@ The slow part is the phase at the fast corner with VCTRL 1.2 V, which rings at a
 
 The sweep then ramps over 600 cycles as before. The ramp's rate is not part of the study. The iq deck is twice as long as before, because the 100 cycles that it ran did not settle the phase to 0.01 degree in 21 of its 40 cases.
 
+#### The design of pass 6
+
+`micqo study settle --starts 90,45,135,225,315` and `--starts 0,5,-5` on the design of pass 6 (doc/sizing.md) settle every figure of every case within 103 cycles except the quadrature error at fast, VCTRL 1.2 V, which the rule reads as settled only at 206 to 247 cycles. There the phase does not ring down as before: it wanders by about 0.04 degrees peak to peak for the whole 250 cycles, so a window of 40 cycles leaves the band of 0.01 degree now and then at any length. Over the 40 cycles ending at 167, 207 and 250 cycles the error reads 1.299, 1.307 and 1.289 degrees from the bench's 90-degree start, and 1.300, 1.324 and 1.300 degrees from the in-phase start, so the iq deck's 207 cycles read it within 0.024 degree of the longest run, a quarter of the tolerance. We keep 207 cycles and do not lengthen the deck for a wander that a longer run does not settle either. The in-phase state is left 6.4 ns at the most after the kicks (27 cycles) and the phase is within 10 degrees of quadrature by 11 ns (46 cycles) at every corner (`micqo map mode`, doc/sizing.md), so the lock-mode row's near-in-phase starts need no longer deck.
+
 ### Study view
 
 `micqo netlist --corners` also writes `build/netlist/merged/`, a vco_core with each varactor bank as one sg13_lv_nmos instance with m = 11, and a corner deck for each corner that includes it. It is exact only without mismatch, because the kit draws a device's w and l mismatch once, unscaled by m, so the runner refuses a mismatch sample on it and signoff never reads it. At typ, VCTRL 0 V, its amplitude deck prints the drawn netlist's figures to the last digit (`tests/test_bench_schematic.py`). `micqo winner` fits the lock range on it, and the start maps and the trnoise study will run on it too.
 
 ## Figures
 
-`micqo bench qvco --short` on the chosen design (doc/sizing.md, pass 5), schematic with the K lines, on the decks of commit bea5f5a (5 ps, KLU, the lengths above). signoff runs the same decks on the same netlists; its own figures are in its report.
+`micqo bench qvco --short` on the chosen design (doc/sizing.md, pass 6), schematic with the K lines, on the decks of this commit (5 ps, KLU, the lengths above), and signoff's run of the same decks in the same working tree, which printed the same figures to the digits it reports.
 
 | corner | f at VCTRL 0 / 1.2 V (GHz) | range (MHz) | core current (mA) | smaller amplitude, VCTRL 0 / 1.2 V (V) | Vce peak (V) | varactor VGS (V) | Ic per stripe (mA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | 4.0142 / 4.2774 | 263.1 | 3.167 | 0.566 / 0.623 | 1.210 | 1.507 | 0.504 |
-| fast | 4.1579 / 4.4731 | 315.2 | 3.194 | 0.623 / 0.685 | 1.230 | 1.544 | 0.547 |
-| slow | 3.8834 / 4.1028 | 219.3 | 3.201 | 0.491 / 0.539 | 1.156 | 1.480 | 0.451 |
+| typ | 4.0265 / 4.2948 | 268.3 | 2.295 | 0.507 / 0.582 | 1.196 | 1.502 | 0.568 |
+| fast | 4.1753 / 4.4945 | 319.2 | 2.351 | 0.576 / 0.666 | 1.201 | 1.560 | 0.650 |
+| slow | 3.8924 / 4.1164 | 224.0 | 2.297 | 0.419 / 0.476 | 1.159 | 1.443 | 0.475 |
 
-The core current row binds at typ only; at slow the tune bench reads 3.201 mA. The reverse emitter-base voltage stays under 5 nV at every corner: in this core the off HBT's base never falls under its emitter.
+The core current row binds at typ only. The varactor gate, at 1.560 V at fast, VCTRL 1.2 V, is the nearest own row to its limit of 1.6 V, as the sizer's varactor gate constraint set it. The reverse emitter-base voltage stays under 4 nV at every corner: in this core the off HBT's base never falls under its emitter.
 
 | corner | quadrature error at VCTRL 0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.2 V (degrees) |
 | --- | --- |
-| typ | 0.87, 0.87, 0.91, 1.01, 0.99, 0.95, 0.95 |
-| fast | 0.89 (0 V), 0.97 (1.2 V) |
-| slow | 0.83 (0 V), 0.93 (1.2 V) |
-
-Against the same benches at 2 ps, with Sparse and 100 cycles (commit a8c32d3), the frequencies sit 0.09 % lower, the amplitudes 0.2 % lower and the quadrature errors 0.02 to 0.04 degrees higher, all inside the time-step tolerances (doc/benchmarks.md gives the typ figures side by side).
+| typ | 1.08, 1.10, 1.34, 0.98, 0.77, 0.94, 1.28 |
+| fast | 1.19 (0 V), 1.31 (1.2 V) |
+| slow | 0.90 (0 V), 1.04 (1.2 V) |
 
 Every lock has Q lagging I (sense +1) from the bench's start at 90 degrees.
 
 ### Own rows
 
-The same design under the project's own rows, with `micqo.bench.run.plan(..., short=False)` less the short runs:
+The same design under the project's own rows, from signoff's run:
 
 | row | typ | fast | slow |
 | --- | --- | --- | --- |
-| lock_over_range, largest error on the ramp (degrees) | 0.99 | 1.07 | 0.95 |
-| lock_mode, starts at 45, 135, 225 and 315 degrees, VCTRL 0 V | 0.84 to 0.88 | 0.83 to 0.89 | 0.82 to 0.93 |
-| lock_mode, the same at VCTRL 1.2 V | 0.90 to 0.98; 315: 89.98 | 45: 1.07, 225: 0.85; 135 and 315: 89.95 and 90.00 | 0.90 to 0.95 |
-| lock_mode, in-phase start, VCTRL 0 and 1.2 V | 89.98 and 89.98 | 89.99 and 89.98 | 89.96 and 89.99 |
+| lock_over_range, largest error on the ramp (degrees) | 1.35 | 1.54 | 1.08 |
+| lock_mode, seven starts, VCTRL 0 V (degrees) | 0.81 to 1.08 | 0.88 to 1.19 | 0.67 to 0.90 |
+| lock_mode, seven starts, VCTRL 1.2 V (degrees) | 0.98 to 1.28 | 1.00 to 1.32 | 0.79 to 1.04 |
 
-The lock mode row is not met. From an in-phase start the cores stay within 0.05 degrees of 0 or 180 at every corner and both VCTRL ends, and the pair then runs 3.4 to 3.8 % above its quadrature frequency (4.153 against 4.018 GHz at typ, VCTRL 0 V): a second stable mode, not a slow settling. At VCTRL 1.2 V the Q kick at 315 degrees (typ and fast) and at 135 degrees (fast) also ends there. Two probes on the same netlist, from the in-phase start at typ, VCTRL 0 V, and from 315 degrees at fast, VCTRL 1.2 V, still locked at 0 or 180 degrees with the mirror replaced by an ideal 3 mA source and, apart, with the K lines removed. So neither the tail node's capacitance, which the in-phase block holds (doc/sizing.md, pass 2), nor the tanks' coupling keeps the mode. We have not found yet what does; the next probe is the in-phase path of the second harmonics through C_E and the coupling coil's own capacitance to the substrate, which an ideal tail still leaves. It stays in `signoff/pending` with these figures.
+The lock mode row is met: from every start, the in-phase one and those 5 degrees either side of it included, the pair locks in quadrature at every corner and both VCTRL ends. The errors fall in two groups at each case, one for each sense of the lock (Q leading or lagging I). Pass 5's design held the in-phase state from every in-phase start and from three of the 45-degree-step starts; doc/sizing.md (pass 6) records the start maps that found why and the constraint that the sizer now holds.
 
 ### Faults
 
@@ -166,7 +169,7 @@ Both design faults are patches of the design file (`tests/faults/`), after which
 
 | fault | row | result |
 | --- | --- | --- |
-| `varactor_shrunk`: every MOS varactor at half its width | tuning_range/schematic | caught: 136.9 MHz at slow (limit 200) |
-| `emitter_halved`: each core HBT at half its stripes (Nx 6 to 3) | tank_amplitude/schematic | missed: 0.479 V at slow, VCTRL 0 V, against 0.491 V without the fault (limit 0.3) |
+| `varactor_shrunk`: every MOS varactor at half its width | tuning_range/schematic | caught: 139.4 MHz at slow (limit 200) |
+| `emitter_halved`: each core HBT under half its stripes (Nx 5 to 2) | tank_amplitude/schematic | missed: 0.387 V at slow, VCTRL 0 V, against 0.419 V without the fault (limit 0.3) |
 
-The emitter fault is a listed miss, as the plan's review expected (DR-8): the tail mirror sets the core current whatever the emitter size, the npn13G2 model ignores le, and at 1.07 mA per stripe at fast the smaller HBTs still run far below high injection and under the collector current row's 3 mA. We do not weaken the design to catch it.
+The emitter fault is a listed miss, as the plan's review expected (DR-8): the tail mirror sets the core current whatever the emitter size, the npn13G2 model ignores le, and the smaller HBTs still run far below high injection: the fault run reads only the amplitude row, and 5/2 of the 0.650 mA per stripe at fast is about 1.6 mA, under the collector current row's 3 mA (an estimate, not a run). We do not weaken the design to catch it.

@@ -1,118 +1,121 @@
 # Sizing
 
-`micqo size specs/qvco_c_band.toml --objective area` chooses every sized part of the QVCO from the specification's rows and corners (`signoff/qvco.limits.toml`), the kit tables in `models/kit_tables.json` and the coil model, and writes `designs/qvco.json`. It minimises the drawn area under the equations below, evaluated at every corner and at both VCTRL ends, and keeps the worst of each. Five passes against the schematic benches set its measured inputs and three of its constraints (the end of this document). The point it writes predicts 0.31 V of smaller tank amplitude at the slow corner on 3.14 mA with a 2.43 nH tank coil, and it predicts both quadrature rows as unmet, which the benches do not bear out.
+`micqo size specs/qvco_c_band.toml --objective area` chooses every sized part of the QVCO from the specification's rows and corners (`signoff/qvco.limits.toml`), the kit tables in `models/kit_tables.json` and the coil model, and writes `designs/qvco.json`. It minimises the drawn area under the equations below, evaluated at every corner and at both VCTRL ends, and keeps the worst of each. Before it writes the design it runs a start map of the winner where the mode margin is least, and a start that keeps the in-phase state stops it. Six passes against the schematic benches set its measured inputs and four of its constraints (the end of this document). The point it writes has a 2.31 nH tank coil and a 1.74 nH coupling coil, leaves the in-phase state at every corner within a few nanoseconds, and predicts both quadrature rows and the phase noise at the slow corner as unmet.
 
 ## The chosen point
 
-`micqo size specs/qvco_c_band.toml --objective area` took 500 trials (250 TPE and 250 of pattern search) and 718 s in this working tree, with three other sizing runs sharing the machine, so that time is not a benchmark (doc/benchmarks.md). It is the fifth pass against the schematic benches (see the end of this document). `micqo table` prints the tables below from the design file it wrote.
+`micqo size specs/qvco_c_band.toml --objective area` took 500 trials (250 TPE and 250 of pattern search) and 155 s in this working tree, with other runs sharing the machine. It is the sixth pass against the schematic benches (see the end of this document). `micqo table` prints the tables below from the design file it wrote.
 
-- The start-up gain at the slow corner binds (3.017 against 3). With the largest metal resistance at 125 C it takes a 2.43 nH tank coil (w 9 um, d 250 um) and 6 stripes per core HBT, and the smaller tank's amplitude there is 0.309 V after the 15 % accuracy is taken off.
-- The split binds R_E at the fast corner, VCTRL 1.2 V (180.5 Ohm, 40 % over the threshold at the simulated amplitude), and the in-phase block binds the coupling coil and the mirror there (1.25).
-- The tail spends the core current row less its 1 % margin (3.14 mA at typ, 3.17 mA in the tune bench).
-- Both quadrature rows are predicted unmet (3.87 and 5.14 degrees), but the equations read them far too high: the iq bench measures 0.9 to 1.2 degrees at typ and the winner's lock range is 138 MHz against the predicted 125 MHz, with 4.8 MHz of mismatch at VCTRL 0.6 V against 16.2 MHz predicted. The phase noise is estimated at -108.2 dBc/Hz at the slow corner.
-- The drawn area comes to 0.603 mm2, over the 0.5 mm2 stretch row, 91 % of it the three coil cells.
+- The varactor gate binds the tail current at the fast corner, VCTRL 1.2 V (1.564 V against 1.57 V). The tank swing per milliampere rose by about a third once the fixed MIM sat across the tank and the coupling coil shrank, so the tail spends 2.13 mA, under the core current row, and the start-up gain at slow is 2.31 against its margin of 2.2.
+- The mode constraint binds the coupling coil at the slow corner, VCTRL 1.2 V (20.1 degrees over the boundary against 20). It takes a 1.74 nH coupling coil (w 4 um, d 170 um), and the winner's start map there left the in-phase state in 5.9 and 4.8 ns from 5 and -5 degrees.
+- The split binds R_E at the fast corner, VCTRL 1.2 V (255 Ohm).
+- The drawn area comes to 0.497 mm2, inside the 0.5 mm2 stretch row.
+- Both quadrature rows are predicted unmet (5.03 and 6.54 degrees), and the phase noise at the slow corner is estimated at -105.7 dBc/Hz against the row's -105 less the 1 dB margin. The iq bench measures 0.77 to 1.34 degrees at typ, and the quadrature estimate still reads the mismatch far too high.
 
 | parameter | value | set by |
 | --- | --- | --- |
-| tank_coil w | 9.0 | search, least area |
+| tank_coil w | 10.0 | search, least area |
 | tank_coil s | 2.1 | the coil form |
-| tank_coil d | 250.0 | search, least area |
+| tank_coil d | 243.5 | search, least area |
 | tank_coil nr_r | 2 | the coil form |
-| couple_coil w | 12.0 | search, least area |
+| couple_coil w | 4.0 | search, least area |
 | couple_coil s | 2.1 | the coil form |
-| couple_coil d | 276.5 | search, least area |
+| couple_coil d | 170.0 | search, least area |
 | couple_coil nr_r | 2 | the coil form |
 | hbt | npn13G2 | the plan |
-| hbt_nx | 6 | search |
+| hbt_nx | 5 | search |
 | hbt_instances | 1 | the specification |
 | c1_ff | 372.5 | search (divider ratio and sum) |
 | c2_ff | 11.5 | search (divider ratio and sum) |
 | vref_v | 1.17 | search |
-| r_top_ohm | 468.0 | solved: the base reference at typ |
-| r_b_ohm | 600 | solved: the largest R_B inside the squegging limit |
-| r_e_ohm | 180.5 | solved: the least R_E that holds the split |
-| c_e_pf | 1.32 | solved: the largest C_E that leaves the split to R_E |
+| r_top_ohm | 624.0 | solved: the base reference at typ |
+| r_b_ohm | 650 | solved: the largest R_B inside the squegging limit |
+| r_e_ohm | 255.0 | solved: the least R_E that holds the split |
+| c_e_pf | 1.0 | solved: the largest C_E that leaves the split to R_E |
 | varactor | sg13_lv_nmos | DR-9: the emitter-base junction cannot tune |
 | varactor_unit | w5_l0.25_ng2 | the only unit with Q of 10 at 4.17 GHz |
 | varactor_w_um | 5.0 | the unit's drawn width |
 | varactor_l_um | 0.25 | the unit's drawn length |
 | varactor_ng | 2 | the unit's gate fingers |
-| varactor_instances | 11 | solved: as many instances as allowed |
+| varactor_instances | 12 | solved: as many instances as allowed |
 | varactor_m | 1 | solved: the fewest units that tune |
-| c_fixed_ff | 465.4 | solved: centres the typical span on 4.17 GHz |
-| tail_ma | 3.0 | solved: the core current limit less its margin |
-| iref_ua | 375.0 | tail over the mirror ratio |
+| c_fixed_ff | 495.4 | solved: centres the typical span on 4.17 GHz |
+| tail_ma | 2.13 | solved: the core current limit less its margin |
+| iref_ua | 266.25 | tail over the mirror ratio |
 | mirror_ratio | 8 | the specification |
 | bias_fingers | 1 | the specification |
 | mirror_scale | w2l1 | search |
-| mirror_filter | r250k_c20p | search |
-| coil_gap_um | 148.0 | search |
+| mirror_filter | r1m_c20p | search |
+| coil_gap_um | 150.0 | search |
 
 | constraint | corner | VCTRL (V) | predicted | limit | unit | margin |
 | --- | --- | --- | --- | --- | --- | --- |
-| startup_gain | typ | 0 | 5.235 | at least 3 |  | +74.5% |
-| startup_gain | fast | 0 | 7.412 | at least 3 |  | +147.1% |
-| startup_gain | slow | 0 | 3.017 | at least 3 |  | +0.6% |
-| tank_amplitude | typ | 0 | 0.4052 | at least 0.3 | V | +35.1% |
-| tank_amplitude | fast | 0 | 0.4385 | at least 0.3 | V | +46.2% |
-| tank_amplitude | slow | 0 | 0.3094 | at least 0.3 | V | +3.1% |
-| vce_peak | typ | 1.2 | 0.956 | at most 1.45 | V | +34.1% |
-| vce_peak | fast | 1.2 | 1.005 | at most 1.45 | V | +30.7% |
-| vce_peak | slow | 1.2 | 0.86 | at most 1.45 | V | +40.7% |
-| saturation | typ | 1.2 | 0.2604 | at least 0.1439 | V | +80.9% |
-| saturation | fast | 1.2 | 0.2562 | at least 0.1264 | V | +102.8% |
-| saturation | slow | 1.2 | 0.3243 | at least 0.1685 | V | +92.5% |
-| headroom | typ | 0 | 0.07733 | at least 0.05 | V | +54.7% |
-| headroom | fast | 0 | 0.08871 | at least 0.0602 | V | +47.4% |
-| headroom | slow | 0 | 0.05664 | at least 0.05 | V | +13.3% |
-| peak_current | typ | 1.2 | 0.0002192 | at most 0.001265 | A | +82.7% |
-| peak_current | fast | 1.2 | 0.0002196 | at most 0.001292 | A | +83.0% |
-| peak_current | slow | 1.2 | 0.0002219 | at most 0.001117 | A | +80.1% |
-| split | typ | 1.2 | 0.2374 | at least 0.1836 | V | +29.3% |
-| split | fast | 1.2 | 0.212 | at least 0.2119 | V | +0.1% |
-| split | slow | 1.2 | 0.2697 | at least 0.1221 | V | +120.9% |
-| squegging | typ |  | 0.2433 | at most 0.3744 | ns | +35.0% |
-| squegging | fast |  | 0.1948 | at most 0.3749 | ns | +48.0% |
-| squegging | slow |  | 0.301 | at most 0.308 | ns | +2.3% |
-| tuning_range | typ |  | 260.6 | at least 220 | MHz | +18.5% |
-| tuning_range | fast |  | 309.2 | at least 220 | MHz | +40.5% |
-| tuning_range | slow |  | 221.1 | at least 220 | MHz | +0.5% |
-| span_low | typ |  | 4.003 | at most 4.17 | GHz | +4.0% |
-| span_high | typ |  | 4.344 | at least 4.17 | GHz | +4.2% |
-| core_current | typ |  | 3.137 | at most 3.168 | mA | +1.0% |
-| coupling_mode | typ | 0 | 0.8168 | at least 0.5 |  | +63.4% |
-| coupling_mode | fast | 0 | 0.8144 | at least 0.5 |  | +62.9% |
-| coupling_mode | slow | 0 | 0.8179 | at least 0.5 |  | +63.6% |
-| in_phase_block | typ | 1.2 | 1.445 | at least 1.25 |  | +15.6% |
-| in_phase_block | fast | 1.2 | 1.25 | at least 1.25 |  | +0.0% |
-| in_phase_block | slow | 1.2 | 1.663 | at least 1.25 |  | +33.1% |
-| emitter_bypass | typ | 0 | 14.92 | at most 45.12 | Ohm | +66.9% |
-| emitter_bypass | fast | 0 | 16 | at most 40.22 | Ohm | +60.2% |
-| emitter_bypass | slow | 0 | 14.04 | at most 50.66 | Ohm | +72.3% |
-| split_bandwidth | typ | 1.2 | 553.5 | at least 361 | Ohm | +53.3% |
-| split_bandwidth | fast | 1.2 | 606.4 | at least 321.8 | Ohm | +88.5% |
-| split_bandwidth | slow | 1.2 | 419.1 | at least 405.2 | Ohm | +3.4% |
-| quadrature_error | typ | 1.2 | 3.871 | at most 2 | deg | -93.6% |
-| phase_noise | typ | 0.9 | -111.6 | at most -106 | dBc/Hz | +5.3% |
-| phase_noise | fast | 0.9 | -111.7 | at most -106 | dBc/Hz | +5.4% |
-| phase_noise | slow | 0.6 | -108.2 | at most -106 | dBc/Hz | +2.1% |
-| quadrature_error_mc | typ | 0.6 | 5.143 | at most 3 | deg | -71.4% |
-| tank_coil_q | typ |  | 16.75 | at least 10 |  | +67.5% |
-| tank_coil_q | fast |  | 20.08 | at least 10 |  | +100.8% |
-| tank_coil_q | slow |  | 13.47 | at least 10 |  | +34.7% |
-| couple_coil_q | typ |  | 26.34 | at least 8 |  | +229.3% |
-| couple_coil_q | fast |  | 30.64 | at least 8 |  | +283.0% |
-| couple_coil_q | slow |  | 21.86 | at least 8 |  | +173.2% |
-| tank_coil_srf | typ |  | 19.12 | at least 12.5 | GHz | +52.9% |
-| couple_coil_srf | typ |  | 16.91 | at least 16.7 | GHz | +1.3% |
+| startup_gain | typ | 0 | 4.006 | at least 2.2 |  | +82.1% |
+| startup_gain | fast | 0 | 5.656 | at least 2.2 |  | +157.1% |
+| startup_gain | slow | 0 | 2.312 | at least 2.2 |  | +5.1% |
+| tank_amplitude | typ | 0 | 0.4751 | at least 0.3 | V | +58.4% |
+| tank_amplitude | fast | 0 | 0.5315 | at least 0.3 | V | +77.2% |
+| tank_amplitude | slow | 0 | 0.3957 | at least 0.3 | V | +31.9% |
+| vce_peak | typ | 1.2 | 0.9358 | at most 1.45 | V | +35.5% |
+| vce_peak | fast | 1.2 | 0.9873 | at most 1.45 | V | +31.9% |
+| vce_peak | slow | 1.2 | 0.8479 | at most 1.45 | V | +41.5% |
+| varactor_gate | typ | 1.2 | 1.524 | at most 1.57 | V | +2.9% |
+| varactor_gate | fast | 1.2 | 1.564 | at most 1.57 | V | +0.4% |
+| varactor_gate | slow | 1.2 | 1.469 | at most 1.57 | V | +6.4% |
+| saturation | typ | 1.2 | 0.2639 | at least 0.1439 | V | +83.4% |
+| saturation | fast | 1.2 | 0.2409 | at least 0.1264 | V | +90.7% |
+| saturation | slow | 1.2 | 0.2824 | at least 0.1685 | V | +67.6% |
+| headroom | typ | 0 | 0.06704 | at least 0.05 | V | +34.1% |
+| headroom | fast | 0 | 0.07374 | at least 0.07124 | V | +3.5% |
+| headroom | slow | 0 | 0.05502 | at least 0.05 | V | +10.0% |
+| peak_current | typ | 1.2 | 0.0001828 | at most 0.001267 | A | +85.6% |
+| peak_current | fast | 1.2 | 0.0001822 | at most 0.001293 | A | +85.9% |
+| peak_current | slow | 1.2 | 0.0001877 | at most 0.001119 | A | +83.2% |
+| split | typ | 1.2 | 0.2331 | at least 0.1731 | V | +34.7% |
+| split | fast | 1.2 | 0.2071 | at least 0.2068 | V | +0.1% |
+| split | slow | 1.2 | 0.2686 | at least 0.1356 | V | +98.2% |
+| squegging | typ |  | 0.2609 | at most 0.4042 | ns | +35.5% |
+| squegging | fast |  | 0.209 | at most 0.4058 | ns | +48.5% |
+| squegging | slow |  | 0.3227 | at most 0.3309 | ns | +2.5% |
+| tuning_range | typ |  | 271 | at least 220 | MHz | +23.2% |
+| tuning_range | fast |  | 321.3 | at least 220 | MHz | +46.0% |
+| tuning_range | slow |  | 229.8 | at least 220 | MHz | +4.5% |
+| span_low | typ |  | 3.998 | at most 4.17 | GHz | +4.1% |
+| span_high | typ |  | 4.35 | at least 4.17 | GHz | +4.3% |
+| core_current | typ |  | 2.263 | at most 3.168 | mA | +28.6% |
+| coupling_mode | typ | 0 | 0.5518 | at least 0.5 |  | +10.4% |
+| coupling_mode | fast | 0 | 0.5393 | at least 0.5 |  | +7.9% |
+| coupling_mode | slow | 0 | 0.5599 | at least 0.5 |  | +12.0% |
+| in_phase_mode | typ | 1.2 | 26.79 | at least 20 | deg | +34.0% |
+| in_phase_mode | fast | 1.2 | 27.67 | at least 20 | deg | +38.4% |
+| in_phase_mode | slow | 1.2 | 20.09 | at least 20 | deg | +0.4% |
+| emitter_bypass | typ | 0 | 19.71 | at most 63.75 | Ohm | +69.1% |
+| emitter_bypass | fast | 0 | 21.15 | at most 56.82 | Ohm | +62.8% |
+| emitter_bypass | slow | 0 | 18.54 | at most 71.56 | Ohm | +74.1% |
+| split_bandwidth | typ | 1.2 | 791.1 | at least 510 | Ohm | +55.1% |
+| split_bandwidth | fast | 1.2 | 869.3 | at least 454.6 | Ohm | +91.2% |
+| split_bandwidth | slow | 1.2 | 595.5 | at least 572.5 | Ohm | +4.0% |
+| quadrature_error | typ | 0 | 5.033 | at most 2 | deg | -151.6% |
+| phase_noise | typ | 0.6 | -109.8 | at most -106 | dBc/Hz | +3.6% |
+| phase_noise | fast | 0.9 | -110.6 | at most -106 | dBc/Hz | +4.3% |
+| phase_noise | slow | 0.6 | -105.7 | at most -106 | dBc/Hz | -0.3% |
+| quadrature_error_mc | typ | 0.6 | 6.537 | at most 3 | deg | -117.9% |
+| tank_coil_q | typ |  | 18.07 | at least 10 |  | +80.7% |
+| tank_coil_q | fast |  | 21.75 | at least 10 |  | +117.5% |
+| tank_coil_q | slow |  | 14.49 | at least 10 |  | +44.9% |
+| couple_coil_q | typ |  | 13.14 | at least 8 |  | +64.2% |
+| couple_coil_q | fast |  | 14.98 | at least 8 |  | +87.2% |
+| couple_coil_q | slow |  | 11.13 | at least 8 |  | +39.2% |
+| tank_coil_srf | typ |  | 19.6 | at least 12.5 | GHz | +56.8% |
+| couple_coil_srf | typ |  | 29.72 | at least 16.7 | GHz | +78.0% |
 
 | area | um2 |
 | --- | --- |
-| coil_row_um2 | 548640 |
-| core_um2 | 54799 |
-| total_um2 | 603440 |
+| coil_row_um2 | 442300 |
+| core_um2 | 54277 |
+| total_um2 | 496570 |
 
-The margin is the distance to the limit over the limit, positive when met. The Vce, saturation and headroom limits include the margins named in the equations table, the amplitude and Vce figures include the accuracy and the overshoot.
+The margin is the distance to the limit over the limit, positive when met. The Vce, saturation, varactor gate and headroom limits include the margins named in the equations table, the amplitude, Vce and varactor gate figures include the accuracy and the overshoot, and the mode figure is the angle less the boundary.
 
 ## Kit tables
 
@@ -125,7 +128,7 @@ The margin is the distance to the limit over the limit, positive when met. The V
 | npn_knee | Vce where the collector current at a held Vbe falls by a tenth, Nx 4 | its Vbe against the npn13G2 table; the knee itself has no hand value, only a range and its order in current |
 | eb_varactor | emitter-base C(V) and Q at 4.17 GHz, base and collector tied, and cje, pe, me, cbeo from the model | DR-9: 22.5 and 20.6 fF at Nx 10, ratio 1.095 |
 | mos_varactor | gate C and G at 4.17 GHz of sg13_lv_nmos (rfmode 1), S/D at VCTRL, bulk grounded, over V_G 0.6 to 1.8 V and VCTRL 0 to 1.2 V, three units | strong inversion against Cox W L within 25 % |
-| mirror | 1:8 sg13_lv_nmos mirror, six unit sizes, four gate filters, output current, vdsat, output noise at 100 kHz and 1 MHz, and the outputs' drain conductance and capacitance at 8.34 GHz, against tail current and tail voltage | thermal noise from the op point's gm, and a sum of each device's own noise; the drain capacitance against the devices' overlap, junction and intrinsic parts (`tests/test_coupling_paths.py`) |
+| mirror | 1:8 sg13_lv_nmos mirror, six unit sizes, four gate filters, output current, vdsat, output noise at 100 kHz and 1 MHz, and the outputs' drain conductance and capacitance at 8.34 GHz with each gate filter (a filter's hold capacitors short the gate there: 2.5 against 8.4 mS for w2l1 at typ), against tail current and tail voltage | thermal noise from the op point's gm, and a sum of each device's own noise; the drain capacitance against the devices' overlap, junction and intrinsic parts (`tests/test_coupling_paths.py`) |
 | passives | cmim per area and perimeter, rppd, rhigh and rsil sheet and head resistance | the process specification's 1.5 fF/um2, 260, 1360 and 7.0 Ohm/sq |
 
 The tests in `tests/test_characterise_*.py` run the decks at one point and hold each table to the hand value named above.
@@ -146,27 +149,30 @@ Each core carries half of the tail current I_T, which the mirror table gives at 
 
 | equation | form | limit |
 | --- | --- | --- |
-| start-up | gm n R_diff/2 at the rest point, gm = Re(y21) of the table | at least 3 |
-| amplitude | A = R_diff I F(x)/2, x = n A/(2 Vt + I (re + rb/beta)), F the fundamental of tanh(x cos t); smaller tank A (1 - k Q), less the 15 % accuracy | the row, 0.3 V |
-| Vce | VDD + A_high/2 - (V_B - Vbe(I/2) + Vt ln I0(x)), A_high = A (1 + k Q) 1.15 x 1.10 overshoot | the row less 0.05 V |
+| start-up | gm n R_diff/2 at the rest point, gm = Re(y21) of the table | at least 2.2 |
+| amplitude | A = R_diff I F(x)/2, x = n A/(2 Vt + I (re + rb/beta)), F the fundamental of tanh(x cos t), times the amplitude bench's ratio at the corner (1.49, 1.54 and 1.64 at typ, fast and slow); smaller tank A (1 - k Q), less the 5 % accuracy left once the ratio is measured (15 % without it) | the row, 0.3 V |
+| Vce | VDD + A_high/2 - (V_B - Vbe(I/2) + Vt ln I0(x)), A_high = A (1 + k Q) 1.05 x 1.06 overshoot | the row less 0.05 V |
+| varactor gate | VDD + A_high/2, the tank node's crest over VCTRL at 0 V and over the grounded bulk | the kit's 1.6 V less 0.03 V |
 | saturation | Vbe(I) - (V_B + n A/2 - VDD + A/2) of the conducting HBT at its collector trough | the kit's knee plus 0.05 V |
 | headroom | V_T = V_B - Vbe(I/2) + Vt <ln cosh(x cos t)> - I (R_E + R_coil) | mirror vdsat plus 0.05 V, and no lower than the mirror table (0.2 V) |
-| split | I R_E | 1.4 Vt (s x F(x)/2 - 1), s = dlnA/dlnI, x at the amplitude times the measured 1.17 |
+| split | I R_E | 1.4 Vt (s x F(x)/2 - 1), s = dlnA/dlnI, x at the amplitude times the measured ratio |
 | squegging | R_B (C1 + C2 + Cbe) | half of 2Q/w0 |
 | high injection | core current per stripe of the conducting HBT | half the fT-peak current |
 | tuning | f(VCTRL 1.2) - f(VCTRL 0) | the row plus 10 % |
 | span | typ span with the coil L 2 % off either way | contains 4.17 GHz |
-| core current | tail in oscillation plus IREF and the bias sink, times the measured 1.022 | the row less 1 % |
+| core current | tail in oscillation plus IREF and the bias sink, times the measured 1.056 | the row less 1 % |
 | coupling coil | w L - 2/(w C_E) at 2 f0; \|Z(C_E)\| at 2 f0; \|Z(C_E)\| at f0/(2Q) | at least 0.5 w L; at most R_E/4; at least 2 R_E |
-| in-phase block | \|Z_in\| / \|Z_anti\| at the coupling coil's ends at 2 f0, the mirror's drain admittance at 8.34 GHz and 20 fF of wiring on the centre tap | at least 1.25 |
-| quadrature | e = asin(df/f_L)/2, df from 1 fF of I/Q asymmetry, 2.0 f0 k of the tanks' coupling and 6.3 MHz of the schematic's own, f_L = 1.95 f0/(2Q) (0.257 + 0.368 Vt/(I R_E)) | the row, 2 degrees at typ |
+| in-phase mode | arg of (Z_in \|\| Z_e - Z_anti \|\| Z_e)/2 less the boundary at the corner (below) | at least 20 degrees |
+| quadrature | e = asin(df/f_L)/2, df from 1 fF of I/Q asymmetry, 2.0 f0 k of the tanks' coupling and 6.3 MHz of the schematic's own, f_L = f0/(2Q) (180 Ohm/R_E)^0.82 (0.333 + 0.0217 \|Z_anti \|\| Z_e\|) | the row, 2 degrees at typ |
 | Monte Carlo | e + (82 MHz / f_L) sqrt(4.31^2/N + 1.68^2 4/Nx + 1.06^2) degrees, N varactor instances, at typ and VCTRL 0.6 V only | the row, 3 degrees |
 | phase noise | Leeson with F = 3 plus (K i_n)^2/(2 df^2), K = -(f/2C) dC_var/dA A/I, i_n the mirror's 1 MHz noise at its operating point | the row less 1 dB |
 | coil rows | tank Q at 4.17 GHz, coupling Q at 8.34 GHz, self-resonances | the own rows of `signoff/qvco.toml` |
 
+Z_in and Z_anti are the in-phase and anti-phase impedances from one emitter node: R_E with C_E in series with the coupling coil's end impedance for equal or opposite currents into both ends, the coil model's own, with the tail mirror's drain admittance for the design's gate filter (from the kit tables) and 20 fF of wiring on the centre tap. Z_in is taken at twice the in-phase state's frequency, 3.4 % above the quadrature one, and Z_anti at twice the quadrature frequency. Z_e = Vt/(I/2) + re + rb/beta is the pair's own emitter load. `tests/test_mode_equation.py` holds both impedances to an AC run of the same network with kit devices (`micqo/bench/emitter.py`) within 10 %, and on the chosen design at typ, VCTRL 0 V they agree within 3 % as complex figures, with a mode angle of -45.4 against -45.9 degrees.
+
 The split threshold reproduces the plan's review (about 36, 80 and 120 mV at slow, typ and fast for the probe's amplitudes) within 15 %. The varactor equation takes cje, pe, me and cbeo from the kit and rejects the emitter-base junction (ratio 1.095 at every corner against the 1.101 that 200 MHz needs), so the MOS varactor is chosen (DR-9).
 
-The Monte Carlo estimate is scaled from a probe at typ, VCTRL 0.6 V, and has no tuning-slope term, so the sizer holds it at 0.6 V only. The locked row also holds at 0.9 V, where the estimate reads 5.1 degrees against the 10.4 that the iq bench measures, and signoff judges it there. Holding the estimate at 0.9 V as well sent the search on another path that found no design in 500 trials.
+The Monte Carlo estimate is scaled from a probe at typ, VCTRL 0.6 V, and has no tuning-slope term, so the sizer holds it at 0.6 V only. The locked row also holds at 0.9 V, and signoff judges it there. On the chosen design the estimate reads 6.54 degrees at 0.6 V and 6.34 at 0.9 V against the 4.03 and 6.60 degrees that signoff's 40 samples measure (the local signoff run of the pass-6 design, in the working tree of its commit); most of the estimate is the nominal quadrature estimate of 4.9 degrees, which the iq bench reads as 0.8 to 1.3. On pass 5's design, holding the estimate at 0.9 V as well sent the search on another path that found no design in 500 trials.
 
 The phase noise and both quadrature rows are estimates until the pn and iq benches measure them. The sizer writes a design that misses them, and then the row stays in `signoff/pending` with its predicted figure. A design that misses any other constraint is not written.
 
@@ -179,13 +185,13 @@ Several parts follow from the others and are solved inside each trial, not searc
 - R_B, the largest inside the squegging limit, 3 % under it;
 - R_E in rppd, the least that holds the split at every corner and end;
 - C_E, the largest that leaves the split to R_E at the envelope bandwidth;
-- the tail current, which spends the core current row less its margin.
+- the tail current, which spends the core current row less its margin, or, where that swing would saturate the conducting HBT or pass the varactor gate limit at some corner, the largest within 50 uA that keeps both.
 
 The base reference is VDD less the drop of one more mirror unit's current on an rhigh resistor, so it moves only with that drop across the corners. A reference taken from IREF through a resistor into the mirror's reference device fell with the resistor's bcs corner at fast, while Vbe rose, and left the tail in triode.
 
 ## Search
 
-The search uses Optuna's TPE sampler, seed 7, with 250 trials, then a pattern search of up to 250 trials that starts from the best trial and enqueues each probe as a trial of the same study. The first trial is the transient probe's 1.89 nH point. The study is an SQLite file in `build/size/` by default, deleted at the start so that the seed fixes the result. `--storage URL` takes an RDB URL, for example `postgresql://user@host/micqo`, so that workers on several machines share one study, and it then loads the study instead of starting afresh. This is not run here. Trials rank by the required constraints' violation, then by the estimated rows', then by area.
+The search uses Optuna's TPE sampler, seed 7, with 250 trials, then a pattern search of up to 250 trials that starts from the best trial and enqueues each probe as a trial of the same study. The first trial is pass 5's winner with a coupling coil of 170 um, which the start maps put past the mode boundary. The study is an SQLite file in `build/size/` by default, deleted at the start so that the seed fixes the result. `--storage URL` takes an RDB URL, for example `postgresql://user@host/micqo`, so that workers on several machines share one study, and it then loads the study instead of starting afresh. This is not run here. Trials rank by the required constraints' violation, then by the estimated rows', then by area.
 
 A trial's cost is mostly its operating points, the coil models and the study's commits. The evaluator keeps the operating points and coil rows it has solved, reads the kit tables without `np.interp`'s per-call overhead but to the same bits, solves a coil's response only at the grid points that a tank reads, and opens the fresh SQLite file without waiting for the disk on each commit. The 500 trials are the same to the bit, and the design file is unchanged. The search took 4 min 30 s and now takes 1 min 35 s under `taskset -c 6,7` with the same 500 trials (the limits of commit 59fa3f1's parent, before the Monte Carlo row gained 0.9 V), and 1 min 45 s on the current limits under `taskset -c 2,3`.
 
@@ -199,11 +205,13 @@ The objective is the coil row (tank I, coupling coil, tank Q, with the gap betwe
 | I/Q tank asymmetry | 1 fF | the extracted I and Q tank capacitance |
 | tank-to-tank coupling | 1.5 times the dipole estimate | the filament sum of the two tank coils at the design's spacing, which `tests/test_size.py` holds under it (0.0029 against 0.0036), and later the drawn qvco layout |
 | core area | 30,000 um2 plus devices over 0.7 | the layout's bounding box |
-| lock range | f0/(2Q) (0.257 + 0.368 Vt/(I R_E)), fitted to the probe's 164 and 82 MHz at R_E 13.5 and 50 Ohm, with the probe's loaded Q taken as 10 | the lock range measured by detuning one tank |
+| lock range | f0/(2Q) (180 Ohm/R_E)^0.82 (0.333 + 0.0217 \|Z_anti \|\| Z_e\|), fitted to detuning runs of seventeen coupling networks (pass 6) | `micqo winner`'s detuning fit: 116.8 against 112.6 MHz on the chosen design |
+| mode boundary | -78, -84.5 and -66.5 degrees at typ, fast and slow, from the start maps of pass 6 | the winner's start map in `micqo size` |
+| in-phase frequency | 3.4 % over the quadrature one | the start maps of pass 5's design |
 | noise factor | 3 | the pn bench |
 | Monte Carlo | 4.31, 1.68 and 1.06 degrees at 82 MHz from the probe | the 40-sample Monte Carlo |
-| amplitude accuracy | 15 % | the amplitude bench |
-| start-up overshoot | 10 % | the vce bench |
+| amplitude accuracy | 15 %, and 5 % once the amplitude bench has measured each corner | the amplitude bench: 1.4 and 2.6 % on the chosen design at typ |
+| start-up overshoot | 6 % | the vce bench: 4.7 % at fast, VCTRL 1.2 V, on the first design of pass 6 |
 
 ## Against the probe
 
@@ -259,3 +267,73 @@ The split threshold grows with the drive, so it is now taken at the simulated am
 ### Pass 5
 
 Split margins of 0.5, 0.6 and 0.8 left the search without a design (the start-up gain at slow, 3.4 % short at best), and 0.35 gave a 0.454 mm2 design with a 144 um coupling coil that locked at 180 degrees at fast VCTRL 1.0 V although its in-phase block was 1.27: the block is fitted on coupling coils near 275 um and does not carry to one half that size. A split margin of 0.4 gives the chosen design below.
+
+### Pass 6
+
+Pass 5's design held the in-phase state at every corner (QR-1): from starts 5 and -5 degrees off in phase the cores stayed there for the whole of a 300-cycle run. We mapped that state along every lever the search moves, fitted the mode constraint's boundary to the maps, fitted the lock range to detuning runs along the same levers, and sized again under both and every earlier row.
+
+#### Fixed capacitance
+
+The fixed MIM was drawn as twice its value from each tank node to GND, four times the MIM area of the capacitance it stands for, with a common-mode load at 2f. It is now two cells of half the value across the tank, anti-parallel, so that each node carries one top and one bottom plate. On pass 5's design alone this raised the lock range at typ, VCTRL 0.6 V, from 134.6 to 184.4 MHz (`micqo winner` on each drawing) and the tank swing by about a quarter, and left the in-phase state held. Every map below is on the new drawing.
+
+#### Start maps
+
+`micqo --design tests/cases/mode/pass5.json map mode --corners typ,fast,slow --starts 5,-5 --cycles 300` with the variants below ran each one from both starts at every corner and VCTRL end, on the merged study view. `tests/cases/mode/start_maps.json` is its record. Each cell gives the mode angle in degrees and, where the pair left the in-phase state, the later of the two times at which the phase first lay 20 degrees from 0 and 180 (the oscillation itself grows in about 2 ns):
+
+| change from pass 5's design | typ, 0 V | typ, 1.2 V | fast, 0 V | fast, 1.2 V | slow, 0 V | slow, 1.2 V |
+| --- | --- | --- | --- | --- | --- | --- |
+| none (coupling coil d 276.5 um, w 12 um, 3.27 nH) | -81, held | -84, held | -84, held | -88, held | -76, held | -80, held |
+| coupling coil d 230 um | -70, 23.6 ns | -75, no lock | -75, 14.9 ns | -80, 43.2 ns | -65, held | -69, held |
+| coupling coil d 215 um | -66, 9.6 ns | -71, 12.7 ns | -72, 7.7 ns | -76, 10.4 ns | -61, 21.5 ns | -65, 58.7 ns |
+| coupling coil d 200 um | -62, 7.0 ns | -67, 7.9 ns | -67, 5.6 ns | -72, 6.3 ns | -56, 10.2 ns | -60, 11.4 ns |
+| coupling coil d 180 um | -55, 4.3 ns | -60, 4.3 ns | -61, 3.5 ns | -66, 4.4 ns | -50, 6.7 ns | -54, 5.7 ns |
+| coupling coil d 160 um | -47, 4.6 ns | -53, 3.6 ns | -53, 3.3 ns | -59, 2.8 ns | -42, 3.7 ns | -47, 5.4 ns |
+| coupling coil d 120 um | -29, 2.2 ns | -34, 2.1 ns | -32, 1.9 ns | -39, 1.8 ns | -27, 2.7 ns | -31, 2.6 ns |
+| R_E 120 Ohm | -80, held | -84, held | -84, no lock | -88, held | -76, held | -79, held |
+| R_E 60 Ohm | -80, 9.4 ns | -84, 8.8 ns | -84, no lock | -87, no lock | -75, 15.2 ns | -79, 16.8 ns |
+| C_E 0.66 pF | -72, held | -77, held | -76, 42.1 ns | -81, held | -67, held | -72, held |
+| C_E 2.64 pF | -84, held | -87, held | -87, held | -90, held | -80, held | -83, held |
+| mirror x1 | -77, held | -80, held | -81, held | -84, held | -72, held | -75, held |
+| coupling coil d 200 um mirror x1 | -58, 5.1 ns | -63, 6.6 ns | -64, 4.2 ns | -69, 5.2 ns | -52, 8.5 ns | -56, 6.6 ns |
+| coupling coil d 200 um C_E 0.66 pF | -42, 2.9 ns | -51, 4.1 ns | -46, 2.8 ns | -56, 3.3 ns | -39, 3.5 ns | -45, 4.3 ns |
+| coupling coil d 200 um, w 8 um | -64, 7.2 ns | -68, 8.4 ns | -69, 6.0 ns | -74, 6.7 ns | -58, 14.0 ns | -62, 17.5 ns |
+| coupling coil d 180 um, w 6 um | -58, 4.8 ns | -63, 5.9 ns | -64, 5.6 ns | -69, 4.8 ns | -52, 7.0 ns | -57, 8.3 ns |
+
+Along the coupling coil the time to leave falls steadily with the angle, and at each corner the rate 1/t is a line in the angle (0.0099, 0.0113 and 0.0098 per ns and degree at typ, fast and slow) that reaches zero at -77.8, -84.3 and -67.3 degrees. Those zeros, rounded towards the stricter side, are the boundaries of the constraint (-78, -84.5 and -66.5 degrees), and `tests/test_mode_maps.py` refits them from the committed maps. The boundary moves with the corner because the angle leaves out the pair's own conversion phase, which we have not modelled.
+
+The other levers do not follow the angle as the coil does:
+
+- A lower R_E removes the mode without moving the angle (60 Ohm left the in-phase state at typ and slow), but under the split floor the cores then unlock at fast (CR-2). R_E is solved from the split, so the search cannot take it there.
+- A smaller C_E raises the angle by about 10 degrees but held the in-phase state at typ and slow on pass 5's coil, so the angle overstates it. With the coil at 200 um it helped (2.9 to 4.3 ns against 5.6 to 11.4 ns).
+- The x1 mirror raises the angle by 4 degrees and held the in-phase state too. With the coil at 200 um it shortened the escape at slow by about a third.
+
+The margin covers these misfits on the maps: every run that held the in-phase state lies under the boundary plus 20 degrees, and every run above it left within 8 ns (`tests/test_mode_maps.py`). A margin of 15 degrees gave a design that left in 15 to 21 ns at slow, VCTRL 1.2 V, and it has a larger R_E, which the angle does not see, so the sizer now holds 20 degrees and `micqo size` checks its winner by a start map where the margin is least.
+
+#### Lock range
+
+The lock range was f0/(2Q) (0.257 + 0.368 Vt/(I R_E)) times a measured ratio of 1.95, fitted at two values of R_E on one coupling coil. `micqo map lock` fits the lock range of a variant as `micqo winner` does, from the iq deck at typ, VCTRL 0.6 V, with either tank detuned by 10 and 20 fF per node, on the merged view. `tests/cases/mode/lock_fits.json` is the record of seventeen networks on pass 5's design and on the first design of this pass (`tests/cases/mode/pass6.json`, 1.87 mA of tail current, R_E 278.5 Ohm, a 1.85 nH coupling coil). The lock range follows the anti-phase voltage that a core's own second-harmonic current sets up on its emitter node, |Z_anti \|\| Z_e|, and falls with R_E:
+
+f_L = f0/(2Q) (180 Ohm / R_E)^0.82 (0.333 + 0.0217 |Z_anti \|\| Z_e| / 1 Ohm)
+
+It reads every fit within 16 % (`tests/test_mode_maps.py`). The smaller coupling coil that the mode needs costs lock range: 201, 179, 159, 140 and 115 MHz at 230, 200, 180, 160 and 120 um on pass 5's design. Pass 5's own coil read 184 MHz, under the line, because its in-phase state is stable as well, so the fit leaves it out. The tail current matters little (pass 5's coil of 200 um at 2.0 against 3.0 mA read 165 against 179 MHz), and R_E much: the first design of this pass read 134 MHz with R_E at 180.5 Ohm against 99.9 MHz at its own 278.5 Ohm. The measured lock-range ratio is now 1.
+
+#### Swing
+
+Smaller coupling coils and the fixed MIM across the tank raised the swing per milliampere by about a third. The first design of this pass at 3 mA read 0.72 V at typ, VCTRL 0 V, 56 % over the equations, drew 3.35 mA and put 1.676 V on the varactor gates at fast, VCTRL 1.2 V, over their 1.6 V. So the sizer gained the varactor gate constraint, the measured amplitude ratio became one for each corner, the accuracy left once it is measured became 5 %, and the overshoot became the 6 % that the vce bench measures (4.7 %). The tail then falls to about 2.1 mA, and so does the start-up gain at slow, where the coil takes its largest metal resistance: no design kept a gain of 3 there with the varactor gates under their limit, because both follow the tank's resistance times the current. The start-up margin is now 2.2. The start-up row (20 ns) is not benched yet; the map runs grow the oscillation in about 2 ns at every corner.
+
+#### What was tried
+
+Each row is one sizing, with its winner on the schematic benches at typ:
+
+| change | coupling coil | mode margin at slow, 1.2 V; escape there | lock range, 0.6 V | amplitude, 0 V | core current | area | kept |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| pass 5's design, grounded fixed MIM | 3.27 nH, w 12, d 276.5 | held in phase | 134.6 MHz | 0.566 V | 3.167 mA | 0.603 mm2 | no |
+| fixed MIM across the tank, mode margin 15 degrees | 1.56 nH, w 9, d 170 | 15.2 degrees; 3 to 4 ns | 159.7 MHz | 0.720 V | 3.347 mA, over the row | 0.508 mm2 | no: 1.676 V on the varactor gates at fast |
+| the varactor gate constraint, start-up margin 2.2, amplitude ratio at each corner | 2.08 nH, w 7, d 202 | 15.2 degrees; 15 to 21 ns | not fitted | not benched | not benched | 0.540 mm2 | no: slow to leave |
+| mode margin 20 degrees | 1.92 nH, w 12, d 201 | 20.0 degrees; 9 to 11 ns | not fitted | 0.473 V | 1.951 mA | 0.536 mm2 | no: the measured ratios were stale |
+| the ratios of that winner | 1.85 nH, w 10, d 193 | 20.0 degrees; 3 to 5 ns | 99.9 MHz | 0.507 V | 2.001 mA | 0.550 mm2 | no: the lock equation read 174.7 MHz |
+| the lock range with its R_E term | 1.74 nH, w 4, d 170 | 20.1 degrees; 2 to 4 ns | 116.8 MHz | 0.507 V | 2.295 mA | 0.497 mm2 | yes |
+
+The escape is counted from the oscillation's growth to half its amplitude. The chosen design against its schematic benches at typ (`micqo winner`): f0 0.3 % low at both ends, tuning range 1.0 % low, smaller amplitude 1.4 and 2.6 % over the equations, core current 1.4 % over, and a lock range of 116.8 against 112.6 MHz (+3.8 %), with 5.56 MHz of mismatch at no detuning. `micqo map mode --corners typ,fast,slow --starts 5,-5,0` on it found quadrature from every start at every corner and VCTRL end, the in-phase state left 1 to 4 ns after the oscillation had grown (6.4 ns at the most from the kick, at slow, VCTRL 1.2 V, from the in-phase start).
+
+The lock range of the chosen design is 13 % under pass 5's, yet the Monte Carlo row moved the other way at VCTRL 0.9 V: signoff's 40 samples read 6.60 degrees at the worst (11 over the limit of 3) against pass 5's 10.34 (17 over), and 4.03 degrees at 0.6 V (4 over) against 3.59 (1 over). The row stays unmet at both points; its equation over VCTRL and its levers are the next pass (QR-4).
