@@ -189,7 +189,7 @@ def _study(args):
 def _map(args):
     import json
 
-    from micqo.bench import mode
+    from micqo.bench import mode, spread
     from micqo.bench.run import run_all
     from micqo.bench.winner import lock_fit, lock_points
 
@@ -201,27 +201,45 @@ def _map(args):
         print("| variant | corner | VCTRL (V) | start (deg) | mode | final (deg) | grown (ns) | left in phase (ns) | "
               "settled (ns) | angle (deg) | s |")
         print("| --- " * 11 + "|")
+    elif args.map == "lock":
+        print("| variant | VCTRL (V) | f_L (MHz) | mismatch (MHz) | misfit (deg) | angle at typ, 0 V (deg) |")
+        print("| --- " * 6 + "|")
     else:
-        print("| variant | f_L (MHz) | mismatch (MHz) | misfit (deg) | angle at typ, 0 V (deg) |")
-        print("| --- " * 5 + "|")
+        print("| variant | VCTRL (V) | devices | samples | mean (deg) | sigma (deg) | worst (deg) | over 3 deg |")
+        print("| --- " * 8 + "|")
     for text in args.variant:
         name, _, changes = text.partition(":")
         chosen = mode.variant(data, mode.parse_changes(changes))
         corners = args.corners if args.map == "mode" else ["typ"]
         root = mode.write_variant(chosen, out / name, corners)
         if args.map == "mode":
-            runs = mode.map_runs(corners, args.vctrl, args.starts, args.cycles)
+            runs = mode.map_runs(corners, args.vctrl or mode.VCTRL_ENDS, args.starts, args.cycles)
+        elif args.map == "spread":
+            runs = spread.spread_runs(args.vctrl or [0.6, 0.9], args.samples, args.devices, args.first_seed)
         else:
-            runs = mode.lock_runs(args.detunes)
+            runs = [run for vctrl in args.vctrl or [mode.LOCK_VCTRL] for run in mode.lock_runs(args.detunes, vctrl)]
         results = run_all(runs, root / "build" / "study", args.jobs, root=root, progress=None)
+        if args.map == "spread":
+            for vctrl in args.vctrl or [0.6, 0.9]:
+                found = spread.spread_of([result.figures for result in results if result.run.value("vctrl") == vctrl])
+                devices = ",".join(args.devices) or "all"
+                print(f"| {name} | {vctrl:g} | {devices} | {found.samples} | {found.mean_deg:+.3f} | "
+                      f"{found.sigma_deg:.3f} | {found.worst_deg:.3f} | {found.over} |", flush=True)
+                record[f"{name} vctrl_{vctrl:g} {devices}"] = {
+                    "design": Path(args.design).name, "changes": changes, "vctrl": vctrl, "devices": devices,
+                    "first_seed": args.first_seed, **found.__dict__}
+            continue
         if args.map == "lock":
-            fit = lock_fit(lock_points(results))
             angle = mode.predicted(chosen, "typ", 0.0)["angle_deg"]
-            print(f"| {name} | {fit.lock_range / 1e6:.1f} | {fit.offset / 1e6:+.2f} | {fit.residual:.2f} | {angle:.1f} |",
-                  flush=True)
-            record[name] = {"design": Path(args.design).name, "changes": changes, "lock_range_hz": fit.lock_range,
-                            "mismatch_hz": fit.offset,
-                            "residual_deg": fit.residual, "couple_nh": chosen["cells"]["couple_coil"]["target_nh"]}
+            for vctrl in args.vctrl or [mode.LOCK_VCTRL]:
+                fit = lock_fit(lock_points([result for result in results if result.run.value("vctrl") == vctrl]))
+                print(f"| {name} | {vctrl:g} | {fit.lock_range / 1e6:.1f} | {fit.offset / 1e6:+.2f} | "
+                      f"{fit.residual:.2f} | {angle:.1f} |", flush=True)
+                key = name if vctrl == mode.LOCK_VCTRL else f"{name} vctrl_{vctrl:g}"
+                record[key] = {"design": Path(args.design).name, "changes": changes, "vctrl": vctrl,
+                               "lock_range_hz": fit.lock_range, "mismatch_hz": fit.offset,
+                               "tank_shift_hz_ff": fit.tank_shift, "residual_deg": fit.residual,
+                               "couple_nh": chosen["cells"]["couple_coil"]["target_nh"]}
             continue
         angles = {}
         for result in results:
@@ -364,19 +382,25 @@ def main(argv=None):
     study.add_argument("--jobs", type=int, help="largest number of ngspice runs at once (default: the cores)")
     study.set_defaults(run=_study)
 
-    maps = commands.add_parser("map", help="start maps and lock-range fits of design variants on the merged view")
-    maps.add_argument("map", choices=["mode", "lock"])
+    maps = commands.add_parser("map", help="start maps and lock-range fits of design variants on the merged view, "
+                                           "and mismatch spreads on the drawn one")
+    maps.add_argument("map", choices=["mode", "lock", "spread"])
     maps.add_argument("--variant", action="append", default=[],
                       help="NAME:LEVER=VALUE ... (levers: couple_d, couple_w, r_e_ohm, c_e_pf, mirror_scale, "
-                           "c_fixed_ff, tail_ma); NAME: alone is the design itself")
+                           "mirror_filter, c_fixed_ff, tail_ma, hbt_nx, hbt_instances); NAME: alone is the design itself")
     maps.add_argument("--corners", type=lambda text: [name for name in text.split(",") if name],
                       default=["typ", "fast"])
-    maps.add_argument("--vctrl", type=lambda text: [float(value) for value in text.split(",")], default=[0.0, 1.2])
+    maps.add_argument("--vctrl", type=lambda text: [float(value) for value in text.split(",")],
+                      help="control voltages (default: both ends for mode, 0.6 V for lock)")
     maps.add_argument("--starts", type=lambda text: [float(value) for value in text.split(",")], default=[5.0, -5.0],
                       help="start phases of the Q kick, degrees")
     maps.add_argument("--cycles", type=int, default=300, help="length of the map runs")
     maps.add_argument("--detunes", type=lambda text: [float(value) for value in text.split(",")],
                       default=[-20.0, -10.0, 0.0, 10.0, 20.0], help="detuning of the lock fit, fF per node")
+    maps.add_argument("--samples", type=int, default=20, help="mismatch samples of a spread at each VCTRL")
+    maps.add_argument("--first-seed", type=int, default=101, help="seed of a spread's first sample")
+    maps.add_argument("--devices", type=lambda text: [name for name in text.split(",") if name], default=[],
+                      help="device classes that draw mismatch in a spread: mos, res, cap, hbt (default: all)")
     maps.add_argument("--jobs", type=int, help="largest number of ngspice runs at once (default: the cores)")
     maps.set_defaults(run=_map)
 

@@ -118,6 +118,27 @@ def test_mismatch_header_without_sections():
         mismatch_header("* corner\n.temp 27", 1)
 
 
+def test_mismatch_header_one_device_class():
+    text = mismatch_header(HEADER, 5, ("mos",))
+    assert ".lib /kit/cornerMOSlv.lib mos_tt_mismatch" in text
+    assert ".lib /kit/cornerRES.lib res_typ\n" in text + "\n"
+    assert "res_typ_mismatch" not in text
+
+
+def test_mismatch_header_unknown_or_absent_class():
+    with pytest.raises(BenchError, match="no device class 'bjt'"):
+        mismatch_header(HEADER, 5, ("bjt",))
+    with pytest.raises(BenchError, match="no section of hbt"):
+        mismatch_header(HEADER, 5, ("mos", "hbt"))
+
+
+def test_device_classes_need_a_sample(tmp_path):
+    header = tmp_path / "typ.spice"
+    header.write_text(HEADER)
+    with pytest.raises(BenchError, match="has no sample"):
+        deck_text(Run("iq", "typ", devices=("mos",)), header, options="")
+
+
 def test_sample_label():
     assert Run("iq", "typ", (("vctrl", 0.9),), seed=23).label == "typ_vctrl_0.9_sample_23"
 

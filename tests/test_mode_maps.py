@@ -182,3 +182,16 @@ def test_least_margin_picks_the_smaller_in_both_orders():
     second = dict(reversed(list(first.items())))
     for entries in (first, second):
         assert mode.least_margin({"qvco": {"constraints": {"in_phase_mode": entries}}}) == ("slow", 0.0)
+
+
+def test_hbt_levers_take_whole_counts_that_split(pass5):
+    split = mode.variant(pass5, mode.parse_changes("hbt_instances=6"))
+    assert split["qvco"]["parameters"]["hbt_instances"] == 6
+    assert isinstance(split["qvco"]["parameters"]["hbt_instances"], int)
+    assert pass5["qvco"]["parameters"]["hbt_instances"] == 1
+    with pytest.raises(mode.ModeError, match="6 stripes do not split evenly into 4"):
+        mode.variant(pass5, mode.parse_changes("hbt_instances=4"))
+    with pytest.raises(mode.ModeError, match="whole count"):
+        mode.variant(pass5, mode.parse_changes("hbt_instances=2.5"))
+    with pytest.raises(mode.ModeError, match="whole count"):
+        mode.variant(pass5, mode.parse_changes("hbt_nx=0"))

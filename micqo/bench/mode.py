@@ -27,7 +27,10 @@ LEVERS = {
     "mirror_filter": ("qvco", "parameters", "mirror_filter"),
     "c_fixed_ff": ("qvco", "parameters", "c_fixed_ff"),
     "tail_ma": ("qvco", "parameters", "tail_ma"),  # the reference current follows through the mirror ratio
+    "hbt_nx": ("qvco", "parameters", "hbt_nx"),  # stripes of each core HBT, split among its instances
+    "hbt_instances": ("qvco", "parameters", "hbt_instances"),
 }
+WHOLE_LEVERS = ("hbt_nx", "hbt_instances")
 
 
 class ModeError(ValueError):
@@ -64,8 +67,15 @@ def variant(data, changes):
             entry = entry[part]
         if key not in entry:
             raise ModeError(f"the design holds no {'.'.join(LEVERS[name])}")
+        if name in WHOLE_LEVERS:
+            if isinstance(value, str) or value != int(value) or value < 1:
+                raise ModeError(f"{name} takes a whole count of at least 1, not {value}")
+            value = int(value)
         entry[key] = value
     parameters = data["qvco"]["parameters"]
+    if parameters["hbt_nx"] % parameters["hbt_instances"]:
+        raise ModeError(f"{parameters['hbt_nx']} stripes do not split evenly into {parameters['hbt_instances']} "
+                        "instances")
     if "tail_ma" in changes:
         parameters["iref_ua"] = round(float(parameters["tail_ma"]) * 1e3 / int(parameters["mirror_ratio"]), 4)
     couple = data["cells"]["couple_coil"]
@@ -99,6 +109,9 @@ def write_variant(data, folder: Path, corners):
     known = locked_corners()
     write_corner_decks([known[name] for name in corners], merged, ngspice_models(), cells, library,
                        {"vco_core": written[0]})
+    # the drawn view too, for mismatch samples
+    write_corner_decks([known[name] for name in corners], folder / "build" / "netlist", ngspice_models(), cells,
+                       library)
     for name in ("benches", "signoff"):
         link = folder / name
         if not link.exists():
@@ -196,8 +209,8 @@ def outcome_of(folder):
 LOCK_VCTRL = 0.6
 
 
-def lock_runs(detunes):
-    return [Run("iq", "typ", (("vctrl", LOCK_VCTRL), ("detune_ff", detune)), view="merged") for detune in detunes]
+def lock_runs(detunes, vctrl=LOCK_VCTRL):
+    return [Run("iq", "typ", (("vctrl", vctrl), ("detune_ff", detune)), view="merged") for detune in detunes]
 
 
 # EQUATION BESIDE THE MAP

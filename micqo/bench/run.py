@@ -34,11 +34,13 @@ class Run:
     parameters: tuple = ()  # (name, value) pairs appended as .param lines
     seed: int = None  # a mismatch sample, drawn as signoff draws it
     view: str = "drawn"  # or "merged", the study view with each varactor bank as one instance
+    devices: tuple = ()  # device classes that draw the sample's mismatch; none named: every class
 
     @property
     def label(self):
         parts = [self.corner] + [f"{name}_{value:g}" for name, value in self.parameters]
         parts += [f"sample_{self.seed}"] if self.seed is not None else []
+        parts += [f"only_{'_'.join(self.devices)}"] if self.devices else []
         return "_".join(parts + ([self.view] if self.view != "drawn" else []))
 
     def value(self, name, default=None):
@@ -84,18 +86,35 @@ def spice_options(config: Path = CONFIG):
     return options.strip()
 
 
-def mismatch_header(text, seed):
-    """A corner deck with the kit's mismatch sections of its model libraries, and the sample's seed."""
+# DEVICE CLASSES by the prefix of the kit's corner section
+DEVICE_CLASSES = ("mos", "res", "cap", "hbt")
+
+
+def mismatch_header(text, seed, devices=()):
+    """A corner deck with the kit's mismatch sections of its model libraries, and the sample's seed.
+
+    With devices named, only those classes' sections draw mismatch and the rest keep their plain section.
+    """
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         raise BenchError(f"a mismatch sample needs a whole seed of at least 1, not {seed!r}")
+    unknown = [name for name in devices if name not in DEVICE_CLASSES]
+    if unknown:
+        raise BenchError(f"no device class {', '.join(map(repr, unknown))}; the classes are {', '.join(DEVICE_CLASSES)}")
     lines = []
+    drawn = set()
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == ".lib" and len(words) == 3:
-            line = f"{line}_mismatch"
+            device = next((name for name in DEVICE_CLASSES if words[2].lower().startswith(name)), None)
+            if not devices or device in devices:
+                line = f"{line}_mismatch"
+                drawn.add(device)
         lines.append(line)
-    if not any(line.endswith("_mismatch") for line in lines):
+    if not drawn:
         raise BenchError("the corner deck loads no model section to draw mismatch from")
+    missing = [name for name in devices if name not in drawn]
+    if missing:
+        raise BenchError(f"the corner deck loads no section of {', '.join(missing)} to draw mismatch from")
     return "\n".join(lines + [f".option seed={seed}"])
 
 
@@ -106,7 +125,9 @@ def deck_text(run: Run, header: Path, root: Path = ROOT, options=None):
         raise BenchError(f"no corner deck {header}: run micqo netlist qvco --corners {run.corner}")
     corner = header.read_text().rstrip()
     if run.seed is not None:
-        corner = mismatch_header(corner, run.seed)
+        corner = mismatch_header(corner, run.seed, run.devices)
+    elif run.devices:
+        raise BenchError("device classes name where a mismatch sample draws, and the run has no sample")
     deck = root / "benches" / f"{run.bench}.sp"
     if not deck.is_file():
         raise BenchError(f"no bench deck {deck}")

@@ -37,6 +37,9 @@ The last line of `signoff run signoff/qvco.toml` decides. Only SIGNOFF PASS is s
 | `micqo winner qvco` | the sized design's figures at typ against its schematic benches, and the lock range fitted from detuned runs on the study view |
 | `micqo study step` | the iq deck at each corner and VCTRL end at candidate steps and at half of each, and the largest step within the tolerances |
 | `micqo study settle --samples 23,19` | long iq and vce runs from every start, and of the named mismatch samples, with the cycles each figure takes to settle |
+| `micqo map mode --variant NAME:couple_d=200` | start maps of design variants from starts a few degrees off in phase, on the study view, into `build/map/mode.json` |
+| `micqo map lock --variant NAME: --vctrl 0.6,0.9` | the lock range of design variants fitted from detuned iq runs at each VCTRL, on the study view, into `build/map/lock.json` |
+| `micqo map spread --variant NAME: --devices hbt` | the iq deck's error over mismatch samples from seed 101 on, drawn from the named device classes (mos, res, cap, hbt; all by default), into `build/map/spread.json` |
 | `micqo layout qvco` | layouts in `build/gds/` |
 | `micqo extract qvco` | extracted netlists in `build/extracted/`, with the winding traced and a broken half carried as `open_a` or `open_b` |
 | `micqo check qvco` | one line per coil of the built layouts: symmetry, equal halves, guard ring, no loop round a coil |
