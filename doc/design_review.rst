@@ -382,7 +382,9 @@ followed.
        3 degrees at VCTRL 0.6 V, 10 of 40 at 0.9 V).
      - high
      - The locked row holds at 0.6 and 0.9 V.
-     - The locked row, which signoff judges at both points.
+     - The locked row, which signoff judges at both points, and the sizer's
+       estimate at every VCTRL of the rows, held where it is largest
+       (``tests/test_size.py``, ``test_monte_carlo_held_at_its_worst_control_voltage``).
    * - QR-3
      - The CI budget does not close once the second Monte Carlo point, pn,
        start-up and longer lock-mode runs join the schematic benches.
@@ -399,11 +401,16 @@ followed.
      - The lock range as a function of the coupling network, fitted from
        detuning runs at several coils, and the slope in the Monte Carlo
        equation.
-     - Partly. The lock range is f0/(2Q) (180 Ohm/R_E)^0.82 (0.333 +
+     - The lock range is f0/(2Q) (180 Ohm/R_E)^0.82 (0.333 +
        0.0217 |Z_anti || Z_e|), fitted to detuning runs of seventeen
        coupling networks on two designs, and ``tests/test_mode_maps.py``
-       holds it to them within 16 %. The slope term of the Monte Carlo
-       equation is not covered yet.
+       holds it to them within 16 %. Over VCTRL it carries the varactors'
+       AM-to-FM factor, held to detuning runs at five VCTRL within 12 %,
+       and the Monte Carlo equation carries the slope term and each device
+       class, held to the locked samples of two designs and to each class's
+       own spread (``tests/test_monte_carlo.py``; doc/sizing.md, pass 7).
+       The HBT part at 0.6 V reads 37 % over its class's spread, a listed
+       miss.
    * - QR-5
      - From both kicks together the only offset is the schematic's own
        asymmetry, and a 24 ns run cannot tell an unstable but slow in-phase
@@ -434,7 +441,12 @@ followed.
      - medium
      - No stripe scaling in the Monte Carlo equation, and several instances
        as a lever.
-     - Not covered yet (the Monte Carlo issue).
+     - The HBT part of the Monte Carlo equation takes 10 % per instance
+       over the square root of the instances, with no stripe scaling, and the
+       specification draws each core HBT as one instance per stripe; the
+       split is held to a spread of pass 6's design as five instances
+       (``tests/test_monte_carlo.py``, ``test_hbt_split_into_one_instance_per_stripe``).
+       The layout that places the instances waits for the layout issue.
 
 Coil model against an electromagnetic simulation
 ------------------------------------------------

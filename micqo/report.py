@@ -1,7 +1,7 @@
 SOURCES = {
     "hbt": "the plan",
     "hbt_nx": "search",
-    "hbt_instances": "the specification",
+    "hbt_instances": "one for each stripe of the specification's instance stripes",
     "c1_ff": "search (divider ratio and sum)",
     "c2_ff": "search (divider ratio and sum)",
     "vref_v": "search",

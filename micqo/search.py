@@ -375,7 +375,7 @@ def design_record(spec, kit, evaluator, point, constraints, figures, met, varact
     inductance = evaluator.coil(point.tank, "typ").inductance(spec.frequency)
     reference = evaluator.reference(point, "typ", 0.0)[1]
     parameters = {  # the coils' geometry is in cells
-        "hbt": "npn13G2", "hbt_nx": point.nx, "hbt_instances": int(spec.circuit["hbt_instances"]),
+        "hbt": "npn13G2", "hbt_nx": point.nx, "hbt_instances": evaluator.hbt_instances(point),
         "c1_ff": point.c1 * 1e15, "c2_ff": point.c2 * 1e15,
         "vref_v": point.vref, "r_top_ohm": round(reference, 0),
         "r_b_ohm": point.r_b, "r_e_ohm": point.r_e, "c_e_pf": point.c_e * 1e12,

@@ -10,7 +10,7 @@ import numpy as np
 from micqo.coil import model
 from micqo.coil.geometry import CoilGeometry
 from micqo.equations import area as floor
-from micqo.equations import coupling, mode, noise
+from micqo.equations import coupling, mismatch, mode, noise
 from micqo.equations.devices import Kit
 from micqo.equations.limits import Constraint
 from micqo.equations.lookup import Trapezoid
@@ -56,9 +56,7 @@ def _rows(limits):
     return rows
 
 
-# The Monte Carlo estimate scales a probe taken at typ, VCTRL 0.6 V, and has no tuning-slope term, so we
-# hold it there alone; at 0.9 V it reads half of what the benches measure, and signoff judges the row there.
-MONTE_CARLO_VCTRL = 0.6
+LOCK_VCTRL = 0.6  # where the detuning runs fitted the lock range
 
 NEEDED_ROWS = ("core_current", "tank_amplitude", "vce_peak", "tuning_range", "span_low", "span_high",
                "quadrature_error", "quadrature_error_mc", "phase_noise")
@@ -105,20 +103,20 @@ class Specification:
             self.measured = {**MEASURED_DEFAULTS, **data.get("measured", {})}
         except KeyError as error:
             raise SizingError(f"{path} lacks {error}") from None
-        instances = self.circuit.get("hbt_instances", 1)
-        uneven = [nx for nx in self.ranges.get("nx", []) if nx % instances]
+        stripes = self.circuit.get("hbt_instance_stripes")
+        if isinstance(stripes, bool) or not isinstance(stripes, int) or stripes < 1:
+            raise SizingError(f"{path}: circuit.hbt_instance_stripes must be a whole count of at least 1, "
+                              f"not {stripes!r}")
+        uneven = [nx for nx in self.ranges.get("nx", []) if nx % stripes]
         if uneven:
-            raise SizingError(f"{path}: nx {', '.join(map(str, uneven))} do not split into {instances} like "
-                              f"instances (circuit.hbt_instances)")
+            raise SizingError(f"{path}: nx {', '.join(map(str, uneven))} do not split into instances of {stripes} "
+                              f"stripes (circuit.hbt_instance_stripes)")
         limits = _toml(limits_path, "limits file")
         self.limits_path = limits_path
         self.rows = _rows(limits)
         missing = [name for name in NEEDED_ROWS if name not in self.rows]
         if missing:
             raise SizingError(f"{limits_path} lacks the rows {', '.join(missing)}")
-        if MONTE_CARLO_VCTRL not in self.rows["quadrature_error_mc"].vctrl:
-            raise SizingError(f"{limits_path}: the row quadrature_error_mc does not hold at VCTRL "
-                              f"{MONTE_CARLO_VCTRL:g} V, where the Monte Carlo estimate is fitted")
         self.corners = {entry["name"]: entry for entry in limits.get("corner", [])}
         if set(self.corners) != set(SHEET):
             raise SizingError(f"{limits_path}: corners {sorted(self.corners)}, the sizer maps {sorted(SHEET)}")
@@ -148,6 +146,7 @@ class Point:
     r_e: float = 0.0  # Ohm at typ; solved
     r_b: float = 0.0  # Ohm at typ; solved
     c_fixed: float = 0.0  # F, differential MIM across each tank at typ; solved
+    hbt_instances: int = 0  # drawn instances of each core HBT; 0: from the specification's instance stripes
 
     @cached_property
     def tank(self):
@@ -172,7 +171,7 @@ def point_of(record):
                      mirror_scale=p["mirror_scale"], mirror_filter=p["mirror_filter"], gap=p["coil_gap_um"],
                      varactor_instances=p["varactor_instances"], varactor_multiplier=p["varactor_m"],
                      tail=p["tail_ma"] * 1e-3, c_e=p["c_e_pf"] * 1e-12, r_e=p["r_e_ohm"], r_b=p["r_b_ohm"],
-                     c_fixed=p["c_fixed_ff"] * 1e-15)
+                     c_fixed=p["c_fixed_ff"] * 1e-15, hbt_instances=p["hbt_instances"])
     except (KeyError, TypeError) as error:
         raise SizingError(f"the design record lacks {error}") from None
 
@@ -209,6 +208,7 @@ class Evaluator:
         self._couple = {}
         self._scales = {}
         self._operating = {}
+        self._pushing = {}
         self.circuit = spec.circuit
         self.margins = spec.margins
         self.allowances = spec.allowances
@@ -265,13 +265,29 @@ class Evaluator:
             ratio = ratio[corner]
         return float(ratio)
 
-    def lock_range(self, point, op, corner):
-        """Lock range of the pair at an operating point, from the anti-phase voltage at the emitters, in Hz."""
+    def coupled_lock_range(self, point, op, corner):
+        """Lock range of the pair from the anti-phase voltage at the emitters, in Hz, as the detuning runs at
+        VCTRL 0.6 V found it."""
         _, z_anti, load = self.emitter_paths(point, op, corner)
         a = self.allowances
         return coupling.lock_range(op.frequency, op.q, abs(mode.parallel(z_anti, load)),
                                    point.r_e * self.scale_r(corner, "rppd"), a["lock_floor"], a["lock_slope"],
                                    a["lock_r_e_ohm"], a["lock_r_e_power"]) * self.spec.measured["lock_range_ratio"]
+
+    def am_fm(self, point, op, corner):
+        """The varactors' AM-to-FM gain over the lock range: pushing times tail current over f_L."""
+        return self.pushing(point, op, corner) * op.tail / self.coupled_lock_range(point, op, corner)
+
+    def lock_range(self, point, op, corner):
+        """Lock range of the pair at an operating point, in Hz: the coupled one, times the AM-to-FM factor
+        against VCTRL 0.6 V, where the detuning runs fitted it."""
+        base = self.coupled_lock_range(point, op, corner)
+        reference = self.operate(point, corner, LOCK_VCTRL)
+        if reference.amplitude <= 0 or op.amplitude <= 0:
+            return base
+        factor = mismatch.pushing_factor(self.am_fm(point, op, corner), self.am_fm(point, reference, corner),
+                                         self.allowances["lock_am_fm"])
+        return base * factor
 
     def mode_boundary(self, corner):
         """Transfer angle under which the start maps found the in-phase state held, at the corner, degrees."""
@@ -754,24 +770,21 @@ class Evaluator:
                                               r_e * margins["split_bandwidth"], "min", corner, vctrl, "Ohm"))
 
             # quadrature and phase noise at every control voltage of the rows
+            nominal = {}
             for vctrl, op in ends.items():
                 lock = self.lock_range(point, op, corner)
                 c_tank = 1 / ((2 * math.pi * op.frequency) ** 2 * self.coil(point.tank, corner).inductance(op.frequency))
                 asymmetry = coupling.tank_mismatch(op.frequency, c_tank, allowances["asymmetry_ff"] * 1e-15)
                 # the tanks' own coupling pulls them apart in quadrature, f0 k in all (the schematic benches)
-                mismatch = asymmetry + coupling.coupled_mismatch(op.frequency, k_tanks) \
+                offset = asymmetry + coupling.coupled_mismatch(op.frequency, k_tanks) \
                     * spec.measured["coupled_mismatch_factor"] + spec.measured["schematic_mismatch_mhz"] * 1e6
-                error = coupling.phase_error(mismatch, lock)
+                error = coupling.phase_error(offset, lock)
+                nominal[vctrl] = (error, lock)
                 figures[corner].setdefault("lock_range_mhz", {})[vctrl] = lock / 1e6
                 figures[corner].setdefault("quadrature_deg", {})[vctrl] = error
                 if corner == "typ" and vctrl in rows["quadrature_error"].vctrl:
                     constraints.append(Constraint("quadrature_error", error, rows["quadrature_error"].limit, "max",
                                                   corner, vctrl, "deg"))
-                if corner == "typ" and vctrl == MONTE_CARLO_VCTRL:
-                    mc = self.monte_carlo_error(point, lock) + error
-                    constraints.append(Constraint("quadrature_error_mc", mc, rows["quadrature_error_mc"].limit, "max",
-                                                  corner, vctrl, "deg"))
-                    figures[corner]["quadrature_mc_deg"] = mc
 
                 pn = self.phase_noise(point, op, corner)
                 figures[corner].setdefault("phase_noise_dbc", {})[vctrl] = pn["total"]
@@ -783,16 +796,63 @@ class Evaluator:
                 if vctrl in rows["phase_noise"].vctrl:
                     constraints.append(Constraint("phase_noise", pn["total"], rows["phase_noise"].limit - margins["phase_noise_db"],
                                                   "max", corner, vctrl, "dBc/Hz"))
+
+            # Monte Carlo: the worst of 40 samples at every control voltage, held where it is largest
+            if corner == "typ":  # the row's corner
+                worst = {}
+                for vctrl, op in ends.items():
+                    error, lock = nominal[vctrl]
+                    parts = self.monte_carlo(point, ends, vctrl, corner, lock)
+                    worst[vctrl] = mismatch.worst_of_40(error, parts["sigma_deg"])
+                    figures[corner].setdefault("quadrature_mc_deg", {})[vctrl] = worst[vctrl]
+                    figures[corner].setdefault("quadrature_mc_sigma_deg", {})[vctrl] = parts["sigma_deg"]
+                vctrl, value = mismatch.worst_point(worst)
+                constraints.append(Constraint("quadrature_error_mc", value, rows["quadrature_error_mc"].limit
+                                              - margins["monte_carlo_deg"], "max", corner, vctrl, "deg"))
         return constraints, figures
 
-    def monte_carlo_error(self, point, lock):
-        """Worst of 40 mismatch samples, scaled from a probe by instances, stripes and lock range."""
+    def hbt_instances(self, point):
+        """Drawn instances of each core HBT: the design's, else its stripes in instances of
+        circuit.hbt_instance_stripes."""
+        return point.hbt_instances or point.nx // int(self.circuit["hbt_instance_stripes"])
+
+    def tuning_slope(self, ends, vctrl):
+        """df/dVCTRL at a control voltage from its neighbours among the evaluated points, in Hz/V."""
+        voltages = sorted(ends)
+        index = voltages.index(vctrl)
+        low = voltages[max(index - 1, 0)]
+        high = voltages[min(index + 1, len(voltages) - 1)]
+        if high == low:
+            raise SizingError("the tuning slope needs two control voltages")
+        return (ends[high].frequency - ends[low].frequency) / (high - low)
+
+    def monte_carlo(self, point, ends, vctrl, corner, lock):
+        """Sigma of the quadrature error under mismatch (degrees) and its parts (Hz of one core's frequency)."""
+        op = ends[vctrl]
         a = self.allowances
-        reference = a["mc_lock_mhz"] * 1e6
-        varactor = a["mc_varactor_deg"] / math.sqrt(point.varactor_instances)
-        hbt = a["mc_hbt_deg"] * math.sqrt(a["mc_hbt_stripes"] / point.nx)
-        passive = a["mc_passive_deg"]
-        return math.sqrt(varactor ** 2 + hbt ** 2 + passive ** 2) * reference / lock
+        # fall of f per farad added to both tank nodes: f / (2 C_node), C_node twice the differential C
+        shift = op.frequency / (4 * (op.capacitance + self._coil_capacitance(point, op)))
+        unit = self.kit.varactor(corner, point.varactor_unit).geometry
+        width, length = unit["w_m"] * point.varactor_multiplier, unit["l_m"]
+        instances = 2 * point.varactor_instances  # both nodes of one tank
+        c_instance = op.c_var / point.varactor_instances
+        threshold = mismatch.slope_offset(self.tuning_slope(ends, vctrl), mismatch.threshold_sigma(width, length),
+                                          instances)
+        gate = mismatch.capacitance_offset(shift / 2, mismatch.gate_sigma(width, length) * c_instance, instances)
+        # the fixed MIM: two cells across the tank, each counting twice on the differential capacitance
+        c_cell = point.c_fixed * self.scale_c(corner) / 2
+        area_c, perimeter_c = self.kit.cmim(corner)
+        side = (-4 * perimeter_c + math.sqrt((4 * perimeter_c) ** 2 + 4 * area_c * c_cell)) / (2 * area_c)
+        fixed = mismatch.capacitance_offset(2 * shift, mismatch.cmim_sigma(side ** 2 * 1e-12) * c_cell, 2)
+        # each core HBT's capacitances on the tank, collector on one node and base through C1 on the other
+        device, n = op.device, op.n
+        c_hbt = n ** 2 * (device["cbe"] + device["cbc"] * (1 + n) / n) + device["cbc"] * (1 + n) + device["ccs"]
+        hbt_instances = self.hbt_instances(point)
+        sigma_hbt = a["mc_hbt_capacitance"] * mismatch.HBT_AREA_SIGMA * c_hbt / math.sqrt(hbt_instances)
+        hbt = mismatch.capacitance_offset(shift / 2, sigma_hbt, 2)
+        core = math.sqrt(threshold ** 2 + gate ** 2 + fixed ** 2 + hbt ** 2)
+        return {"sigma_deg": mismatch.phase_sigma(core, lock), "threshold_hz": threshold, "gate_hz": gate,
+                "fixed_hz": fixed, "hbt_hz": hbt}
 
     def phase_noise(self, point, op, corner):
         spec = self.spec
@@ -802,22 +862,34 @@ class Evaluator:
         power = noise.tank_power(op.amplitude, op.r_diff)
         leeson = noise.leeson(op.frequency, offset, op.q, self.allowances["noise_factor"], power, self.temp(corner))
 
-        # pushing: the varactors' fundamental capacitance moves with the swing, which follows the tail current
-        varactor = self.kit.varactor(corner, point.varactor_unit)
-        step = 0.01
-
-        def c_var(amplitude):
-            gate = spec.vdd + amplitude / 2 * np.cos(_THETA)
-            c_unit, _ = varactor.at(op.vctrl, gate)
-            return point.varactor_units * float(_TRAPEZOID(c_unit * _SIN2) / math.pi) / 2
-
-        slope = (c_var(op.amplitude + step) - c_var(max(op.amplitude - step, 0.0))) / (2 * step)
-        pushing = -op.frequency / (2 * (op.capacitance + self._coil_capacitance(point, op))) * slope * \
-            op.amplitude / op.tail
+        pushing = self.pushing(point, op, corner)
         current_noise = op.mirror["noise_1mhz"]
         tail = noise.modulation_noise(pushing, current_noise, offset)
         return {"leeson": leeson, "tail": tail, "total": noise.combine(leeson, tail), "pushing": pushing,
                 "noise": current_noise}
+
+    def pushing(self, point, op, corner):
+        """df/dI_tail in Hz/A: the varactors' fundamental capacitance moves with the swing, which follows the
+        tail current."""
+        key = (point, corner, op.vctrl, op.frequency, op.amplitude, op.tail)
+        known = self._pushing.get(key)
+        if known is not None:
+            return known
+        if len(self._pushing) >= OPERATING_MEMO:
+            self._pushing.clear()
+        varactor = self.kit.varactor(corner, point.varactor_unit)
+        step = 0.01
+
+        def c_var(amplitude):
+            gate = self.spec.vdd + amplitude / 2 * np.cos(_THETA)
+            c_unit, _ = varactor.at(op.vctrl, gate)
+            return point.varactor_units * float(_TRAPEZOID(c_unit * _SIN2) / math.pi) / 2
+
+        slope = (c_var(op.amplitude + step) - c_var(max(op.amplitude - step, 0.0))) / (2 * step)
+        value = -op.frequency / (2 * (op.capacitance + self._coil_capacitance(point, op))) * slope * \
+            op.amplitude / op.tail
+        self._pushing[key] = value
+        return value
 
     def _coil_capacitance(self, point, op):
         inductance = self.coil(point.tank, op.corner).inductance(op.frequency)

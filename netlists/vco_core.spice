@@ -6,52 +6,82 @@
 xqp0
 + P BP CE GND 
 + npn13G2
-+ Nx='5' Ny='1' m='1' 
++ Nx='1' Ny='1' m='1' 
+
+xqp1
++ P BP CE GND 
++ npn13G2
++ Nx='1' Ny='1' m='1' 
+
+xqp2
++ P BP CE GND 
++ npn13G2
++ Nx='1' Ny='1' m='1' 
+
+xqp3
++ P BP CE GND 
++ npn13G2
++ Nx='1' Ny='1' m='1' 
 
 xqn0
 + N BN CE GND 
 + npn13G2
-+ Nx='5' Ny='1' m='1' 
++ Nx='1' Ny='1' m='1' 
+
+xqn1
++ N BN CE GND 
++ npn13G2
++ Nx='1' Ny='1' m='1' 
+
+xqn2
++ N BN CE GND 
++ npn13G2
++ Nx='1' Ny='1' m='1' 
+
+xqn3
++ N BN CE GND 
++ npn13G2
++ Nx='1' Ny='1' m='1' 
 
 xc1p
 + N BP 
 + cap_cmim
-+ w='15.705u' l='15.705u' m='1' 
++ w='15.555u' l='15.555u' m='1' 
 
 xc1n
 + P BN 
 + cap_cmim
-+ w='15.705u' l='15.705u' m='1' 
++ w='15.555u' l='15.555u' m='1' 
 
 xc2p
 + BP GND 
 + cap_cmim
-+ w='2.715u' l='2.715u' m='1' 
++ w='4.23u' l='4.23u' m='1' 
 
 xc2n
 + BN GND 
 + cap_cmim
-+ w='2.715u' l='2.715u' m='1' 
++ w='4.23u' l='4.23u' m='1' 
 
 xrbp
 + VREF BP GND 
 + rppd
-+ w='2u' l='4.76u' m='1' 
++ w='2u' l='4.065u' m='1' 
 
 xrbn
 + VREF BN GND 
 + rppd
-+ w='2u' l='4.76u' m='1' 
++ w='2u' l='4.065u' m='1' 
 
 xre
 + CE COUPLE GND 
 + rppd
-+ w='4u' l='3.665u' m='1' 
++ w='4u' l='3.14u' m='1' 
 
 xce
 + CE COUPLE 
 + cap_cmim
-+ w='25.765u' l='25.765u' m='1' 
++ w='25.895u' l='25.895u' m='1' 
 
 xvarp0
 + VCTRL P VCTRL GND 
@@ -104,11 +134,6 @@ xvarp9
 + w='5u' l='0.25u' ng='2' m='1' rfmode='1' 
 
 xvarp10
-+ VCTRL P VCTRL GND 
-+ sg13_lv_nmos
-+ w='5u' l='0.25u' ng='2' m='1' rfmode='1' 
-
-xvarp11
 + VCTRL P VCTRL GND 
 + sg13_lv_nmos
 + w='5u' l='0.25u' ng='2' m='1' rfmode='1' 
@@ -168,19 +193,14 @@ xvarn10
 + sg13_lv_nmos
 + w='5u' l='0.25u' ng='2' m='1' rfmode='1' 
 
-xvarn11
-+ VCTRL N VCTRL GND 
-+ sg13_lv_nmos
-+ w='5u' l='0.25u' ng='2' m='1' rfmode='1' 
-
 xcfixp
 + P N 
 + cap_cmim
-+ w='12.795u' l='12.795u' m='1' 
++ w='12.305u' l='12.305u' m='1' 
 
 xcfixn
 + N P 
 + cap_cmim
-+ w='12.795u' l='12.795u' m='1' 
++ w='12.305u' l='12.305u' m='1' 
 
 .ENDS

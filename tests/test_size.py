@@ -85,28 +85,37 @@ def test_limits_without_a_row(tmp_path):
         Specification(_spec_copy(tmp_path, limits=limits))
 
 
-def test_monte_carlo_row_without_its_fitted_point(tmp_path):
-    limits = LIMITS.read_text().replace("at = {vctrl = [0.6, 0.9]}", "at = {vctrl = [0.8, 0.9]}")
-    assert limits != LIMITS.read_text()
-    with pytest.raises(SizingError, match="quadrature_error_mc does not hold at VCTRL 0.6"):
-        Specification(_spec_copy(tmp_path, limits=limits))
-
-
-def test_monte_carlo_estimate_held_at_its_fitted_point_alone(evaluator, chosen):
-    assert set(evaluator.spec.rows["quadrature_error_mc"].vctrl) == {0.6, 0.9}
-    constraints, _ = evaluator.evaluate(chosen)
+def test_monte_carlo_held_at_its_worst_control_voltage(evaluator, chosen):
+    constraints, figures = evaluator.evaluate(chosen)
     held = [constraint for constraint in constraints if constraint.name == "quadrature_error_mc"]
-    assert [(constraint.corner, constraint.vctrl) for constraint in held] == [("typ", 0.6)]
+    worst = figures["typ"]["quadrature_mc_deg"]
+    assert len(worst) == 7
+    assert [(constraint.corner, constraint.vctrl) for constraint in held] == [("typ", max(worst, key=worst.get))]
+    assert held[0].value == max(worst.values())
+    assert held[0].limit == pytest.approx(3.0 - evaluator.margins["monte_carlo_deg"])
 
 
 def test_stripes_that_do_not_split_into_the_instances(tmp_path):
     text = SPEC.read_text()
-    assert "nx = [2, 3, 4, 5, 6, 8]" in text and "hbt_instances = 1 " in text
-    paired = text.replace("hbt_instances = 1 ", "hbt_instances = 2 ")
-    with pytest.raises(SizingError, match="nx 3, 5 do not split into 2"):
+    assert "nx = [2, 3, 4, 5, 6, 8]" in text and "hbt_instance_stripes = 1 " in text
+    paired = text.replace("hbt_instance_stripes = 1 ", "hbt_instance_stripes = 2 ")
+    with pytest.raises(SizingError, match="nx 3, 5 do not split into instances of 2"):
         Specification(_spec_copy(tmp_path, paired))
     even = paired.replace("nx = [2, 3, 4, 5, 6, 8]", "nx = [2, 4, 6, 8]")
     assert Specification(_spec_copy(tmp_path, even)).ranges["nx"] == [2, 4, 6, 8]
+
+
+@pytest.mark.parametrize("value", ["0", "1.5", "true"])
+def test_instance_stripes_not_a_whole_count(tmp_path, value):
+    text = SPEC.read_text().replace("hbt_instance_stripes = 1 ", f"hbt_instance_stripes = {value} ")
+    with pytest.raises(SizingError, match="hbt_instance_stripes must be a whole count"):
+        Specification(_spec_copy(tmp_path, text))
+
+
+def test_hbt_instances_follow_the_stripes(evaluator, chosen):
+    assert evaluator.hbt_instances(replace(chosen, hbt_instances=0)) == chosen.nx
+    assert evaluator.hbt_instances(replace(chosen, nx=8, hbt_instances=0)) == 8
+    assert evaluator.hbt_instances(replace(chosen, nx=8, hbt_instances=2)) == 2
 
 
 def test_missing_pdk_root_writes_nothing(tmp_path, monkeypatch, capsys):

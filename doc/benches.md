@@ -29,7 +29,7 @@
 
 | part | kit device | drawn as |
 | --- | --- | --- |
-| core HBT | npn13G2 | `hbt_instances` instances of `hbt_nx / hbt_instances` stripes each (one instance in this design, doc/sizing.md, pass 4), bn at GND |
+| core HBT | npn13G2 | `hbt_instances` instances of `hbt_nx / hbt_instances` stripes each (four instances of one stripe in this design, so that the kit's area draw per instance averages over four; doc/sizing.md, pass 7), bn at GND |
 | C1, C2 | cap_cmim | one square cell each, C1 from each collector to the opposite base, C2 from each base to GND |
 | R_B | rppd, 2 um wide | from VREF to each base |
 | R_E, C_E | rppd, 4 um wide; cap_cmim | from the common emitters to the coupling coil's end |
@@ -95,7 +95,7 @@ With KLU the operating point at the slow corner meets a singular matrix at one v
 
 The frequency binds. 6 ps misses at typ, fast and slow with VCTRL 0 V, so the decks take 5 ps, whose worst case is -0.089 % at slow, VCTRL 1.2 V. The frequency error falls with the square of the step, so at 5 ps the figures sit about 0.11 % under the converged frequency. The time-step test runs the iq deck at typ, VCTRL 0 V, at 5 and 2.5 ps and holds the same tolerances.
 
-On the design of pass 6 (doc/sizing.md) `micqo study step --steps 4,5` finds that no step of 4 ps or more holds the frequency tolerance: against half of it, 5 ps reads -0.100 to -0.122 % and 4 ps -0.064 to -0.104 %, the worst at fast, VCTRL 1.2 V, while the amplitude stays within 0.37 % and the error within 0.065 degree. The decks keep 5 ps. At 3 ps every transient would cost about 1.7 times as much, which the CI budget does not hold. The frequency then reads up to 0.12 % (5.5 MHz) low, against margins of 3.4 % on the span rows and 12 % on the tuning range. The time-step test's frequency case stays in as a listed miss, and `micqo:time_step` stands in `signoff/pending`.
+On the design of pass 6 (doc/sizing.md) `micqo study step --steps 4,5` finds that no step of 4 ps or more holds the frequency tolerance: against half of it, 5 ps reads -0.100 to -0.122 % and 4 ps -0.064 to -0.104 %, the worst at fast, VCTRL 1.2 V, while the amplitude stays within 0.37 % and the error within 0.065 degree. The decks keep 5 ps. At 3 ps every transient would cost about 1.7 times as much, which the CI budget does not hold. The frequency then reads up to 0.12 % (5.5 MHz) low, against margins of 3.4 % on the span rows and 12 % on the tuning range. The time-step test's frequency case stays in as a listed miss, and the span rows in `signoff/pending` name it (the locked pending list has no row of the project's own for it).
 
 ### Deck lengths
 
@@ -133,23 +133,27 @@ The sweep then ramps over 600 cycles as before. The ramp's rate is not part of t
 
 ## Figures
 
-`micqo bench qvco --short` on the chosen design (doc/sizing.md, pass 6), schematic with the K lines, on the decks of this commit (5 ps, KLU, the lengths above), and signoff's run of the same decks in the same working tree, which printed the same figures to the digits it reports.
+`micqo bench qvco --short` on the chosen design (doc/sizing.md, pass 7), schematic with the K lines, on the decks of this commit (5 ps, KLU, the lengths above), and signoff's run of the same decks in the same working tree, which printed the same figures to the digits it reports.
 
 | corner | f at VCTRL 0 / 1.2 V (GHz) | range (MHz) | core current (mA) | smaller amplitude, VCTRL 0 / 1.2 V (V) | Vce peak (V) | varactor VGS (V) | Ic per stripe (mA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | 4.0265 / 4.2948 | 268.3 | 2.295 | 0.507 / 0.582 | 1.196 | 1.502 | 0.568 |
-| fast | 4.1753 / 4.4945 | 319.2 | 2.351 | 0.576 / 0.666 | 1.201 | 1.560 | 0.650 |
-| slow | 3.8924 / 4.1164 | 224.0 | 2.297 | 0.419 / 0.476 | 1.159 | 1.443 | 0.475 |
+| typ | 4.0245 / 4.2848 | 260.3 | 2.487 | 0.515 / 0.585 | 1.200 | 1.501 | 0.746 |
+| fast | 4.1723 / 4.4820 | 309.6 | 2.546 | 0.589 / 0.676 | 1.222 | 1.559 | 0.854 |
+| slow | 3.8936 / 4.1114 | 217.9 | 2.491 | 0.422 / 0.476 | 1.174 | 1.442 | 0.621 |
 
-The core current row binds at typ only. The varactor gate, at 1.560 V at fast, VCTRL 1.2 V, is the nearest own row to its limit of 1.6 V, as the sizer's varactor gate constraint set it. The reverse emitter-base voltage stays under 4 nV at every corner: in this core the off HBT's base never falls under its emitter.
+The core current row binds at typ only. The varactor gate, at 1.559 V at fast, VCTRL 1.2 V, is the nearest own row to its limit of 1.6 V, as the sizer's varactor gate constraint set it. The reverse emitter-base voltage stays under 4 nV at every corner: in this core the off HBT's base never falls under its emitter. The current per stripe is that of one one-stripe instance of the four that make each core HBT.
 
 | corner | quadrature error at VCTRL 0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.2 V (degrees) |
 | --- | --- |
-| typ | 1.08, 1.10, 1.34, 0.98, 0.77, 0.94, 1.28 |
-| fast | 1.19 (0 V), 1.31 (1.2 V) |
-| slow | 0.90 (0 V), 1.04 (1.2 V) |
+| typ | 0.77, 0.79, 0.95, 0.72, 0.60, 0.71, 0.91 |
+| fast | 0.84 (0 V), 0.94 (1.2 V) |
+| slow | 0.66 (0 V), 0.75 (1.2 V) |
 
 Every lock has Q lagging I (sense +1) from the bench's start at 90 degrees.
+
+### Monte Carlo
+
+signoff's 40 samples at typ (seeds 1 to 40) on the same design: 2.19 degrees at the worst at VCTRL 0.6 V (sample 3) and 2.63 at 0.9 V (sample 36), none over the limit of 3, with the signed error at +0.97 and +0.51 degrees on average and a spread of 0.48 and 0.87 degrees. Pass 6's design read 4.03 and 6.60 degrees (4 and 11 over); doc/sizing.md (pass 7) gives the analysis by device class.
 
 ### Own rows
 
@@ -157,11 +161,10 @@ The same design under the project's own rows, from signoff's run:
 
 | row | typ | fast | slow |
 | --- | --- | --- | --- |
-| lock_over_range, largest error on the ramp (degrees) | 1.35 | 1.54 | 1.08 |
-| lock_mode, seven starts, VCTRL 0 V (degrees) | 0.81 to 1.08 | 0.88 to 1.19 | 0.67 to 0.90 |
-| lock_mode, seven starts, VCTRL 1.2 V (degrees) | 0.98 to 1.28 | 1.00 to 1.32 | 0.79 to 1.04 |
+| lock_over_range, largest error on the ramp (degrees) | 0.96 | 1.08 | 0.80 |
+| lock_mode, seven starts at VCTRL 0 and 1.2 V, errors (degrees) | 0.68 to 0.91 | 0.74 to 0.97 | 0.59 to 0.75 |
 
-The lock mode row is met: from every start, the in-phase one and those 5 degrees either side of it included, the pair locks in quadrature at every corner and both VCTRL ends. The errors fall in two groups at each case, one for each sense of the lock (Q leading or lagging I). Pass 5's design held the in-phase state from every in-phase start and from three of the 45-degree-step starts; doc/sizing.md (pass 6) records the start maps that found why and the constraint that the sizer now holds.
+The lock mode row is met: from every start, the in-phase one and those 5 degrees either side of it included, the pair locks in quadrature at every corner and both VCTRL ends. Pass 5's design held the in-phase state from every in-phase start and from three of the 45-degree-step starts; doc/sizing.md (pass 6) records the start maps that found why and the constraint that the sizer now holds.
 
 ### Faults
 
@@ -169,7 +172,7 @@ Both design faults are patches of the design file (`tests/faults/`), after which
 
 | fault | row | result |
 | --- | --- | --- |
-| `varactor_shrunk`: every MOS varactor at half its width | tuning_range/schematic | caught: 139.4 MHz at slow (limit 200) |
-| `emitter_halved`: each core HBT under half its stripes (Nx 5 to 2) | tank_amplitude/schematic | missed: 0.387 V at slow, VCTRL 0 V, against 0.419 V without the fault (limit 0.3) |
+| `varactor_shrunk`: every MOS varactor at half its width | tuning_range/schematic | caught: 135.5 MHz at slow (limit 200) |
+| `emitter_halved`: each core HBT at half its stripes (Nx 4 to 2, two one-stripe instances) | tank_amplitude/schematic | missed: 0.395 V at slow, VCTRL 0 V, against 0.422 V without the fault (limit 0.3) |
 
-The emitter fault is a listed miss, as the plan's review expected (DR-8): the tail mirror sets the core current whatever the emitter size, the npn13G2 model ignores le, and the smaller HBTs still run far below high injection: the fault run reads only the amplitude row, and 5/2 of the 0.650 mA per stripe at fast is about 1.6 mA, under the collector current row's 3 mA (an estimate, not a run). We do not weaken the design to catch it.
+The emitter fault is a listed miss, as the plan's review expected (DR-8): the tail mirror sets the core current whatever the emitter size, the npn13G2 model ignores le, and the smaller HBTs still run far below high injection: the fault run reads only the amplitude row, and twice the 0.854 mA per stripe at fast is about 1.7 mA, under the collector current row's 3 mA (an estimate, not a run). We do not weaken the design to catch it.

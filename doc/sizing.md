@@ -1,47 +1,48 @@
 # Sizing
 
-`micqo size specs/qvco_c_band.toml --objective area` chooses every sized part of the QVCO from the specification's rows and corners (`signoff/qvco.limits.toml`), the kit tables in `models/kit_tables.json` and the coil model, and writes `designs/qvco.json`. It minimises the drawn area under the equations below, evaluated at every corner and at both VCTRL ends, and keeps the worst of each. Before it writes the design it runs a start map of the winner where the mode margin is least, and a start that keeps the in-phase state stops it. Six passes against the schematic benches set its measured inputs and four of its constraints (the end of this document). The point it writes has a 2.31 nH tank coil and a 1.74 nH coupling coil, leaves the in-phase state at every corner within a few nanoseconds, and predicts both quadrature rows and the phase noise at the slow corner as unmet.
+`micqo size specs/qvco_c_band.toml --objective area` chooses every sized part of the QVCO from the specification's rows and corners (`signoff/qvco.limits.toml`), the kit tables in `models/kit_tables.json` and the coil model, and writes `designs/qvco.json`. It minimises the drawn area under the equations below, evaluated at every corner and at both VCTRL ends, and keeps the worst of each. Before it writes the design it runs a start map of the winner where the mode margin is least, and a start that keeps the in-phase state stops it. Seven passes against the schematic benches set its measured inputs and five of its constraints (the end of this document). The point it writes has a 2.47 nH tank coil and a 1.71 nH coupling coil, draws each core HBT as four instances of one stripe, leaves the in-phase state at every corner within a few nanoseconds, and predicts both quadrature rows and the phase noise at the slow corner as unmet.
 
 ## The chosen point
 
-`micqo size specs/qvco_c_band.toml --objective area` took 500 trials (250 TPE and 250 of pattern search) and 155 s in this working tree, with other runs sharing the machine. It is the sixth pass against the schematic benches (see the end of this document). `micqo table` prints the tables below from the design file it wrote.
+`micqo size specs/qvco_c_band.toml --objective area` took 500 trials (250 TPE and 250 of pattern search) and 236 s in this working tree under `taskset -c 4-7`, with other runs sharing those cores. It is the seventh pass against the schematic benches (see the end of this document). `micqo table` prints the tables below from the design file it wrote.
 
-- The varactor gate binds the tail current at the fast corner, VCTRL 1.2 V (1.564 V against 1.57 V). The tank swing per milliampere rose by about a third once the fixed MIM sat across the tank and the coupling coil shrank, so the tail spends 2.13 mA, under the core current row, and the start-up gain at slow is 2.31 against its margin of 2.2.
-- The mode constraint binds the coupling coil at the slow corner, VCTRL 1.2 V (20.1 degrees over the boundary against 20). It takes a 1.74 nH coupling coil (w 4 um, d 170 um), and the winner's start map there left the in-phase state in 5.9 and 4.8 ns from 5 and -5 degrees.
-- The split binds R_E at the fast corner, VCTRL 1.2 V (255 Ohm).
-- The drawn area comes to 0.497 mm2, inside the 0.5 mm2 stretch row.
-- Both quadrature rows are predicted unmet (5.03 and 6.54 degrees), and the phase noise at the slow corner is estimated at -105.7 dBc/Hz against the row's -105 less the 1 dB margin. The iq bench measures 0.77 to 1.34 degrees at typ, and the quadrature estimate still reads the mismatch far too high.
+- The varactor gate binds the tail current at the fast corner, VCTRL 1.2 V (1.565 V against 1.57 V), at 2.32 mA, and the start-up gain at slow is 2.24 against its margin of 2.2.
+- The mode constraint binds the coupling coil at the slow corner, VCTRL 1.2 V (20.0 degrees over the boundary against 20). It takes a 1.71 nH coupling coil (w 6 um, d 174 um), and the winner's start map there left the in-phase state in 4.5 and 4.0 ns from 5 and -5 degrees.
+- The split binds R_E at the fast corner, VCTRL 1.2 V (221 Ohm).
+- Each core HBT is four instances of one stripe (Nx 4), so that its area draw averages over four (pass 7).
+- The drawn area comes to 0.498 mm2, inside the 0.5 mm2 stretch row.
+- Three estimated rows are predicted unmet: the quadrature error (2.44 degrees at 0.9 V, with 1 fF of layout asymmetry), the Monte Carlo worst of 40 (4.20 degrees at 0.9 V against the row less its margin, 2.7) and the phase noise at the slow corner (-104.9 dBc/Hz against the row's -105 less the 1 dB margin). The search ranks these after the required constraints and before the area.
 
 | parameter | value | set by |
 | --- | --- | --- |
-| tank_coil w | 10.0 | search, least area |
+| tank_coil w | 8.0 | search, least area |
 | tank_coil s | 2.1 | the coil form |
-| tank_coil d | 243.5 | search, least area |
+| tank_coil d | 250.0 | search, least area |
 | tank_coil nr_r | 2 | the coil form |
-| couple_coil w | 4.0 | search, least area |
+| couple_coil w | 6.0 | search, least area |
 | couple_coil s | 2.1 | the coil form |
-| couple_coil d | 170.0 | search, least area |
+| couple_coil d | 174.0 | search, least area |
 | couple_coil nr_r | 2 | the coil form |
 | hbt | npn13G2 | the plan |
-| hbt_nx | 5 | search |
-| hbt_instances | 1 | the specification |
-| c1_ff | 372.5 | search (divider ratio and sum) |
-| c2_ff | 11.5 | search (divider ratio and sum) |
+| hbt_nx | 4 | search |
+| hbt_instances | 4 | one for each stripe of the specification's instance stripes |
+| c1_ff | 365.5 | search (divider ratio and sum) |
+| c2_ff | 27.5 | search (divider ratio and sum) |
 | vref_v | 1.17 | search |
-| r_top_ohm | 624.0 | solved: the base reference at typ |
-| r_b_ohm | 650 | solved: the largest R_B inside the squegging limit |
-| r_e_ohm | 255.0 | solved: the least R_E that holds the split |
-| c_e_pf | 1.0 | solved: the largest C_E that leaves the split to R_E |
+| r_top_ohm | 581.0 | solved: the base reference at typ |
+| r_b_ohm | 560 | solved: the largest R_B inside the squegging limit |
+| r_e_ohm | 221.0 | solved: the least R_E that holds the split |
+| c_e_pf | 1.01 | solved: the largest C_E that leaves the split to R_E |
 | varactor | sg13_lv_nmos | DR-9: the emitter-base junction cannot tune |
 | varactor_unit | w5_l0.25_ng2 | the only unit with Q of 10 at 4.17 GHz |
 | varactor_w_um | 5.0 | the unit's drawn width |
 | varactor_l_um | 0.25 | the unit's drawn length |
 | varactor_ng | 2 | the unit's gate fingers |
-| varactor_instances | 12 | solved: as many instances as allowed |
+| varactor_instances | 11 | solved: as many instances as allowed |
 | varactor_m | 1 | solved: the fewest units that tune |
-| c_fixed_ff | 495.4 | solved: centres the typical span on 4.17 GHz |
-| tail_ma | 2.13 | solved: the core current limit less its margin |
-| iref_ua | 266.25 | tail over the mirror ratio |
+| c_fixed_ff | 458.1 | solved: centres the typical span on 4.17 GHz |
+| tail_ma | 2.32 | solved: the core current limit less its margin |
+| iref_ua | 290.0 | tail over the mirror ratio |
 | mirror_ratio | 8 | the specification |
 | bias_fingers | 1 | the specification |
 | mirror_scale | w2l1 | search |
@@ -50,70 +51,70 @@
 
 | constraint | corner | VCTRL (V) | predicted | limit | unit | margin |
 | --- | --- | --- | --- | --- | --- | --- |
-| startup_gain | typ | 0 | 4.006 | at least 2.2 |  | +82.1% |
-| startup_gain | fast | 0 | 5.656 | at least 2.2 |  | +157.1% |
-| startup_gain | slow | 0 | 2.312 | at least 2.2 |  | +5.1% |
-| tank_amplitude | typ | 0 | 0.4751 | at least 0.3 | V | +58.4% |
-| tank_amplitude | fast | 0 | 0.5315 | at least 0.3 | V | +77.2% |
-| tank_amplitude | slow | 0 | 0.3957 | at least 0.3 | V | +31.9% |
-| vce_peak | typ | 1.2 | 0.9358 | at most 1.45 | V | +35.5% |
-| vce_peak | fast | 1.2 | 0.9873 | at most 1.45 | V | +31.9% |
-| vce_peak | slow | 1.2 | 0.8479 | at most 1.45 | V | +41.5% |
-| varactor_gate | typ | 1.2 | 1.524 | at most 1.57 | V | +2.9% |
-| varactor_gate | fast | 1.2 | 1.564 | at most 1.57 | V | +0.4% |
-| varactor_gate | slow | 1.2 | 1.469 | at most 1.57 | V | +6.4% |
-| saturation | typ | 1.2 | 0.2639 | at least 0.1439 | V | +83.4% |
-| saturation | fast | 1.2 | 0.2409 | at least 0.1264 | V | +90.7% |
-| saturation | slow | 1.2 | 0.2824 | at least 0.1685 | V | +67.6% |
-| headroom | typ | 0 | 0.06704 | at least 0.05 | V | +34.1% |
-| headroom | fast | 0 | 0.07374 | at least 0.07124 | V | +3.5% |
-| headroom | slow | 0 | 0.05502 | at least 0.05 | V | +10.0% |
-| peak_current | typ | 1.2 | 0.0001828 | at most 0.001267 | A | +85.6% |
-| peak_current | fast | 1.2 | 0.0001822 | at most 0.001293 | A | +85.9% |
-| peak_current | slow | 1.2 | 0.0001877 | at most 0.001119 | A | +83.2% |
-| split | typ | 1.2 | 0.2331 | at least 0.1731 | V | +34.7% |
-| split | fast | 1.2 | 0.2071 | at least 0.2068 | V | +0.1% |
-| split | slow | 1.2 | 0.2686 | at least 0.1356 | V | +98.2% |
-| squegging | typ |  | 0.2609 | at most 0.4042 | ns | +35.5% |
-| squegging | fast |  | 0.209 | at most 0.4058 | ns | +48.5% |
-| squegging | slow |  | 0.3227 | at most 0.3309 | ns | +2.5% |
-| tuning_range | typ |  | 271 | at least 220 | MHz | +23.2% |
-| tuning_range | fast |  | 321.3 | at least 220 | MHz | +46.0% |
-| tuning_range | slow |  | 229.8 | at least 220 | MHz | +4.5% |
-| span_low | typ |  | 3.998 | at most 4.17 | GHz | +4.1% |
-| span_high | typ |  | 4.35 | at least 4.17 | GHz | +4.3% |
-| core_current | typ |  | 2.263 | at most 3.168 | mA | +28.6% |
-| coupling_mode | typ | 0 | 0.5518 | at least 0.5 |  | +10.4% |
-| coupling_mode | fast | 0 | 0.5393 | at least 0.5 |  | +7.9% |
-| coupling_mode | slow | 0 | 0.5599 | at least 0.5 |  | +12.0% |
-| in_phase_mode | typ | 1.2 | 26.79 | at least 20 | deg | +34.0% |
-| in_phase_mode | fast | 1.2 | 27.67 | at least 20 | deg | +38.4% |
-| in_phase_mode | slow | 1.2 | 20.09 | at least 20 | deg | +0.4% |
-| emitter_bypass | typ | 0 | 19.71 | at most 63.75 | Ohm | +69.1% |
-| emitter_bypass | fast | 0 | 21.15 | at most 56.82 | Ohm | +62.8% |
-| emitter_bypass | slow | 0 | 18.54 | at most 71.56 | Ohm | +74.1% |
-| split_bandwidth | typ | 1.2 | 791.1 | at least 510 | Ohm | +55.1% |
-| split_bandwidth | fast | 1.2 | 869.3 | at least 454.6 | Ohm | +91.2% |
-| split_bandwidth | slow | 1.2 | 595.5 | at least 572.5 | Ohm | +4.0% |
-| quadrature_error | typ | 0 | 5.033 | at most 2 | deg | -151.6% |
-| phase_noise | typ | 0.6 | -109.8 | at most -106 | dBc/Hz | +3.6% |
-| phase_noise | fast | 0.9 | -110.6 | at most -106 | dBc/Hz | +4.3% |
-| phase_noise | slow | 0.6 | -105.7 | at most -106 | dBc/Hz | -0.3% |
-| quadrature_error_mc | typ | 0.6 | 6.537 | at most 3 | deg | -117.9% |
-| tank_coil_q | typ |  | 18.07 | at least 10 |  | +80.7% |
-| tank_coil_q | fast |  | 21.75 | at least 10 |  | +117.5% |
-| tank_coil_q | slow |  | 14.49 | at least 10 |  | +44.9% |
-| couple_coil_q | typ |  | 13.14 | at least 8 |  | +64.2% |
-| couple_coil_q | fast |  | 14.98 | at least 8 |  | +87.2% |
-| couple_coil_q | slow |  | 11.13 | at least 8 |  | +39.2% |
-| tank_coil_srf | typ |  | 19.6 | at least 12.5 | GHz | +56.8% |
-| couple_coil_srf | typ |  | 29.72 | at least 16.7 | GHz | +78.0% |
+| startup_gain | typ | 0 | 3.845 | at least 2.2 |  | +74.8% |
+| startup_gain | fast | 0 | 5.426 | at least 2.2 |  | +146.6% |
+| startup_gain | slow | 0 | 2.238 | at least 2.2 |  | +1.7% |
+| tank_amplitude | typ | 0 | 0.4844 | at least 0.3 | V | +61.5% |
+| tank_amplitude | fast | 0 | 0.5423 | at least 0.3 | V | +80.8% |
+| tank_amplitude | slow | 0 | 0.4006 | at least 0.3 | V | +33.5% |
+| vce_peak | typ | 1.2 | 0.9595 | at most 1.45 | V | +33.8% |
+| vce_peak | fast | 1.2 | 1.01 | at most 1.45 | V | +30.3% |
+| vce_peak | slow | 1.2 | 0.8716 | at most 1.45 | V | +39.9% |
+| varactor_gate | typ | 1.2 | 1.526 | at most 1.57 | V | +2.8% |
+| varactor_gate | fast | 1.2 | 1.565 | at most 1.57 | V | +0.3% |
+| varactor_gate | slow | 1.2 | 1.47 | at most 1.57 | V | +6.4% |
+| saturation | typ | 1.2 | 0.2778 | at least 0.1439 | V | +93.0% |
+| saturation | fast | 1.2 | 0.2539 | at least 0.1264 | V | +100.9% |
+| saturation | slow | 1.2 | 0.3 | at least 0.1693 | V | +77.2% |
+| headroom | typ | 0 | 0.06499 | at least 0.05 | V | +30.0% |
+| headroom | fast | 0 | 0.07231 | at least 0.06872 | V | +5.2% |
+| headroom | slow | 0 | 0.05231 | at least 0.05 | V | +4.6% |
+| peak_current | typ | 1.2 | 0.0002488 | at most 0.001269 | A | +80.4% |
+| peak_current | fast | 1.2 | 0.000248 | at most 0.001295 | A | +80.8% |
+| peak_current | slow | 1.2 | 0.000255 | at most 0.001123 | A | +77.3% |
+| split | typ | 1.2 | 0.2199 | at least 0.163 | V | +34.9% |
+| split | fast | 1.2 | 0.1954 | at least 0.1954 | V | +0.0% |
+| split | slow | 1.2 | 0.2531 | at least 0.1273 | V | +98.7% |
+| squegging | typ |  | 0.2284 | at most 0.3524 | ns | +35.2% |
+| squegging | fast |  | 0.183 | at most 0.3533 | ns | +48.2% |
+| squegging | slow |  | 0.2824 | at most 0.2888 | ns | +2.2% |
+| tuning_range | typ |  | 265.8 | at least 220 | MHz | +20.8% |
+| tuning_range | fast |  | 315 | at least 220 | MHz | +43.2% |
+| tuning_range | slow |  | 225.6 | at least 220 | MHz | +2.6% |
+| span_low | typ |  | 4.001 | at most 4.17 | GHz | +4.1% |
+| span_high | typ |  | 4.347 | at least 4.17 | GHz | +4.2% |
+| core_current | typ |  | 2.462 | at most 3.168 | mA | +22.3% |
+| coupling_mode | typ | 0 | 0.5472 | at least 0.5 |  | +9.4% |
+| coupling_mode | fast | 0 | 0.5339 | at least 0.5 |  | +6.8% |
+| coupling_mode | slow | 0 | 0.5559 | at least 0.5 |  | +11.2% |
+| in_phase_mode | typ | 1.2 | 26.67 | at least 20 | deg | +33.3% |
+| in_phase_mode | fast | 1.2 | 27.47 | at least 20 | deg | +37.4% |
+| in_phase_mode | slow | 1.2 | 20.01 | at least 20 | deg | +0.1% |
+| emitter_bypass | typ | 0 | 19.5 | at most 55.25 | Ohm | +64.7% |
+| emitter_bypass | fast | 0 | 20.93 | at most 49.25 | Ohm | +57.5% |
+| emitter_bypass | slow | 0 | 18.35 | at most 62.02 | Ohm | +70.4% |
+| split_bandwidth | typ | 1.2 | 678.7 | at least 442 | Ohm | +53.6% |
+| split_bandwidth | fast | 1.2 | 743.9 | at least 394 | Ohm | +88.8% |
+| split_bandwidth | slow | 1.2 | 512.7 | at least 496.2 | Ohm | +3.3% |
+| quadrature_error | typ | 0.9 | 2.435 | at most 2 | deg | -21.7% |
+| phase_noise | typ | 0.6 | -109.1 | at most -106 | dBc/Hz | +2.9% |
+| phase_noise | fast | 0.9 | -110 | at most -106 | dBc/Hz | +3.7% |
+| phase_noise | slow | 0.6 | -104.9 | at most -106 | dBc/Hz | -1.0% |
+| quadrature_error_mc | typ | 0.9 | 4.199 | at most 2.7 | deg | -55.5% |
+| tank_coil_q | typ |  | 15.8 | at least 10 |  | +58.0% |
+| tank_coil_q | fast |  | 19.01 | at least 10 |  | +90.1% |
+| tank_coil_q | slow |  | 12.68 | at least 10 |  | +26.8% |
+| couple_coil_q | typ |  | 17.54 | at least 8 |  | +119.2% |
+| couple_coil_q | fast |  | 20 | at least 8 |  | +150.0% |
+| couple_coil_q | slow |  | 14.86 | at least 8 |  | +85.7% |
+| tank_coil_srf | typ |  | 19.18 | at least 12.5 | GHz | +53.5% |
+| couple_coil_srf | typ |  | 28.81 | at least 16.7 | GHz | +72.5% |
 
 | area | um2 |
 | --- | --- |
-| coil_row_um2 | 442300 |
-| core_um2 | 54277 |
-| total_um2 | 496570 |
+| coil_row_um2 | 443560 |
+| core_um2 | 54230 |
+| total_um2 | 497790 |
 
 The margin is the distance to the limit over the limit, positive when met. The Vce, saturation, varactor gate and headroom limits include the margins named in the equations table, the amplitude, Vce and varactor gate figures include the accuracy and the overshoot, and the mode figure is the angle less the boundary.
 
@@ -163,16 +164,16 @@ Each core carries half of the tail current I_T, which the mirror table gives at 
 | core current | tail in oscillation plus IREF and the bias sink, times the measured 1.056 | the row less 1 % |
 | coupling coil | w L - 2/(w C_E) at 2 f0; \|Z(C_E)\| at 2 f0; \|Z(C_E)\| at f0/(2Q) | at least 0.5 w L; at most R_E/4; at least 2 R_E |
 | in-phase mode | arg of (Z_in \|\| Z_e - Z_anti \|\| Z_e)/2 less the boundary at the corner (below) | at least 20 degrees |
-| quadrature | e = asin(df/f_L)/2, df from 1 fF of I/Q asymmetry, 2.0 f0 k of the tanks' coupling and 6.3 MHz of the schematic's own, f_L = f0/(2Q) (180 Ohm/R_E)^0.82 (0.333 + 0.0217 \|Z_anti \|\| Z_e\|) | the row, 2 degrees at typ |
-| Monte Carlo | e + (82 MHz / f_L) sqrt(4.31^2/N + 1.68^2 4/Nx + 1.06^2) degrees, N varactor instances, at typ and VCTRL 0.6 V only | the row, 3 degrees |
+| quadrature | e = asin(df/f_L)/2 at every VCTRL of the row, df from 1 fF of I/Q asymmetry, 0.96 f0 k of the tanks' coupling and 0.8 MHz of the schematic's own, f_L = f0/(2Q) (180 Ohm/R_E)^0.82 (0.333 + 0.0217 \|Z_anti \|\| Z_e\|) (1 + 0.85 x)/(1 + 0.85 x_0.6), x = pushing I_T / f_L | the row, 2 degrees at typ |
+| Monte Carlo | \|e\| + 2.2 sigma_e at every VCTRL of the rows, sigma_e from the kit's mismatch of the varactors, the fixed MIM and the core HBTs over the lock range there (pass 7) | the row less 0.3 degree, at the worst VCTRL |
 | phase noise | Leeson with F = 3 plus (K i_n)^2/(2 df^2), K = -(f/2C) dC_var/dA A/I, i_n the mirror's 1 MHz noise at its operating point | the row less 1 dB |
 | coil rows | tank Q at 4.17 GHz, coupling Q at 8.34 GHz, self-resonances | the own rows of `signoff/qvco.toml` |
 
-Z_in and Z_anti are the in-phase and anti-phase impedances from one emitter node: R_E with C_E in series with the coupling coil's end impedance for equal or opposite currents into both ends, the coil model's own, with the tail mirror's drain admittance for the design's gate filter (from the kit tables) and 20 fF of wiring on the centre tap. Z_in is taken at twice the in-phase state's frequency, 3.4 % above the quadrature one, and Z_anti at twice the quadrature frequency. Z_e = Vt/(I/2) + re + rb/beta is the pair's own emitter load. `tests/test_mode_equation.py` holds both impedances to an AC run of the same network with kit devices (`micqo/bench/emitter.py`) within 10 %, and on the chosen design at typ, VCTRL 0 V they agree within 3 % as complex figures, with a mode angle of -45.4 against -45.9 degrees.
+Z_in and Z_anti are the in-phase and anti-phase impedances from one emitter node: R_E with C_E in series with the coupling coil's end impedance for equal or opposite currents into both ends, the coil model's own, with the tail mirror's drain admittance for the design's gate filter (from the kit tables) and 20 fF of wiring on the centre tap. Z_in is taken at twice the in-phase state's frequency, 3.4 % above the quadrature one, and Z_anti at twice the quadrature frequency. Z_e = Vt/(I/2) + re + rb/beta is the pair's own emitter load. `tests/test_mode_equation.py` holds both impedances to an AC run of the same network with kit devices (`micqo/bench/emitter.py`) within 10 %, and on pass 6's design at typ, VCTRL 0 V they agreed within 3 % as complex figures, with a mode angle of -45.4 against -45.9 degrees.
 
 The split threshold reproduces the plan's review (about 36, 80 and 120 mV at slow, typ and fast for the probe's amplitudes) within 15 %. The varactor equation takes cje, pe, me and cbeo from the kit and rejects the emitter-base junction (ratio 1.095 at every corner against the 1.101 that 200 MHz needs), so the MOS varactor is chosen (DR-9).
 
-The Monte Carlo estimate is scaled from a probe at typ, VCTRL 0.6 V, and has no tuning-slope term, so the sizer holds it at 0.6 V only. The locked row also holds at 0.9 V, and signoff judges it there. On the chosen design the estimate reads 6.54 degrees at 0.6 V and 6.34 at 0.9 V against the 4.03 and 6.60 degrees that signoff's 40 samples measure (the local signoff run of the pass-6 design, in the working tree of its commit); most of the estimate is the nominal quadrature estimate of 4.9 degrees, which the iq bench reads as 0.8 to 1.3. On pass 5's design, holding the estimate at 0.9 V as well sent the search on another path that found no design in 500 trials.
+The Monte Carlo estimate is built from the kit's mismatch figures and held at every VCTRL of the rows (pass 7). On the chosen design it reads 2.92 degrees at 0.6 V and 4.20 at 0.9 V, with the 1 fF of layout asymmetry in the nominal error.
 
 The phase noise and both quadrature rows are estimates until the pn and iq benches measure them. The sizer writes a design that misses them, and then the row stays in `signoff/pending` with its predicted figure. A design that misses any other constraint is not written.
 
@@ -205,12 +206,13 @@ The objective is the coil row (tank I, coupling coil, tank Q, with the gap betwe
 | I/Q tank asymmetry | 1 fF | the extracted I and Q tank capacitance |
 | tank-to-tank coupling | 1.5 times the dipole estimate | the filament sum of the two tank coils at the design's spacing, which `tests/test_size.py` holds under it (0.0029 against 0.0036), and later the drawn qvco layout |
 | core area | 30,000 um2 plus devices over 0.7 | the layout's bounding box |
-| lock range | f0/(2Q) (180 Ohm/R_E)^0.82 (0.333 + 0.0217 \|Z_anti \|\| Z_e\|), fitted to detuning runs of seventeen coupling networks (pass 6) | `micqo winner`'s detuning fit: 116.8 against 112.6 MHz on the chosen design |
+| lock range | f0/(2Q) (180 Ohm/R_E)^0.82 (0.333 + 0.0217 \|Z_anti \|\| Z_e\|), fitted to detuning runs of seventeen coupling networks (pass 6) | `micqo winner`'s detuning fit: 116.8 against 112.6 MHz on pass 6's design, 129.5 against 143.4 MHz (-9.7 %) on the chosen one |
 | mode boundary | -78, -84.5 and -66.5 degrees at typ, fast and slow, from the start maps of pass 6 | the winner's start map in `micqo size` |
 | in-phase frequency | 3.4 % over the quadrature one | the start maps of pass 5's design |
 | noise factor | 3 | the pn bench |
-| Monte Carlo | 4.31, 1.68 and 1.06 degrees at 82 MHz from the probe | the 40-sample Monte Carlo |
-| amplitude accuracy | 15 %, and 5 % once the amplitude bench has measured each corner | the amplitude bench: 1.4 and 2.6 % on the chosen design at typ |
+| Monte Carlo | a core HBT's area draw moves 0.69 of its capacitance at the bias point; the worst of 40 is 2.2 sigmas over the nominal error | the 40-sample Monte Carlo: sigma within 30 %, the worst within 15 % on pass 6's design |
+| lock range over VCTRL | 0.85 on the AM-to-FM gain, from detuning runs at five VCTRL on pass 6's design | `micqo winner`'s detuning fit at 0.6 V: 129.5 against 143.4 MHz on the chosen design (-9.7 %) |
+| amplitude accuracy | 15 %, and 5 % once the amplitude bench has measured each corner | the amplitude bench: 1.1 and 2.2 % on the chosen design at typ |
 | start-up overshoot | 6 % | the vce bench: 4.7 % at fast, VCTRL 1.2 V, on the first design of pass 6 |
 
 ## Against the probe
@@ -266,7 +268,7 @@ The split threshold grows with the drive, so it is now taken at the simulated am
 
 ### Pass 5
 
-Split margins of 0.5, 0.6 and 0.8 left the search without a design (the start-up gain at slow, 3.4 % short at best), and 0.35 gave a 0.454 mm2 design with a 144 um coupling coil that locked at 180 degrees at fast VCTRL 1.0 V although its in-phase block was 1.27: the block is fitted on coupling coils near 275 um and does not carry to one half that size. A split margin of 0.4 gives the chosen design below.
+Split margins of 0.5, 0.6 and 0.8 left the search without a design (the start-up gain at slow, 3.4 % short at best), and 0.35 gave a 0.454 mm2 design with a 144 um coupling coil that locked at 180 degrees at fast VCTRL 1.0 V although its in-phase block was 1.27: the block is fitted on coupling coils near 275 um and does not carry to one half that size. A split margin of 0.4 gave pass 5's design.
 
 ### Pass 6
 
@@ -332,8 +334,90 @@ Each row is one sizing, with its winner on the schematic benches at typ:
 | the varactor gate constraint, start-up margin 2.2, amplitude ratio at each corner | 2.08 nH, w 7, d 202 | 15.2 degrees; 15 to 21 ns | not fitted | not benched | not benched | 0.540 mm2 | no: slow to leave |
 | mode margin 20 degrees | 1.92 nH, w 12, d 201 | 20.0 degrees; 9 to 11 ns | not fitted | 0.473 V | 1.951 mA | 0.536 mm2 | no: the measured ratios were stale |
 | the ratios of that winner | 1.85 nH, w 10, d 193 | 20.0 degrees; 3 to 5 ns | 99.9 MHz | 0.507 V | 2.001 mA | 0.550 mm2 | no: the lock equation read 174.7 MHz |
-| the lock range with its R_E term | 1.74 nH, w 4, d 170 | 20.1 degrees; 2 to 4 ns | 116.8 MHz | 0.507 V | 2.295 mA | 0.497 mm2 | yes |
+| the lock range with its R_E term | 1.74 nH, w 4, d 170 | 20.1 degrees; 2 to 4 ns | 116.8 MHz | 0.507 V | 2.295 mA | 0.497 mm2 | yes, until pass 7 |
 
-The escape is counted from the oscillation's growth to half its amplitude. The chosen design against its schematic benches at typ (`micqo winner`): f0 0.3 % low at both ends, tuning range 1.0 % low, smaller amplitude 1.4 and 2.6 % over the equations, core current 1.4 % over, and a lock range of 116.8 against 112.6 MHz (+3.8 %), with 5.56 MHz of mismatch at no detuning. `micqo map mode --corners typ,fast,slow --starts 5,-5,0` on it found quadrature from every start at every corner and VCTRL end, the in-phase state left 1 to 4 ns after the oscillation had grown (6.4 ns at the most from the kick, at slow, VCTRL 1.2 V, from the in-phase start).
+The escape is counted from the oscillation's growth to half its amplitude. Pass 6's design against its schematic benches at typ (`micqo winner`): f0 0.3 % low at both ends, tuning range 1.0 % low, smaller amplitude 1.4 and 2.6 % over the equations, core current 1.4 % over, and a lock range of 116.8 against 112.6 MHz (+3.8 %), with 5.56 MHz of mismatch at no detuning. `micqo map mode --corners typ,fast,slow --starts 5,-5,0` on it found quadrature from every start at every corner and VCTRL end, the in-phase state left 1 to 4 ns after the oscillation had grown (6.4 ns at the most from the kick, at slow, VCTRL 1.2 V, from the in-phase start).
 
-The lock range of the chosen design is 13 % under pass 5's, yet the Monte Carlo row moved the other way at VCTRL 0.9 V: signoff's 40 samples read 6.60 degrees at the worst (11 over the limit of 3) against pass 5's 10.34 (17 over), and 4.03 degrees at 0.6 V (4 over) against 3.59 (1 over). The row stays unmet at both points; its equation over VCTRL and its levers are the next pass (QR-4).
+The lock range of pass 6's design is 13 % under pass 5's, yet the Monte Carlo row moved the other way at VCTRL 0.9 V: signoff's 40 samples read 6.60 degrees at the worst (11 over the limit of 3) against pass 5's 10.34 (17 over), and 4.03 degrees at 0.6 V (4 over) against 3.59 (1 over) (the local signoff run of commit aba0063's working tree). Pass 7 takes the row up.
+
+### Pass 7
+
+Pass 6's design missed the locked Monte Carlo row at both points. The sizer's estimate was a probe from an early design scaled by the lock range, with no term for VCTRL, and it read 6.54 and 6.34 degrees at 0.6 and 0.9 V where signoff measured 4.03 and 6.60. We split the spread by device class, measured the lock range over VCTRL, built the estimate from the kit's mismatch figures, held it at every VCTRL of the range, and sized again.
+
+#### Where the spread comes from
+
+`micqo map spread` runs the iq deck at typ on mismatch samples drawn as signoff draws them, from seed 101 on so that no study tunes to the locked 40, and with `--devices` from one device class of the kit's corner sections alone. On pass 6's design, 20 samples each (`tests/cases/monte_carlo/spreads.json`); the error is signed, the I-to-Q phase less 90 degrees:
+
+| devices | 0.6 V: mean, sigma, worst (degrees) | 0.9 V: mean, sigma, worst (degrees) |
+| --- | --- | --- |
+| npn13G2 (area, one draw per instance) | +1.37, 1.00, 2.98 | +0.86, 2.43, 5.60 |
+| the same, each HBT as 5 instances of one stripe | +1.57, 0.54, 2.39 | +1.30, 1.31, 3.25 |
+| cap_cmim | +1.31, 0.29, 1.75 | +0.73, 0.50, 1.47 |
+| sg13_lv_nmos (varactors and mirror) | +1.34, 0.23, 1.78 | +0.77, 0.19, 1.15 |
+| rppd and rhigh | +1.44, 0.21, 1.80 | +0.84, 0.15, 1.10 |
+| every class | +1.01, 1.41, 3.13 | +0.16, 3.19, 6.63 |
+| signoff's 40 (seeds 1 to 40) | +1.56, 1.13, 4.03 | +1.35, 2.66, 6.60 |
+
+The class variances add up to the whole within the sampling error (1.09 and 2.49 against 1.13 and 2.66 degrees on signoff's samples). The core HBTs set nearly all of the spread. Their area draw moves their capacitance on the tank, 10 % per instance whatever the stripe count, and the split into one instance per stripe cut their part by 1.86 at both points, against the square root of 5 (2.24) for independent instances. The varactors' threshold does follow the tuning slope, but over 24 instances of 3.49 mV it moves a core by 0.28 MHz at 0.9 V (0.4 GHz/V times 3.49 mV over the square root of 24), a fifth of a degree.
+
+#### Lock range over VCTRL
+
+`micqo map lock --vctrl 0.3,0.6,0.8,0.9,1.0` on pass 6's design (`tests/cases/monte_carlo/lock_vctrl.json`):
+
+| VCTRL (V) | 0.3 | 0.6 | 0.8 | 0.9 | 1.0 |
+| --- | --- | --- | --- | --- | --- |
+| detuning fit (MHz) | 97.7 | 116.8 | 93.6 | 75.1 | 88.3 |
+| the coupled lock range of pass 6 (MHz) | 109.4 | 112.6 | 117.5 | 120.2 | 118.7 |
+| pushing of the phase-noise equation (MHz/mA) | +0.7 | +10.9 | -13.6 | -20.4 | -4.3 |
+| the lock range with the AM-to-FM factor (MHz) | 96.1 | 112.6 | 84.0 | 77.0 | 97.5 |
+
+Where the tuning is steep the lock range falls by a third, which is why the error grows at 0.9 V: the varactors turn the injection's amplitude part into frequency, with the lock where the tank's frequency rises with its swing and against it where it falls. The lock range now carries that factor against its value at 0.6 V, where the coupled equation was fitted:
+
+f_L = f_L,coupled (1 + 0.85 x) / (1 + 0.85 x_0.6),  x = pushing I_T / f_L,coupled
+
+It reads the five fits within 11 % (`tests/test_monte_carlo.py`), and without the factor it reads 0.9 V 60 % high.
+
+#### The Monte Carlo equation
+
+One core's frequency sigma is the root sum of four parts, each from the kit's mismatch sections (`micqo/equations/mismatch.py`), with s = f / (2 C_node) the fall of f per farad on both tank nodes:
+
+| part | form | pass 6 at 0.6 / 0.9 V (MHz) |
+| --- | --- | --- |
+| varactor threshold, the slope term | \|df/dVCTRL\| sigma_Vt / sqrt(2 N), sigma_Vt = 3.9 mV um / sqrt(W L), N instances per node | 0.25 / 0.27 |
+| varactor gate size | (s/2) sigma_g C_instance sqrt(2 N), sigma_g from 4 nm of width and 2 nm of length | 0.53 / 0.27 |
+| fixed MIM | 2 s sigma_mim C_cell sqrt(2), sigma_mim = 1 % um / sqrt(area) of each half | 0.85 / 0.98 |
+| core HBTs | (s/2) 0.69 x 10 % x C_hbt / sqrt(k) sqrt(2), C_hbt the HBT's Cbe, Cbc and Ccs seen by the tank through the divider, k instances | 3.81 / 4.38 |
+
+The error's sigma is sqrt(2) times the core's over 2 f_L, in degrees, and the worst of 40 is the nominal error plus 2.2 sigmas. The sizer evaluates it at every VCTRL of the rows at typ and holds the largest, under the row less 0.3 degree. The resistors (0.21 and 0.15 degrees) are left out.
+
+Held against the runs (`tests/test_monte_carlo.py`): each part against its own class's spread within 7 % for the MIM and the MOS parts and within 30 % for the HBT part at 0.9 V; at 0.6 V the HBT part reads 1.37 against 1.00 degrees (+37 %, a listed miss on the safe side; 1.09 on seeds 1 to 20). The HBT factor 0.69 is one figure for the whole range, and the spread's shape over VCTRL is steeper than the model's (HBT part against the 20 samples: -27 % to +16 % from 0.3 to 1.0 V). The whole against signoff's 40: sigma 1.42 and 2.37 against 1.13 and 2.66 degrees, and, with the benches' nominal error, the worst of 40 4.46 and 5.98 against 4.03 and 6.60 degrees. The stated accuracy is 30 % on the sigma and 15 % on the worst of 40.
+
+The row stays an estimate in the search: it ranks right after the required constraints and before the area, but no design of the ranges meets it. With the 1 fF of layout asymmetry in the nominal error, pass 6's design alone reads 3.3 degrees at 0.9 V, over the row less its margin, so a required constraint would leave the sizer without a design.
+
+#### Levers by hand
+
+At 0.9 V the row asks for a worst of 40 under 3 degrees. With the samples' nominal error of about 1.3 degrees, that is a sigma of (3 - 1.3)/2.2 = 0.77 degree against pass 6's 2.66, a factor of 3.4, more than the factor of 2 that the first review counted. Pass 6's slow corner leaves 12 % on the tuning range (224.0 against 200 MHz) and 5 % on the start-up gain (2.31 against 2.2).
+
+| lever | what it gives at 0.9 V | what it costs |
+| --- | --- | --- |
+| each core HBT as one instance per stripe | the HBT part over sqrt(k): 1.86 measured at k = 5 | k instances to place and route symmetrically; about 4 % more capacitance per stripe, which the sizer's tables for the whole stripe count do not see |
+| the lock range back where the tuning is steep | up to 1.5 (75 to 117 MHz): a flatter C-V there, from a varactor bank spread over several bias offsets | bias resistors and coupling capacitors on the tank; not built |
+| a larger lock range everywhere | R_E is held at the split floor at fast and the coupling coil at the mode boundary at slow | a looser split or mode margin, which pass 6 showed unsafe |
+| more varactor instances or a smaller varactor share | under 0.2 degree: the MOS class is small | tuning range at slow |
+| a larger tank capacitance | the HBT part falls as 1 / C_node | R_diff and the start-up gain at slow, which has 5 % |
+
+The HBT split is the one lever inside the sizer's reach, and it alone gives less than the 3.4 that 0.9 V needs. The spec now draws each core HBT as one instance per stripe (`circuit.hbt_instance_stripes = 1`), and the sizer weighs the rest.
+
+#### Sizing again
+
+Each row is one sizing, with its winner's Monte Carlo figures from signoff's 40 samples at typ (the other figures from `micqo winner` at typ, and the tuning from signoff). The estimates are those of the final equation:
+
+| change | HBTs | estimate at 0.9 V (deg) | worst of 40 at 0.6 / 0.9 V (deg) | lock range, 0.6 V | mode margin at slow, 1.2 V | tuning at slow | amplitude, 0 V | core current | area | kept |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| pass 6's design | Nx 5, one instance | 8.69 | 4.03 / 6.60 | 116.8 MHz | 20.1 deg | 224.0 MHz | 0.507 V | 2.295 mA | 0.497 mm2 | no |
+| the equation with an AM-to-FM factor of 0.74, HBTs as one instance per stripe | Nx 5, five instances | 6.05 | not run | not fitted | 20.1 deg | not run | not run | not run | 0.497 mm2 | no: the factor misread the lock fit at 1.0 V by 13 % |
+| the factor refitted to 0.85 | Nx 4, four instances | 4.20 | 2.19 / 2.63 | 129.5 MHz | 20.0 deg | 217.9 MHz | 0.515 V | 2.487 mA | 0.498 mm2 | yes |
+
+The second sizing kept pass 6's coils and currents; the third, with the lock range at 0.9 V read 9 % higher, found a design with R_E at 221 Ohm (the split floor moved with the tail current, 2.32 mA) and a lock range 11 % above pass 6's, and its estimate ranks it ahead of pass 6's design because the estimated rows rank before the area. The row is met on the schematic at both points, 0 of 40 over the limit at each. The spread fell from 1.13 and 2.66 to 0.48 and 0.87 degrees, and the equation read it as 0.55 and 0.80 (+15 and -8 %) and the worst of 40, with the benches' nominal error, as 2.16 and 2.36 against 2.19 and 2.63 degrees (`tests/test_monte_carlo.py` holds both designs). The estimate the sizer holds stays over the row (4.20 degrees at 0.9 V) because it carries the 1 fF of layout asymmetry: that allowance alone is 1.4 of the 2.4 degrees of nominal error at 0.9 V. Whether the layout keeps the row is for the extraction to show.
+
+The chosen design against its schematic benches at typ (`micqo winner`): f0 0.4 and 0.5 % low at the VCTRL ends, tuning range 2.1 % low, the smaller amplitude 1.1 and 2.2 % over the equations, core current 1.0 % over, and a lock range of 129.5 against 143.4 MHz (-9.7 %), with 4.43 MHz of mismatch at no detuning. The lock-mode row holds from all seven starts at every corner and VCTRL end (0.97 degrees at the worst), and the winner's start map at slow, VCTRL 1.2 V, left the in-phase state in 4.5 and 4.0 ns. The slow corner keeps 9 % on the tuning range (217.9 against 200 MHz) and 2 % on the start-up gain (2.24 against 2.2), and the phase noise estimate at slow, -104.9 dBc/Hz, now reads over the row; the pn bench is not built yet.
