@@ -133,7 +133,7 @@ The sweep then ramps over 600 cycles as before. The ramp's rate is not part of t
 
 ## Figures
 
-`micqo bench qvco --short` on the chosen design (doc/sizing.md, pass 7), schematic with the K lines, on the decks of this commit (5 ps, KLU, the lengths above), and signoff's run of the same decks in the same working tree, which printed the same figures to the digits it reports.
+`micqo bench qvco --short` on the chosen design (doc/sizing.md, pass 7), schematic with the K lines, on the decks of commit 6416f2f (5 ps, KLU, the lengths above), and signoff's run of the same decks in its working tree, which printed the same figures to the digits it reports.
 
 | corner | f at VCTRL 0 / 1.2 V (GHz) | range (MHz) | core current (mA) | smaller amplitude, VCTRL 0 / 1.2 V (V) | Vce peak (V) | varactor VGS (V) | Ic per stripe (mA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |

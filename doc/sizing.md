@@ -410,7 +410,7 @@ The HBT split is the one lever inside the sizer's reach, and it alone gives less
 
 #### Sizing again
 
-Each row is one sizing, with its winner's Monte Carlo figures from signoff's 40 samples at typ (the other figures from `micqo winner` at typ, and the tuning from signoff). The estimates are those of the final equation:
+Each row is one sizing, with its winner's Monte Carlo figures from signoff's 40 samples at typ (local signoff runs in the working trees of commits aba0063 and 6416f2f; the other figures from `micqo winner` at typ, and the tuning from signoff). The estimates are those of the final equation:
 
 | change | HBTs | estimate at 0.9 V (deg) | worst of 40 at 0.6 / 0.9 V (deg) | lock range, 0.6 V | mode margin at slow, 1.2 V | tuning at slow | amplitude, 0 V | core current | area | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
