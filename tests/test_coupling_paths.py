@@ -23,7 +23,7 @@ from micqo.coil import model
 from micqo.coil.geometry import CoilGeometry
 from micqo.coil.spice import write_library
 from micqo.equations.devices import Kit, TableError
-from micqo.size import Evaluator, Point, Specification
+from micqo.size import Evaluator, Specification, point_of
 
 NGSPICE = shutil.which("ngspice")
 SPEC = ROOT / "specs" / "qvco_c_band.toml"
@@ -141,23 +141,12 @@ def test_table_without_drain_admittance_fails(tmp_path):
 
 
 # THE SIZER'S FIGURE
-def _design_point(record):
-    p = record["qvco"]["parameters"]
-    tank, couple = record["cells"]["tank_coil"], record["cells"]["couple_coil"]
-    return Point(
-        tank_w=tank["w"], tank_d=tank["d"], couple_w=couple["w"], couple_d=couple["d"], nx=p["hbt_nx"],
-        c1=p["c1_ff"] * 1e-15, c2=p["c2_ff"] * 1e-15, vref=p["vref_v"], varactor_unit=p["varactor_unit"],
-        mirror_scale=p["mirror_scale"], mirror_filter=p["mirror_filter"], gap=p["coil_gap_um"],
-        varactor_instances=p["varactor_instances"], varactor_multiplier=p["varactor_m"], tail=p["tail_ma"] * 1e-3,
-        c_e=p["c_e_pf"] * 1e-12, r_e=p["r_e_ohm"], r_b=p["r_b_ohm"], c_fixed=p["c_fixed_ff"] * 1e-15)
-
-
 @pytest.fixture(scope="module")
 def sized():
     spec = Specification(SPEC)
     evaluator = Evaluator(spec, Kit(spec.tables_path))
     record = json.loads(DESIGN.read_text())
-    return evaluator, _design_point(record), record
+    return evaluator, point_of(record), record
 
 
 def evaluator_lib(section):

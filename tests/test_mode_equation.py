@@ -10,7 +10,7 @@ from micqo.bench import emitter
 from micqo.equations import mode
 from micqo.equations.devices import Kit, TableError
 from micqo.equations.oscillator import EquationError
-from micqo.size import Evaluator, Point, Specification
+from micqo.size import Evaluator, Specification, point_of
 
 SPEC = ROOT / "specs" / "qvco_c_band.toml"
 TABLES = ROOT / "models" / "kit_tables.json"
@@ -71,17 +71,6 @@ def test_uncoupled_emitters_fail():
 
 
 # AC RUN AGAINST THE EQUATION
-def _design_point(record):
-    p = record["qvco"]["parameters"]
-    tank, couple = record["cells"]["tank_coil"], record["cells"]["couple_coil"]
-    return Point(
-        tank_w=tank["w"], tank_d=tank["d"], couple_w=couple["w"], couple_d=couple["d"], nx=p["hbt_nx"],
-        c1=p["c1_ff"] * 1e-15, c2=p["c2_ff"] * 1e-15, vref=p["vref_v"], varactor_unit=p["varactor_unit"],
-        mirror_scale=p["mirror_scale"], mirror_filter=p["mirror_filter"], gap=p["coil_gap_um"],
-        varactor_instances=p["varactor_instances"], varactor_multiplier=p["varactor_m"], tail=p["tail_ma"] * 1e-3,
-        c_e=p["c_e_pf"] * 1e-12, r_e=p["r_e_ohm"], r_b=p["r_b_ohm"], c_fixed=p["c_fixed_ff"] * 1e-15)
-
-
 def _equation_at(evaluator, point, op, corner, frequency):
     r_e = point.r_e * evaluator.scale_r(corner, "rppd")
     c_e = point.c_e * evaluator.scale_c(corner)
@@ -93,7 +82,7 @@ def _equation_at(evaluator, point, op, corner, frequency):
 def compared(tmp_path_factory):
     spec = Specification(SPEC)
     evaluator = Evaluator(spec, Kit(spec.tables_path))
-    point = _design_point(json.loads(DESIGN.read_text()))
+    point = point_of(json.loads(DESIGN.read_text()))
     op, simulated = emitter.design_study(evaluator, point, "typ", 0.0, tmp_path_factory.mktemp("emitter"))
     z_in, z_anti, load = evaluator.emitter_paths(point, op, "typ")
     in_phase, second = emitter.frequencies(evaluator, op)
@@ -136,7 +125,7 @@ def test_bad_ngspice_output_fails(tmp_path, monkeypatch, log, message):
     def fake(command, **options):
         return subprocess.CompletedProcess(command, 0, log, "")
 
-    monkeypatch.setattr(emitter.subprocess, "run", fake)
+    monkeypatch.setattr(subprocess, "run", fake)
     with pytest.raises(emitter.EmitterError, match=message):
         emitter.simulate("typ", 0.25, 0.43, 20e-15, (8.36e9, 8.08e9), tmp_path)
 

@@ -1,11 +1,9 @@
 import math
 import os
-import subprocess
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from micqo.bench.run import ROOT, log_error
+from micqo.bench.run import ROOT, batch
 from micqo.characterise.spice import FIGURE, corners, spiceinit
 from micqo.kit import ngspice_models
 from micqo.netlist import corner_header
@@ -221,22 +219,9 @@ def simulate(corner_name, v_tail, v_gate, wiring, frequencies, folder: Path, roo
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(text)
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    start = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                env=environment)
-    except FileNotFoundError:
-        raise EmitterError("ngspice is not on PATH") from None
-    seconds = time.monotonic() - start
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise EmitterError(f"ngspice failed on {folder / 'run.sp'} (exit {result.returncode}); see run.log")
-    problem = log_error(log)
-    if problem:
-        raise EmitterError(f"ngspice reported '{problem}' on {folder / 'run.sp'}; see run.log")
+    output, seconds = batch(folder, environment, EmitterError)
 
-    figures = _figures(result.stdout, folder)
+    figures = _figures(output, folder)
     names = ["tail_current", "tail_voltage"]
     for index in range(len(frequencies)):
         names += [f"{sense}_{part}_{index}" for sense in ("in", "anti") for part in ("frequency", "re", "im")]

@@ -169,6 +169,28 @@ def corner_deck(run: Run, build: Path):
     return build.parent / "netlist" / "merged" / f"{run.corner}.spice"
 
 
+def batch(folder: Path, environment, error=BenchError):
+    """ngspice -b run.sp in folder, its log written to run.log: the standard output and the seconds taken.
+
+    A missing ngspice, a failed exit or a log line that voids the run raises error.
+    """
+    start = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                env=environment)
+    except FileNotFoundError:
+        raise error("ngspice is not on PATH") from None
+    seconds = time.monotonic() - start
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise error(f"ngspice failed on {folder / 'run.sp'} (exit {result.returncode}); see run.log")
+    problem = log_error(log)
+    if problem:
+        raise error(f"ngspice reported '{problem}' on {folder / 'run.sp'}; see run.log")
+    return result.stdout, seconds
+
+
 def simulate(run: Run, build: Path, root: Path = ROOT):
     folder = build / run.bench / run.label
     folder.mkdir(parents=True, exist_ok=True)
@@ -176,17 +198,8 @@ def simulate(run: Run, build: Path, root: Path = ROOT):
         stale.unlink()
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(deck_text(run, corner_deck(run, build), root))
-    start = time.monotonic()
     environment = {**os.environ, "ROOT": str(root)}  # the decks' includes name $ROOT, as under signoff
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    seconds = time.monotonic() - start
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {folder / 'run.sp'} (exit {result.returncode}); see run.log")
-    problem = log_error(log)
-    if problem:
-        raise BenchError(f"ngspice reported '{problem}' on {folder / 'run.sp'}; see run.log")
+    _, seconds = batch(folder, environment)
     try:
         figures = bench_figures.BENCHES[run.bench](folder)
     except WaveError as error:
