@@ -456,3 +456,18 @@ def test_storage_url_takes_the_study(tmp_path):
     assert (tmp_path / "shared.db").is_file() and not (tmp_path / "build" / "size").exists()
     again, _, _ = search(spec, url, trials=1, build=tmp_path / "build", polish_trials=0)
     assert len(again.trials) == 3  # loaded, not started afresh
+
+
+@pytest.mark.parametrize("step, met", [(-0.01, False), (0.01, True)])
+def test_monte_carlo_just_either_side_of_its_limit(tmp_path, chosen, step, met):
+    spec = Specification(SPEC)
+    constraints, _ = Evaluator(spec, Kit(spec.tables_path)).evaluate(chosen)
+    value = next(c.value for c in constraints if c.name == "quadrature_error_mc")
+    # the row's 3 degrees less the margin lands just under or just over the estimate
+    margin = 3.0 - value - step
+    text = SPEC.read_text().replace("monte_carlo_deg = 0.3 ", f"monte_carlo_deg = {margin!r} ")
+    assert text != SPEC.read_text()
+    spec = Specification(_spec_copy(tmp_path, text))
+    constraints, _ = Evaluator(spec, Kit(spec.tables_path)).evaluate(chosen)
+    held = next(c for c in constraints if c.name == "quadrature_error_mc")
+    assert held.met is met

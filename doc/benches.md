@@ -95,7 +95,7 @@ With KLU the operating point at the slow corner meets a singular matrix at one v
 
 The frequency binds. 6 ps misses at typ, fast and slow with VCTRL 0 V, so the decks take 5 ps, whose worst case is -0.089 % at slow, VCTRL 1.2 V. The frequency error falls with the square of the step, so at 5 ps the figures sit about 0.11 % under the converged frequency. The time-step test runs the iq deck at typ, VCTRL 0 V, at 5 and 2.5 ps and holds the same tolerances.
 
-On the design of pass 6 (doc/sizing.md) `micqo study step --steps 4,5` finds that no step of 4 ps or more holds the frequency tolerance: against half of it, 5 ps reads -0.100 to -0.122 % and 4 ps -0.064 to -0.104 %, the worst at fast, VCTRL 1.2 V, while the amplitude stays within 0.37 % and the error within 0.065 degree. The decks keep 5 ps. At 3 ps every transient would cost about 1.7 times as much, which the CI budget does not hold. The frequency then reads up to 0.12 % (5.5 MHz) low, against margins of 3.4 % on the span rows and 12 % on the tuning range. The time-step test's frequency case stays in as a listed miss, and the span rows in `signoff/pending` name it (the locked pending list has no row of the project's own for it).
+On the design of pass 6 (doc/sizing.md) `micqo study step --steps 4,5` finds that no step of 4 ps or more holds the frequency tolerance: against half of it, 5 ps reads -0.100 to -0.122 % and 4 ps -0.064 to -0.104 %, the worst at fast, VCTRL 1.2 V, while the amplitude stays within 0.37 % and the error within 0.065 degree. The decks keep 5 ps. At 3 ps every transient would cost about 1.7 times as much, which the CI budget does not hold. The frequency then reads up to 0.12 % (5.5 MHz) low, against margins of 3.4 % on the span rows and 12 % on the tuning range. On the design of pass 7 the same run reads -0.100 to -0.128 % at 5 ps and -0.064 to -0.107 % at 4 ps, again worst at fast, VCTRL 1.2 V, with the amplitude within 0.33 % and the error within 0.04 degree (in the working tree of commit 6416f2f): up to 0.13 % (5.7 MHz) low, against margins of 2.7 % on the span rows and 8.9 % on the tuning range. The time-step test's frequency case stays in as a listed miss, and the span rows in `signoff/pending` name it (the locked pending list has no row of the project's own for it).
 
 ### Deck lengths
 
@@ -126,6 +126,10 @@ The sweep then ramps over 600 cycles as before. The ramp's rate is not part of t
 #### The design of pass 6
 
 `micqo study settle --starts 90,45,135,225,315` and `--starts 0,5,-5` on the design of pass 6 (doc/sizing.md) settle every figure of every case within 103 cycles except the quadrature error at fast, VCTRL 1.2 V, which the rule reads as settled only at 206 to 247 cycles. There the phase does not ring down as before: it wanders by about 0.04 degrees peak to peak for the whole 250 cycles, so a window of 40 cycles leaves the band of 0.01 degree now and then at any length. Over the 40 cycles ending at 167, 207 and 250 cycles the error reads 1.299, 1.307 and 1.289 degrees from the bench's 90-degree start, and 1.300, 1.324 and 1.300 degrees from the in-phase start, so the iq deck's 207 cycles read it within 0.024 degree of the longest run, a quarter of the tolerance. We keep 207 cycles and do not lengthen the deck for a wander that a longer run does not settle either. The in-phase state is left 6.4 ns at the most after the kicks (27 cycles) and the phase is within 10 degrees of quadrature by 11 ns (46 cycles) at every corner (`micqo map mode`, doc/sizing.md), so the lock-mode row's near-in-phase starts need no longer deck.
+
+#### The design of pass 7
+
+The same study on the design of pass 7 (`micqo study settle --starts 90,0,5,-5 --samples 36,3 --sample-vctrl 0.6,0.9`, in the working tree of commit 6416f2f, samples 36 and 3 being the largest errors of signoff's 40) settles every figure of every case within 96 cycles, the Monte Carlo samples within 65, except the quadrature error at fast, VCTRL 1.2 V, read as settled at 95 to 220 cycles by the same wander. Over the 40 cycles ending at 167, 207 and 250 cycles the error there reads 0.954, 0.944 and 0.961 degrees from the bench's 90-degree start, and within 0.010 degree of its 250-cycle figure from the 0, 5 and -5-degree starts, so the iq deck's 207 cycles stand.
 
 ### Study view
 
