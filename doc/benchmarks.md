@@ -1,22 +1,27 @@
 # Benchmarks
 
-Run times of the flow as it stands. The whole of `.ci/run` ran on a clean clone of commit 18e30f0 under `taskset -c 0,1` on an 8-core machine, with an empty HOME and both virtual environments installed from PyPI, as `env HOME= CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run`. It took 2041 s (34:00 wall clock) and ended `SIGNOFF OPEN` with exit 0. Other runs of ours used cores 2 to 7 meanwhile.
+Run times of the flow as it stands. The whole of `.ci/run` ran on a clean clone of commit b2f0447 under `taskset -c 0,1` on an 8-core machine, with an empty HOME and both virtual environments installed from PyPI, as `env HOME= CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run`. It took 2094 s (34:54 wall clock) and ended `SIGNOFF OPEN` with exit 0. Runs of ours used cores 2 to 7 meanwhile. The later commit fb57420 and this one add two test cases and change documents and pending texts only; a second clean-clone run checks the head.
 
-| step | before, 5eb1ec1 (s) | now, 18e30f0 (s) |
+| step | 5eb1ec1 (s) | 18e30f0 (s) | now, b2f0447 (s) |
+| --- | --- | --- | --- |
+| install and build (`make venv`, `make views layout extract`) | 655 | 230 | 313 |
+| of which the sizing, 500 trials and the winner's start map | 334 (review run at a8c32d3) | 116 | 173 |
+| pytest | | 170 for 621 tests and one listed miss | 186 for 737 tests and four listed misses |
+| signoff spec check, schematic rows at every corner | 2338 | 1538 | 1491 |
+| signoff faults check (five faults) | 287 | 94 | 96 |
+| whole CI | 3680 | 2041 | 2094 |
+
+The whole CI stays inside the 45 minutes that leave room for the extraction. The sizing grew by the winner's start map (two runs of 300 cycles on the merged view) and the Monte Carlo equation at every VCTRL; the spec check holds 12 more lock-mode runs and still takes a little less time, because the sized design's decks run faster.
+
+| figure | 18e30f0 | now |
 | --- | --- | --- |
-| install and build (`make venv`, `make views layout extract`) | 655 | 230 |
-| of which the sizing, 500 trials | 334 (review run at a8c32d3) | 116 |
-| tests (`make test`: layout check, netlists, pytest) | 390 | about 185, pytest 170 for 621 tests and one listed miss |
-| signoff spec check, schematic rows at every corner | 2338 | 1538 |
-| signoff faults check (five faults) | 287 | 94 |
-| whole CI | 3680 | 2041 |
-
-The whole CI is inside the 45 minutes that leave room for the extraction, so `micqo:ci_time` has left `signoff/pending`.
-
-| figure | before | now |
-| --- | --- | --- |
-| QVCO transients in one signoff run | 98 | 138: tune 3 runs of 2, amplitude 6, vce 6, iq 117 (7 for the quadrature row, 80 Monte Carlo samples at VCTRL 0.6 and 0.9 V, 30 for the lock mode row), sweep 3 |
+| QVCO transients in one signoff run | 138 | 150: tune 3 runs of 2, amplitude 6, vce 6, iq 129 (7 for the quadrature row, 80 Monte Carlo samples at VCTRL 0.6 and 0.9 V, 42 for the lock mode row's seven starts), sweep 3 |
 | transients under the planted design faults | 12 | 12: the amplitude row's 6 and the tuning row's 3 runs of 2 |
+
+The one-core figures below are those of the transient-cost work (commit bea5f5a):
+
+| figure | before | after |
+| --- | --- | --- |
 | amplitude deck at typ, VCTRL 0 V, alone on one core | 24.0 s (100 cycles, 2 ps, Sparse) | 7.1 s (93 cycles, 5 ps, KLU) |
 | iq deck at typ, VCTRL 0 V, alone on one core | about 24 s (100 cycles) | 15.8 s (207 cycles) |
 | amplitude deck on the merged study view, alone on one core | | 2.0 s |
@@ -37,7 +42,7 @@ The one-core times were taken with four runs at once on cores 0 to 3 (`taskset -
 | Vce peak, VCTRL 0 / 1.2 V (V) | 1.2095 / 1.1979 | 1.2098 / 1.1982 | +0.03 % |
 | quadrature error at VCTRL 0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.2 V (degrees) | 0.846, 0.854, 0.898, 0.974, 0.951, 0.916, 0.933 | 0.865, 0.874, 0.915, 1.013, 0.994, 0.946, 0.949 | +0.016 to +0.043 |
 
-Every figure moved less than the tolerances of the time-step study (0.1 % in frequency, 1 % in amplitude, 0.1 degree of error). The frequency shift is the 5 ps step's; the larger error at 0.8 and 0.9 V is partly the longer iq deck, which the 100 cycles had left short of settled. signoff's own figures of the run on 18e30f0 agree with the right-hand column to the printed digits.
+Every figure moved less than the tolerances of the time-step study (0.1 % in frequency, 1 % in amplitude, 0.1 degree of error). The frequency shift is the 5 ps step's; the larger error at 0.8 and 0.9 V is partly the longer iq deck, which the 100 cycles had left short of settled. signoff's own figures of the run on 18e30f0 agreed with the right-hand column to the printed digits.
 
 ## Earlier runs
 
