@@ -17,6 +17,7 @@ from micqo.bench.run import BenchError
 from micqo.bench.study import StudyError
 from micqo.bench.winner import WinnerError
 from micqo.bench.mode import ModeError
+from micqo.bench.spread import SpreadError
 from micqo.kit import KitError, kit_root
 from micqo.layout.check import LayoutError
 
@@ -194,6 +195,8 @@ def _map(args):
     from micqo.bench.winner import lock_fit, lock_points
 
     _, data = load(Path(args.design))
+    if args.map == "spread":  # bad counts and classes fail before any variant is written
+        spread.spread_runs(args.vctrl or spread.SPREAD_VCTRL, args.samples, args.devices, args.first_seed)
     out = BUILD / "map"
     saved = out / f"{args.map}.json"
     record = json.loads(saved.read_text()) if saved.is_file() else {}  # maps of earlier calls are kept
@@ -215,12 +218,12 @@ def _map(args):
         if args.map == "mode":
             runs = mode.map_runs(corners, args.vctrl or mode.VCTRL_ENDS, args.starts, args.cycles)
         elif args.map == "spread":
-            runs = spread.spread_runs(args.vctrl or [0.6, 0.9], args.samples, args.devices, args.first_seed)
+            runs = spread.spread_runs(args.vctrl or spread.SPREAD_VCTRL, args.samples, args.devices, args.first_seed)
         else:
             runs = [run for vctrl in args.vctrl or [mode.LOCK_VCTRL] for run in mode.lock_runs(args.detunes, vctrl)]
         results = run_all(runs, root / "build" / "study", args.jobs, root=root, progress=None)
         if args.map == "spread":
-            for vctrl in args.vctrl or [0.6, 0.9]:
+            for vctrl in args.vctrl or spread.SPREAD_VCTRL:
                 found = spread.spread_of([result.figures for result in results if result.run.value("vctrl") == vctrl])
                 devices = ",".join(args.devices) or "all"
                 print(f"| {name} | {vctrl:g} | {devices} | {found.samples} | {found.mean_deg:+.3f} | "
@@ -391,7 +394,7 @@ def main(argv=None):
     maps.add_argument("--corners", type=lambda text: [name for name in text.split(",") if name],
                       default=["typ", "fast"])
     maps.add_argument("--vctrl", type=lambda text: [float(value) for value in text.split(",")],
-                      help="control voltages (default: both ends for mode, 0.6 V for lock)")
+                      help="control voltages (default: both ends for mode, 0.6 V for lock, 0.6 and 0.9 V for spread)")
     maps.add_argument("--starts", type=lambda text: [float(value) for value in text.split(",")], default=[5.0, -5.0],
                       help="start phases of the Q kick, degrees")
     maps.add_argument("--cycles", type=int, default=300, help="length of the map runs")
@@ -429,7 +432,7 @@ def main(argv=None):
         return args.run(args) or 0
     except (DesignError, GeometryError, KitError, ExtractionError, SizingError, LayoutError, NeumannError,
             SimulationError, TableError, NetlistError, SchematicError, CouplingError,
-            BenchError, WinnerError, StudyError, ModeError) as error:
+            BenchError, WinnerError, StudyError, ModeError, SpreadError) as error:
         print(f"micqo: {error}", file=sys.stderr)
         return 2
 

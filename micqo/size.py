@@ -833,10 +833,12 @@ class Evaluator:
         # fall of f per farad added to both tank nodes: f / (2 C_node), C_node twice the differential C
         shift = op.frequency / (4 * (op.capacitance + self._coil_capacitance(point, op)))
         unit = self.kit.varactor(corner, point.varactor_unit).geometry
-        width, length = unit["w_m"] * point.varactor_multiplier, unit["l_m"]
+        width, length = unit["w_m"], unit["l_m"]
         instances = 2 * point.varactor_instances  # both nodes of one tank
         c_instance = op.c_var / point.varactor_instances
-        threshold = mismatch.slope_offset(self.tuning_slope(ends, vctrl), mismatch.threshold_sigma(width, length),
+        # the kit scales an instance's threshold draw by its m, but not its width and length draws
+        threshold = mismatch.slope_offset(self.tuning_slope(ends, vctrl),
+                                          mismatch.threshold_sigma(width * point.varactor_multiplier, length),
                                           instances)
         gate = mismatch.capacitance_offset(shift / 2, mismatch.gate_sigma(width, length) * c_instance, instances)
         # the fixed MIM: two cells across the tank, each counting twice on the differential capacitance

@@ -214,3 +214,23 @@ def test_hbt_split_into_one_instance_per_stripe(evaluator, pass6, vctrl):
     predicted = _part(evaluator, split, figures, ends, vctrl, "hbt")
     assert predicted == pytest.approx(measured["sigma_deg"], rel=PART_ACCURACY["hbt"])
     assert predicted == pytest.approx(_part(evaluator, point, figures, ends, vctrl, "hbt") / math.sqrt(5), rel=1e-9)
+
+
+def test_varactor_multiplier_scales_the_threshold_draw_only(evaluator, pass6):
+    point, figures, ends = pass6
+    lock = figures["lock_range_mhz"][0.9] * 1e6
+    single = evaluator.monte_carlo(replace(point, varactor_multiplier=1), ends, 0.9, "typ", lock)
+    double = evaluator.monte_carlo(replace(point, varactor_multiplier=2), ends, 0.9, "typ", lock)
+    assert double["threshold_hz"] == pytest.approx(single["threshold_hz"] / math.sqrt(2), rel=1e-12)
+    assert double["gate_hz"] == pytest.approx(single["gate_hz"], rel=1e-12)
+
+
+@pytest.mark.parametrize("arguments, message", [(["--samples", "1"], "at least 2 samples"),
+                                                (["--devices", "bjt"], "no device class bjt")])
+def test_map_spread_with_bad_arguments_writes_nothing(capsys, arguments, message):
+    from micqo.cli import main
+
+    folder = ROOT / "build" / "map" / "badspread"
+    assert main(["map", "spread", "--variant", "badspread:", *arguments]) == 2
+    assert message in capsys.readouterr().err
+    assert not folder.exists()

@@ -7,6 +7,7 @@ from micqo.bench.run import DEVICE_CLASSES, Run
 
 FIRST_SEED = 101  # past signoff's 40, so that a study does not tune to the locked samples
 LIMIT_DEG = 3.0  # the Monte Carlo row's limit, for the count over it
+SPREAD_VCTRL = (0.6, 0.9)  # the Monte Carlo row's points
 
 
 class SpreadError(ValueError):
