@@ -20,11 +20,15 @@ from micqo.bench.mode import ModeError
 from micqo.bench.spread import SpreadError
 from micqo.kit import KitError, kit_root
 from micqo.layout.check import LayoutError
+from micqo.layout.draw import DrawError
+from micqo.layout.kit_cells import KitCellError
+from micqo.layout.qvco import QvcoError
 
 DESIGN = Path("designs/qvco.json")
 SPEC = Path("specs/qvco_c_band.toml")
 BUILD = Path("build")
 CONFIG = Path("signoff/qvco.toml")
+PARTS = Path("signoff/qvco_parts.toml")  # the coil-free copy for Magic, never signed off
 
 
 def _size(args):
@@ -262,17 +266,21 @@ def _map(args):
 
 def _layout(args):
     from micqo.layout.coil import write_coil
+    from micqo.layout.qvco import write_qvco
+    from micqo.schematic import drawn, load_kit
 
     kit_root()
-    coils, _ = load(Path(args.design))
+    coils, data = load(Path(args.design))
     for coil in coils.values():
         path = BUILD / "gds" / f"{coil.name}.gds"
         write_coil(path, coil.name, coil.geometry, coil.ports)
         print(f"wrote {path}")
+    for path in write_qvco(data, drawn(data, load_kit()), coils, BUILD / "gds").values():
+        print(f"wrote {path}")
 
 
 def _extract(args):
-    from micqo.extract import extract_coil
+    from micqo.extract import extract_coil, extract_qvco
 
     kit_root()
     coils, _ = load(Path(args.design))
@@ -284,6 +292,10 @@ def _extract(args):
         print(f"wrote {path}: inductor3 w={device.w:.3f} s={device.s:.3f} d={device.d:.3f} nr_r={device.nr_r}")
         for note in notes:
             print(f"  note: {note}")
+    path, notes = extract_qvco(BUILD, Path("netlists"), PARTS)
+    print(f"wrote {path}")
+    for note in notes:
+        print(f"  note: {note}")
 
 
 def _check(args):
@@ -296,7 +308,33 @@ def _check(args):
         for result in check_layout(BUILD / "gds" / f"{coil.name}.gds", coil.name):
             print(result.line())
             passed = passed and result.passed
+
+    # The placed coils see the whole row: rings, GND tree and routing of the other cells.
+    top = BUILD / "gds" / f"{args.block}.gds"
+    if not top.is_file():
+        raise LayoutError(f"no layout at {top}: the coils are also checked as placed in {args.block}")
+    for result in check_layout(top, args.block):
+        print(f"{args.block}/{result.line()}")
+        passed = passed and result.passed
     return 0 if passed else 1
+
+
+def _floorplan(args):
+    from micqo.layout.qvco import floorplan
+    from micqo.schematic import drawn, load_kit
+
+    _, data = load(Path(args.design))
+    print("| block | cells | width (um) | height (um) | centre x (um) | centre y (um) |")
+    print("| --- | --- | --- | --- | --- | --- |")
+    for name, count, width, height, x, y in floorplan(BUILD / "gds" / "qvco.gds", drawn(data, load_kit())):
+        print(f"| {name} | {count} | {width:.1f} | {height:.1f} | {x:.1f} | {y:.1f} |")
+
+
+def _render(args):
+    from micqo.layout.render import render
+
+    path, colours = render(Path(args.gds), args.cell, Path(args.out))
+    print(f"wrote {path} in {'plain colours' if colours == 'plain' else 'the kit layer colours'}")
 
 
 def _coupling(args):
@@ -313,6 +351,18 @@ def _coupling(args):
             spacing = CoilShapes(first).bbox()[2] + CoilShapes(second).bbox()[2] + gap
             result = coil_coupling(first, second, spacing)
             print(f"| {label} | {gap:g} | {spacing:.1f} | {result['m_diff'] * 1e12:.2f} | {result['k_diff']:.4f} |")
+
+
+def _allowances(args):
+    from micqo.allowances import AllowanceError, measure, table
+
+    try:
+        rows = measure(Path(args.design), Path(args.spec), Path(args.netlist), Path(args.gds))
+    except AllowanceError as error:
+        print(f"micqo: {error}", file=sys.stderr)
+        return 2
+    print(table(rows), end="")
+    return 0 if all(row.holds for row in rows) else 1
 
 
 def _signoff(args):
@@ -417,10 +467,26 @@ def main(argv=None):
     check.add_argument("block", nargs="?", default="qvco", choices=["qvco"])
     check.set_defaults(run=_check)
 
+    floor = commands.add_parser("floorplan", help="blocks of the drawn qvco with their size and place")
+    floor.set_defaults(run=_floorplan)
+
+    render = commands.add_parser("render", help="draw a cell of a GDS into a PNG")
+    render.add_argument("gds")
+    render.add_argument("cell")
+    render.add_argument("out", help="PNG to write")
+    render.set_defaults(run=_render)
+
     coupling = commands.add_parser("coupling", help="mutual inductance between placed coils against their gap")
     coupling.add_argument("--gaps", type=lambda text: [float(value) for value in text.split(",")],
                           default=[0.0, 20.0, 50.0, 100.0, 200.0], help="cell edge to cell edge, um")
     coupling.set_defaults(run=_coupling)
+
+    allowances = commands.add_parser("allowances", help="the specification's allowances against the extraction "
+                                                        "and the layout")
+    allowances.add_argument("--spec", default=str(SPEC))
+    allowances.add_argument("--netlist", default=str(BUILD / "extracted" / "qvco.spice"))
+    allowances.add_argument("--gds", default=str(BUILD / "gds"), help="folder of qvco.gds and the coil cells")
+    allowances.set_defaults(run=_allowances)
 
     signoff = commands.add_parser("signoff", help="bring the extraction up to date and run signoff")
     signoff.add_argument("block", nargs="?", default="qvco", choices=["qvco"])
@@ -432,7 +498,8 @@ def main(argv=None):
         return args.run(args) or 0
     except (DesignError, GeometryError, KitError, ExtractionError, SizingError, LayoutError, NeumannError,
             SimulationError, TableError, NetlistError, SchematicError, CouplingError,
-            BenchError, WinnerError, StudyError, ModeError, SpreadError) as error:
+            BenchError, WinnerError, StudyError, ModeError, SpreadError, DrawError, QvcoError,
+            KitCellError) as error:
         print(f"micqo: {error}", file=sys.stderr)
         return 2
 

@@ -2,7 +2,7 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from micqo.coil.geometry import CoilGeometry
@@ -24,6 +24,7 @@ class CoilDevice:
     s: float
     d: float
     nr_r: int
+    name: str = ""  # the deck's device name, L$5
 
     def geometry(self):
         """Nearest geometry on the 0.01 um drawing grid; the deck measures to a few nm."""
@@ -176,3 +177,506 @@ def extract_coil(cell: str, ports, gds: Path, out: Path, run_dir: Path):
         notes.append(f"half {half} of the drawn winding is open, carried as open_{half.lower()}=1")
     path = write_extracted(cell, ports, device, out, gds, opened, notes, measured=not devices)
     return path, device, notes
+
+
+# MIXED CELLS
+VARACTOR_MODEL = "sg13_lv_nmos"
+
+
+@dataclass
+class PlacedCoil:
+    instance: str  # schematic instance, xtank_i
+    nets: tuple  # LA, LC, LB, substrate as the schematic wires them
+    opened: tuple = field(default_factory=tuple)  # open halves from the winding trace, "A" and "B"
+
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str  # subcircuit or model of an X line, "" for C and R
+    tokens: list  # the whole line, split
+
+
+def _logical_lines(text: str, where: str):
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ExtractionError(f"{where}: continuation line with nothing to continue: {stripped}")
+            lines[-1] += " " + stripped[1:].strip()
+            continue
+        lines.append(stripped)
+    return lines
+
+
+def _parameter(tokens, name):
+    for token in tokens:
+        key, _, value = token.partition("=")
+        if value and key.lower() == name:
+            return value.strip("'\"{}")
+    return None
+
+
+def _element(line: str, where: str):
+    tokens = line.split()
+    kind = tokens[0][0].upper()
+    if kind == "X":
+        first = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
+        if first < 3:
+            raise ExtractionError(f"{where}: instance without nodes or subcircuit: {line}")
+        return Element(tokens[0], tokens[1:first - 1], tokens[first - 1], tokens)
+    if kind in "CR":
+        if len(tokens) < 4 or "=" in "".join(tokens[:4]):
+            raise ExtractionError(f"{where}: element without two nodes and a value: {line}")
+        return Element(tokens[0], tokens[1:3], "", tokens)
+    raise ExtractionError(f"{where}: unexpected line: {line}")
+
+
+def _subcircuits(text: str, where: str):
+    """Every .subckt of a netlist as name -> (ports, elements); lines outside them must be .end."""
+    found = {}
+    current = None
+    for line in _logical_lines(text, where):
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            tokens = line.split()
+            if len(tokens) < 2 or current is not None:
+                raise ExtractionError(f"{where}: unexpected .subckt line: {line}")
+            if tokens[1] in found:
+                raise ExtractionError(f"{where}: subcircuit {tokens[1]} is defined twice")
+            current = tokens[1]
+            found[current] = ([token for token in tokens[2:] if "=" not in token], [])
+        elif word == ".ends":
+            if current is None:
+                raise ExtractionError(f"{where}: .ends outside a subcircuit")
+            current = None
+        elif word == ".end" and current is None:
+            continue
+        elif current is None:
+            raise ExtractionError(f"{where}: unexpected line outside the subcircuits: {line}")
+        else:
+            found[current][1].append(_element(line, f"{where}, {current}"))
+    if current is not None:
+        raise ExtractionError(f"{where}: subcircuit {current} has no .ends")
+    return found
+
+
+def _fingers(element: Element):
+    try:
+        return int(round(float(_parameter(element.tokens, "ng") or 1) * float(_parameter(element.tokens, "m") or 1)))
+    except ValueError:
+        raise ExtractionError(f"unreadable ng or m on {' '.join(element.tokens)}") from None
+
+
+def _is_varactor(element: Element, control: str):
+    if element.model.lower() != VARACTOR_MODEL:
+        return False
+    if len(element.nodes) != 4:
+        raise ExtractionError(f"{VARACTOR_MODEL} without four terminals: {' '.join(element.tokens)}")
+    drain, _, source, _ = element.nodes
+    return drain.lower() == source.lower() == control.lower()
+
+
+def coil_devices(netlist: str, cell: str):
+    """inductor3 devices of the kit deck's netlist of a cell that holds coils among other devices.
+
+    Other devices are passed over. A coil's substrate on an unnamed net that ptap1 ties to one named net
+    alone is reported on that net, as the schematic and Magic take the substrate for it.
+    """
+    where = f"{cell}: the deck's netlist"
+    current = None
+    found = False
+    lines = []
+    for line in _logical_lines(netlist, where):
+        word = line.split()[0].upper()
+        if word == ".SUBCKT":
+            current = (line.split()[1:2] or [""])[0]
+            found = found or current == cell
+        elif word == ".ENDS":
+            current = None
+        elif current is None:
+            if word != ".END":
+                raise ExtractionError(f"{where} has a line outside its subcircuits: {line}")
+        elif current == cell:
+            lines.append(line.replace("\\", ""))
+    if not found:
+        raise ExtractionError(f"{where} holds no subcircuit {cell}")
+
+    ties = {}
+    for line in lines:
+        tokens = line.split()
+        if tokens[0].upper().startswith("R") and len(tokens) >= 4 and tokens[3].lower() == "ptap1":
+            for net, other in ((tokens[1], tokens[2]), (tokens[2], tokens[1])):
+                if net.startswith("$") and not other.startswith("$"):
+                    ties.setdefault(net, set()).add(other)
+
+    devices = []
+    for line in lines:
+        tokens = line.split()
+        mentioned = any(token.lower() == "inductor3" for token in tokens)
+        if not mentioned and not tokens[0].upper().startswith("L"):
+            continue
+        match = DEVICE.match(line)
+        if not match:
+            raise ExtractionError(f"{where}: unreadable inductor line: {line}")
+        nets = list(match.group(1).split())
+        parameters = {name.lower(): (number, prefix) for name, number, prefix in PARAMETER.findall(match.group(2))}
+        missing = {"w", "s", "d", "nr_r"} - set(parameters)
+        if len(nets) != 4 or missing:
+            raise ExtractionError(f"{where}: inductor3 line lacks terminals or {sorted(missing)}: {line}")
+        if len(ties.get(nets[3], ())) == 1:
+            nets[3] = next(iter(ties[nets[3]]))
+        devices.append(CoilDevice(
+            nets=tuple(nets),
+            w=_value(parameters["w"]) * 1e6,
+            s=_value(parameters["s"]) * 1e6,
+            d=_value(parameters["d"]) * 1e6,
+            nr_r=int(round(float(parameters["nr_r"][0]))),
+            name=tokens[0],
+        ))
+    return devices
+
+
+def schematic_varactors(netlists, cell: str, control: str = "VCTRL"):
+    """Gate fingers (ng times m) of the MOS varactors under cell whose drain and source reach its control port.
+
+    netlists are the texts of the schematic files; subcircuits not found there, the kit's and the coils',
+    are leaves.
+    """
+    library = {}
+    for text in netlists:
+        for name, body in _subcircuits(text, "schematic").items():
+            library[name.lower()] = body
+    if cell.lower() not in library:
+        raise ExtractionError(f"the schematic holds no subcircuit {cell}")
+    if control not in library[cell.lower()][0]:
+        raise ExtractionError(f"{cell} has no port {control}")
+
+    def count(name, mapping, path, depth):
+        if depth > 20:
+            raise ExtractionError(f"{cell}: subcircuits nested past 20 levels at {path}")
+        total = 0
+        for element in library[name][1]:
+            nodes = [mapping.get(node, f"{path}/{node}") for node in element.nodes]
+            child = element.model.lower()
+            if child in library:
+                ports = library[child][0]
+                if len(ports) != len(nodes):
+                    raise ExtractionError(f"{cell}: {path}/{element.name} wires {len(nodes)} nodes to the "
+                                          f"{len(ports)} ports of {element.model}")
+                total += _fingers(element) * count(child, dict(zip(ports, nodes)), f"{path}/{element.name}",
+                                                   depth + 1)
+            elif _is_varactor(Element(element.name, nodes, element.model, element.tokens), control):
+                total += _fingers(element)
+        return total
+
+    ports = library[cell.lower()][0]
+    return count(cell.lower(), {port: port for port in ports}, cell, 0)
+
+
+def varactor_rfmode(netlist: str, expected=None, control: str = "VCTRL"):
+    """Check that every MOS varactor on the control net carries rfmode=1 and return their gate fingers."""
+    bodies = _subcircuits(netlist, "netlist")
+    if not bodies:
+        raise ExtractionError("the netlist holds no subcircuit")
+    total = 0
+    for name, (_, elements) in bodies.items():
+        for element in elements:
+            if not _is_varactor(element, control):
+                continue
+            if _parameter(element.tokens, "rfmode") != "1":
+                raise ExtractionError(f"{name}: varactor {element.name} lacks rfmode=1")
+            total += _fingers(element)
+    if total == 0:
+        raise ExtractionError(f"no {VARACTOR_MODEL} varactor with drain and source on {control}")
+    if expected is not None and total != expected:
+        raise ExtractionError(f"{total} varactor fingers on {control}, the schematic has {expected}")
+    return total
+
+
+def _part_net(name: str, nets, where: str):
+    """The coil-free extraction's spelling of a deck net; the deck joins every label of a net (IP|LA)."""
+    found = {nets[part.lower()] for part in name.split("|") if part.lower() in nets}
+    if not found and name.startswith("$"):
+        raise ExtractionError(f"{where}: net {name} has no label in the kit deck's netlist, so it can't be found "
+                              f"in the coil-free extraction; label the coil's lead in the top cell")
+    if not found:
+        raise ExtractionError(f"{where}: net {name} has no net of that name in the coil-free extraction")
+    if len(found) > 1:
+        raise ExtractionError(f"{where}: net {name} names {len(found)} nets of the coil-free extraction: "
+                              f"{sorted(found)}")
+    return found.pop()
+
+
+def _regrouped(group, fingers, cell):
+    """One-finger varactors that Magic split off, joined again into devices of the schematic's fingers.
+
+    The kit's rfmode=1 card is written per device, with its gate network and overlap per finger count,
+    so two one-finger devices are not one two-finger device. Parallel fingers on the same nets are alike,
+    so any grouping of them gives the same netlist.
+    """
+    if len(group) % fingers:
+        names = " ".join(element.name for element in group)
+        raise ExtractionError(f"{cell}: {len(group)} one-finger varactors ({names}) don't group into devices of "
+                              f"{fingers} fingers")
+    lines = []
+    for start in range(0, len(group), fingers):
+        members = group[start:start + fingers]
+        first = members[0]
+        width = sum(spice_value(_parameter(element.tokens, "w")) for element in members)
+        totals = {}
+        for name in ("ad", "as", "pd", "ps"):
+            totals[name] = sum(spice_value(_parameter(element.tokens, name) or "0") for element in members)
+        kept = [token for token in first.tokens[first.tokens.index(first.model) + 1:]
+                if token.partition("=")[0].lower() not in ("w", "ng", "ad", "as", "pd", "ps", "rfmode", "m")]
+        lines.append(" ".join([first.name, *first.nodes, first.model, f"w={width * 1e6:.6g}u", f"ng={fingers}",
+                               *(f"{name}={value:.6g}" for name, value in totals.items()), *kept, "rfmode=1"]))
+    return lines
+
+
+def spice_value(text):
+    """A SPICE number with its scale letter: 2.5u, 0.13373n, 1.13488m, 0."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkgt]?)", text.strip().lower())
+    if not match:
+        raise ExtractionError(f"unreadable number {text!r}")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+             "t": 1e12}[match.group(2)]
+    try:
+        return float(match.group(1)) * scale
+    except ValueError:
+        raise ExtractionError(f"unreadable number {text!r}") from None
+
+
+def join_extraction(cell: str, ports, magic: str, devices, coils, varactors: int, out: Path,
+                    control: str = "VCTRL", inner: str = "XL1", source: str = "", fingers: int = 1):
+    """Our netlist of a cell holding coils: Magic's extraction of its coil-free copy, plus each coil.
+
+    devices come from coil_devices on the kit deck's netlist of the cell, coils name the schematic's coil
+    instances with their nets, and varactors is the schematic's count of varactor fingers. Each coil is
+    written as instance.inner (XTANK_I.XL1), so the bench's L.XDUT.XTANK_I.XL1.L_A reaches it here as
+    it does in the schematic.
+    """
+    from micqo.coil.spice import substrate_network
+
+    parts = _subcircuits(magic, "the coil-free extraction")
+    if len(parts) != 1:
+        raise ExtractionError(f"{cell}: the coil-free extraction holds {len(parts)} subcircuits, expected one")
+    (part, (part_ports, elements)), = parts.items()
+    if list(part_ports) != list(ports):
+        raise ExtractionError(f"{cell}: {part} has ports {' '.join(part_ports)}, expected {' '.join(ports)}")
+    if not isinstance(varactors, int) or varactors < 1:
+        raise ExtractionError(f"{cell}: the schematic's varactor count must be a positive whole number, "
+                              f"not {varactors!r}")
+
+    # nets and names of the coil-free part
+    nets = {}
+    names = set()
+    for element in elements:
+        if element.name.lower() in names:
+            raise ExtractionError(f"{cell}: {part} names {element.name} twice")
+        names.add(element.name.lower())
+        for node in element.nodes:
+            nets.setdefault(node.lower(), node)
+    for port in ports:
+        nets.setdefault(port.lower(), port)
+
+    # coils to schematic instances
+    wanted = {}
+    for coil in coils:
+        if len(coil.nets) != 4:
+            raise ExtractionError(f"{cell}: coil {coil.instance} needs LA, LC, LB and substrate nets")
+        unknown = set(coil.opened) - {"A", "B"}
+        if unknown:
+            raise ExtractionError(f"{cell}: {coil.instance} has no half {sorted(unknown)}; the halves are A and B")
+        for net in coil.nets:
+            if net.lower() not in nets:
+                raise ExtractionError(f"{cell}: net {net} of coil {coil.instance} is not a net of {part}")
+        key = tuple(net.lower() for net in coil.nets)
+        if key in wanted:
+            raise ExtractionError(f"{cell}: coils {wanted[key].instance} and {coil.instance} share nets {coil.nets}")
+        wanted[key] = coil
+    placed = {}
+    for device in devices:
+        where = f"{cell}: inductor3 {device.name or '?'}"
+        mapped = tuple(_part_net(net, nets, where) for net in device.nets)
+        coil = wanted.get(tuple(net.lower() for net in mapped))
+        if coil is None:
+            raise ExtractionError(f"{where} on {' '.join(mapped)} (LA LC LB substrate) matches no coil of the "
+                                  f"schematic")
+        if coil.instance in placed:
+            raise ExtractionError(f"{where} is a second device on the nets of {coil.instance}")
+        placed[coil.instance] = (device, mapped)
+    missing = [coil.instance for coil in coils if coil.instance not in placed]
+    if missing:
+        raise ExtractionError(f"{cell}: the kit deck's netlist has no inductor3 for {', '.join(missing)}")
+
+    # varactors get rfmode=1, which Magic's netlist may lack, and their fingers back
+    body = []
+    found = 0
+    singles = {}
+    for element in elements:
+        tokens = element.tokens
+        if _is_varactor(element, control):
+            found += _fingers(element)
+            if fingers > 1 and _fingers(element) == 1:
+                key = (element.nodes[1].lower(), element.nodes[3].lower(), _parameter(tokens, "l"),
+                       _parameter(tokens, "w"))
+                singles.setdefault(key, []).append(element)
+                continue
+            tokens = [token for token in tokens if token.partition("=")[0].lower() != "rfmode"] + ["rfmode=1"]
+        body.append(" ".join(tokens))
+    for group in singles.values():
+        body += _regrouped(group, fingers, cell)
+    if found != varactors:
+        raise ExtractionError(f"{cell}: {part} has {found} varactor fingers on {control}, the schematic has "
+                              f"{varactors}")
+
+    # coils and their substrate networks
+    header = [f"* {cell}, joined by micqo extract: Magic's netlist of {part}{' from ' + source if source else ''},",
+              "* the kit deck's inductor3 devices and our substrate network for each coil"]
+    lines = []
+    for coil in coils:
+        device, (la, lc, lb, ground) = placed[coil.instance]
+        network = substrate_network(device.geometry())
+        suffix = coil.instance.lower().removeprefix("x")
+        silicon = f"sil_{suffix}"
+        breaks = "".join(f" open_{half.lower()}=1" for half in sorted(coil.opened))
+        header.append(f"* {coil.instance}: {device.name} on {la} {lc} {lb} {ground}"
+                      + "".join(f", half {half} open" for half in sorted(coil.opened)))
+        added = [
+            f"{coil.instance}.{inner}".upper() + f" {la} {lc} {lb} {ground} inductor3 w={device.w:.4f}u "
+            f"s={device.s:.4f}u d={device.d:.4f}u nr_r={device.nr_r} csub=0{breaks}",
+            f"Cox_LA_{suffix} {la} {silicon} {network['c_la']:.6g}",
+            f"Cox_LC_{suffix} {lc} {silicon} {network['c_lc']:.6g}",
+            f"Cox_LB_{suffix} {lb} {silicon} {network['c_lb']:.6g}",
+            f"Rsub_{suffix} {silicon} {ground} {network['r_sub']:.6g}",
+            f"Csi_{suffix} {silicon} {ground} {network['c_si']:.6g}",
+        ]
+        if silicon.lower() in nets:
+            raise ExtractionError(f"{cell}: {part} already has a net {silicon}")
+        for line in added:
+            name = line.split()[0].lower()
+            if name in names:
+                raise ExtractionError(f"{cell}: {part} already has an element {line.split()[0]}")
+            names.add(name)
+        lines += added
+
+    text = "\n".join([*header, f".subckt {cell} {' '.join(ports)}", *body, *lines, f".ends {cell}", ""])
+    varactor_rfmode(text, varactors, control)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+# QVCO
+QVCO_PORTS = ("VDD", "GND", "IREF", "VCTRL", "IP", "IN", "QP", "QN")
+QVCO_COILS = {  # schematic instance: coil cell in qvco.gds, nets LA LC LB substrate
+    "xtank_i": ("qvco_tank_i", ("IP", "VDD", "IN", "GND")),
+    "xtank_q": ("qvco_tank_q", ("QP", "VDD", "QN", "GND")),
+    "xcouple": ("qvco_couple", ("EI", "TAIL", "EQ", "GND")),
+}
+
+
+def coil_free_schematic(text: str, cell: str, instances, name: str):
+    """The schematic of a cell without its coil instances, renamed; the nets keep their names."""
+    lines = []
+    skipping = False
+    inside = False
+    removed = set()
+    for line in text.splitlines():
+        stripped = line.strip()
+        words = stripped.split()
+        if stripped.startswith("+") or (skipping and stripped.startswith("*")):
+            if not skipping:
+                lines.append(line)
+            continue
+        skipping = False
+        if words and words[0].upper() == ".SUBCKT":
+            inside = len(words) > 1 and words[1] == cell
+            if inside:
+                line = line.replace(cell, name, 1)
+        elif words and words[0].upper() == ".ENDS" and inside:
+            line = f".ENDS {name}" if len(words) > 1 else line
+            inside = False
+        elif inside and words and words[0].lower() in instances:
+            removed.add(words[0].lower())
+            skipping = True
+            continue
+        lines.append(line)
+    missing = set(instances) - removed
+    if missing:
+        raise ExtractionError(f"{cell}: the schematic has no coil instance {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
+def schematic_fingers(texts, cell: str, control: str = "VCTRL"):
+    """The finger count of the schematic's varactors in cell; they must all have the same."""
+    for text in texts:
+        parts = _subcircuits(text, "schematic")
+        if cell in parts:
+            counts = {int(float(_parameter(element.tokens, "ng") or 1)) for element in parts[cell][1]
+                      if _is_varactor(element, control)}
+            if len(counts) != 1:
+                raise ExtractionError(f"{cell}: the schematic's varactors have finger counts {sorted(counts)}")
+            return counts.pop()
+    raise ExtractionError(f"the schematic holds no subcircuit {cell}")
+
+
+def _magic_part(parts: Path, cell: str, out: Path):
+    """signoff extract on the coil-free copy; the netlist it writes."""
+    if not shutil.which("signoff"):
+        raise ExtractionError("signoff is not on PATH, so Magic can't extract the coil-free copy")
+    result = subprocess.run(["signoff", "extract", str(parts), cell], capture_output=True, text=True)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(result.stdout + result.stderr)
+    netlist = Path("build") / "extracted" / f"{cell}.spice"
+    if result.returncode != 0 or not netlist.is_file():
+        raise ExtractionError(f"signoff extract of {cell} failed (exit {result.returncode}), see {out}")
+    return netlist.read_text()
+
+
+def extract_qvco(build: Path, netlists: Path, parts: Path):
+    """Our netlist of qvco: Magic's part from the coil-free copy, the coils from the kit deck and our trace."""
+    from micqo.coil.trace import TraceError, read_winding
+
+    gds = build / "gds" / "qvco.gds"
+    schematic = build / "extract" / "schematic"
+    schematic.mkdir(parents=True, exist_ok=True)
+    texts = []
+    for name in ("qvco", "vco_core"):
+        path = netlists / f"{name}.spice"
+        if not path.is_file():
+            raise ExtractionError(f"no schematic at {path}: run micqo netlist first")
+        texts.append(path.read_text())
+    (schematic / "qvco_nocoil.spice").write_text(coil_free_schematic(texts[0], "qvco", QVCO_COILS, "qvco_nocoil"))
+    (schematic / "vco_core.spice").write_text(texts[1])
+    magic = _magic_part(parts, "qvco_nocoil", build / "extract" / "qvco_nocoil.log")
+
+    devices = coil_devices(run_kit_lvs(gds, "qvco", build / "extract" / "qvco"), "qvco")
+    coils = []
+    notes = []
+    for instance, (cell, nets) in QVCO_COILS.items():
+        try:
+            winding = read_winding(gds, cell)
+            opened = tuple(sorted(winding.open_halves()))
+        except TraceError as error:
+            raise ExtractionError(f"qvco: {cell}: {error}") from None
+        coils.append(PlacedCoil(instance, nets, opened))
+        for half in opened:
+            notes.append(f"{instance}: half {half} of the drawn winding is open, carried as open_{half.lower()}=1")
+        lowered = {net.lower() for net in nets}
+        deck_nets = [{part.lower() for part in net.split("|")} for device in devices for net in device.nets]
+        if opened and not any(lowered & names for names in deck_nets[::4]):
+            measured = winding.geometry()
+            devices.append(CoilDevice(nets, measured["w"], measured["s"], measured["d"], measured["nr_r"], "measured"))
+            notes.append(f"{instance}: the kit's deck extracts no inductor3, because the break isolates a port; "
+                         "w, s, d and nr_r are measured from the inductor marker and the drawn winding")
+    varactors = schematic_varactors(texts, "qvco")
+    out = build / "extracted" / "qvco.spice"
+    fingers = schematic_fingers(texts, "vco_core")
+    join_extraction("qvco", QVCO_PORTS, magic, devices, coils, varactors, out, source=str(gds), fingers=fingers)
+    return out, notes

@@ -86,19 +86,21 @@ def write_texts(texts, folder: Path):
 
 
 # BENCH INCLUDE
-def bench_include(coils, data, source):
+def bench_include(coils, data, source, gds=None):
     """What the QVCO decks take from the design: the reference current, the stripes of one core HBT
-    instance and the K lines between the placed coils."""
+    instance and the K lines between the placed coils. gds is the folder of the coil layouts; without it
+    the coils are drawn afresh."""
     from micqo.coupling import coupling_lines
 
     sizes = drawn(data, load_kit())
     gap = sizes["coil_gap_um"]
-    table, body = coupling_lines(coils["tank_coil"].geometry, coils["couple_coil"].geometry, gap)
+    table, body = coupling_lines(coils["tank_coil"].geometry, coils["couple_coil"].geometry, gap, gds)
     lines = [
         f"* QVCO bench include, written by micqo netlist from {source}; not edited by hand.",
         "* The reference current that the bench drives into IREF, the stripes of one core HBT instance, and",
-        "* top-level K lines between the placed coils: the filament sum of the drawn coils at the design's gap,",
-        "* row tank I, coupling coil, tank Q, until the qvco layout exists. The DUT instance is XDUT.",
+        "* top-level K lines between the placed coils: the filament sum of the drawn coils at the qvco placement,",
+        "* the tank coils turned to face the coupling coil, tank Q the mirror image of tank I, cell edges",
+        f"* {gap:g} um apart. The DUT instance is XDUT.",
         f".param iref={sizes['iref_ua']:.6g}u",
         f".param hbt_stripes={sizes['hbt']['nx']}",
         "*",

@@ -28,7 +28,7 @@ ESTIMATE_INDICES = tuple(CONSTRAINTS.index(name) for name in ESTIMATES)
 
 # AREA
 def area(point: Point, kit: Kit, allowances):
-    """Drawn area estimate in um2: the coil row and the cores' capacitors, varactors and mirror."""
+    """Drawn area estimate in um2: the coil row, and the cores beside it where a gap can't hold one."""
     width, height, coils = floor.floorplan(point.tank, point.couple, point.gap)
     per_area, per_perimeter = kit.cmim("typ")
     mims = 4 * floor.mim_area(point.c1, per_area, per_perimeter) + 4 * floor.mim_area(point.c2, per_area, per_perimeter)
@@ -41,8 +41,11 @@ def area(point: Point, kit: Kit, allowances):
     if element:
         mirror += floor.mim_area(element["c_nominal_f"], per_area, per_perimeter)
     core = allowances["core_um2"] + (mims + varactors + mirror) / 0.7  # spacing between devices
+    # The layout puts each core in a gap beside its tank and the mirror, bias and decoupling in the gaps and
+    # under the coupling coil, so they add nothing to the row while a gap holds a core cell.
+    beside = 0.0 if point.gap >= allowances["core_gap_um"] else core
     return {"coil_row_um2": coils, "coil_row_width_um": width, "coil_row_height_um": height,
-            "core_um2": core, "total_um2": coils + core}
+            "core_um2": core, "total_um2": coils + beside}
 
 
 # COIL ROWS

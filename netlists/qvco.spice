@@ -101,7 +101,7 @@ xmtail7
 xrtop
 + VDD VREF GND 
 + rhigh
-+ w='6u' l='2.415u' m='1' 
++ w='6u' l='2.525u' m='1' 
 
 xmbias
 + VREF GATE GND GND 

@@ -23,6 +23,11 @@ xqp3
 + npn13G2
 + Nx='1' Ny='1' m='1' 
 
+xqp4
++ P BP CE GND 
++ npn13G2
++ Nx='1' Ny='1' m='1' 
+
 xqn0
 + N BN CE GND 
 + npn13G2
@@ -43,45 +48,50 @@ xqn3
 + npn13G2
 + Nx='1' Ny='1' m='1' 
 
+xqn4
++ N BN CE GND 
++ npn13G2
++ Nx='1' Ny='1' m='1' 
+
 xc1p
 + N BP 
 + cap_cmim
-+ w='15.555u' l='15.555u' m='1' 
++ w='15.58u' l='15.58u' m='1' 
 
 xc1n
 + P BN 
 + cap_cmim
-+ w='15.555u' l='15.555u' m='1' 
++ w='15.58u' l='15.58u' m='1' 
 
 xc2p
 + BP GND 
 + cap_cmim
-+ w='4.23u' l='4.23u' m='1' 
++ w='3.535u' l='3.535u' m='1' 
 
 xc2n
 + BN GND 
 + cap_cmim
-+ w='4.23u' l='4.23u' m='1' 
++ w='3.535u' l='3.535u' m='1' 
 
 xrbp
 + VREF BP GND 
 + rppd
-+ w='2u' l='4.065u' m='1' 
++ w='2u' l='4.37u' m='1' 
 
 xrbn
 + VREF BN GND 
 + rppd
-+ w='2u' l='4.065u' m='1' 
++ w='2u' l='4.37u' m='1' 
 
 xre
 + CE COUPLE GND 
 + rppd
-+ w='4u' l='3.14u' m='1' 
++ w='4u' l='3.435u' m='1' 
 
 xce
 + CE COUPLE 
 + cap_cmim
-+ w='25.895u' l='25.895u' m='1' 
++ w='25.635u' l='25.635u' m='1' 
 
 xvarp0
 + VCTRL P VCTRL GND 
@@ -196,11 +206,11 @@ xvarn10
 xcfixp
 + P N 
 + cap_cmim
-+ w='12.305u' l='12.305u' m='1' 
++ w='12.145u' l='12.145u' m='1' 
 
 xcfixn
 + N P 
 + cap_cmim
-+ w='12.305u' l='12.305u' m='1' 
++ w='12.145u' l='12.145u' m='1' 
 
 .ENDS

@@ -15,7 +15,7 @@ from micqo.characterise.spice import Corner, SimulationError, run
 from micqo.coil.model import elements
 from micqo.coil.neumann import drawn_halves
 from micqo.coil.spice import write_library
-from micqo.coupling import CouplingError, coupling_lines, inductor, left_of, mutuals
+from micqo.coupling import CouplingError, coupling_lines, inductor, left_of, mutuals, qvco_mutuals
 from micqo.design import load
 from micqo.equations.area import coil_side
 from micqo.netlist import coil_texts
@@ -41,7 +41,8 @@ def placed():
     tank, couple = coils["tank_coil"].geometry, coils["couple_coil"].geometry
     gap = float(data["qvco"]["parameters"]["coil_gap_um"])
     return {"coils": coils, "tank": tank, "couple": couple, "gap": gap,
-            "mutuals": mutuals(tank, couple, gap), "lines": coupling_lines(tank, couple, gap)}
+            "mutuals": mutuals(tank, couple, gap), "placed": qvco_mutuals(tank, couple, gap),
+            "lines": coupling_lines(tank, couple, gap)}
 
 
 def _library(folder, geometries):
@@ -84,10 +85,11 @@ def test_ac_mutual_matches_filament_sum(placed, tmp_path):
     _, body = placed["lines"]
     figures = run("tank I to tank Q through the K lines", TYP, _deck(placed, tmp_path, body), CONTROL,
                   tmp_path / "ac")
-    expected = float(placed["mutuals"][("tank_i", "tank_q")].sum())
+    # the K lines are those of the coils as placed in qvco
+    expected = float(placed["placed"][("tank_i", "tank_q")].sum())
     measured = figures["m_q_ph"] * 1e-12
     print(f"M tank I to tank Q: {measured * 1e12:.4f} pH in ngspice, {expected * 1e12:.4f} pH filament sum")
-    assert abs(measured) == pytest.approx(abs(expected), rel=0.01)
+    assert abs(measured) == pytest.approx(abs(expected), rel=0.01, abs=0)
     # sign too: the drive runs LA to LC to LB, the way each half's dot and each filament sum is taken
     assert math.copysign(1, measured) == math.copysign(1, expected)
 

@@ -3,12 +3,14 @@ import pytest
 
 from micqo.coil import trace
 from micqo.design import load
+from micqo.equations.area import coil_side
 from micqo.kit import LAYERS
 from micqo.layout.check import (
     GAP_LIMIT, MIN_CLEARANCE, PATH_LIMIT, XOR_LIMIT, CoilResult, LayoutError, Ring, check_layout, find_coils,
     guard_ring, loop_layers, symmetry_xor,
 )
-from micqo.layout.coil import DBU, GUARD_GAP, GUARD_WIDTH, CoilShapes, write_coil
+from micqo.layout.coil import DBU, GUARD_GAP, GUARD_WIDTH, CoilShapes, draw_coil, write_coil
+from micqo.layout.floorplan import coil_placements
 
 from conftest import DESIGN
 
@@ -520,23 +522,182 @@ def test_garbled_figures_fail(figures, words):
     assert result.line().startswith("tank_coil: FAIL ")
 
 
+# PLACED IN QVCO
+CORE_MARGIN = 20.0  # core ring to the coil cells on either side
+CORE_HALF_HEIGHT = 100.0
+GND_Y = 60.0  # GND strips, clear of every slit and feed
+
+
+def _qvco(coils, gap, turned_q=False):
+    """Coil row as qvco places it: tank I, coupling coil, tank Q, a closed core ring in each gap and a GND strip
+    from each core ring to the coil rings beside it."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    for name in ("tank_coil", "couple_coil"):
+        draw_coil(layout, layout.create_cell(name), coils[name].geometry, coils[name].ports)
+    placements = coil_placements(coils["tank_coil"].geometry, coils["couple_coil"].geometry, gap)
+    top = layout.create_cell("qvco")
+    for key, placement in placements.items():
+        trans = placement.trans
+        if turned_q and key == "tank_q":
+            trans = db.DCplxTrans(1, 270, False, trans.disp)
+        top.insert(db.DCellInstArray(layout.cell(placement.cell).cell_index(), trans))
+
+    # CORE RINGS
+    inner = coil_side(coils["couple_coil"].geometry) / 2  # coupling ring's outer edge
+    outer = inner + gap  # tank ring's outer edge
+    half = gap / 2 - CORE_MARGIN
+    core = layout.create_cell("vco_core")
+    ring = db.Region(_box(-half, -CORE_HALF_HEIGHT, half, CORE_HALF_HEIGHT))
+    ring -= ring.sized(-round(GUARD_WIDTH / DBU))
+    for name in ("Activ", "Metal1"):
+        core.shapes(_layer(layout, name)).insert(ring)
+    core.shapes(_layer(layout, "pSD")).insert(ring.sized(round(0.2 / DBU)))
+    middle = inner + gap / 2
+    top.insert(db.DCellInstArray(core.cell_index(), db.DCplxTrans(1, 0, False, -middle, 0)))
+    top.insert(db.DCellInstArray(core.cell_index(), db.DCplxTrans(1, 180, True, middle, 0)))
+
+    # GND TREE
+    for sign in (-1, 1):
+        for near, far in ((inner - 1.0, inner + CORE_MARGIN + 1.0), (outer - CORE_MARGIN - 1.0, outer + 1.0)):
+            x1, x2 = sorted((sign * near, sign * far))
+            top.shapes(_layer(layout, "Metal1")).insert(_box(x1, GND_Y, x2, GND_Y + 3.0))
+    return layout, top, placements
+
+
+@pytest.fixture(scope="module")
+def gap():
+    return load(DESIGN)[1]["qvco"]["parameters"]["coil_gap_um"]
+
+
+@pytest.fixture(scope="module")
+def qvco(tmp_path_factory, coils, gap):
+    layout, _, _ = _qvco(coils, gap)
+    path = tmp_path_factory.mktemp("qvco") / "qvco.gds"
+    layout.write(str(path))
+    return path
+
+
+def _qvco_with(tmp_path, coils, gap, label, edit):
+    layout, top, placements = _qvco(coils, gap)
+    edit(layout, top, placements)
+    path = tmp_path / f"{label}.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_qvco_as_placed_passes(qvco, tmp_path, coils):
+    results = check_layout(qvco, "qvco")
+    assert [result.name.split(" at ")[0] for result in results] == ["couple_coil", "tank_coil", "tank_coil"]
+    for result in results:
+        assert result.passed, (result.name, result.failures)
+        assert result.xor_area == 0.0
+        assert result.ring.breaks == 1 and result.ring.clearance == pytest.approx(30.0, abs=1e-6)
+    (alone,) = check_layout(_draw(tmp_path, coils["tank_coil"]), "tank_coil")
+    for tank in results[1:]:
+        assert (tank.length_a, tank.length_b) == (alone.length_a, alone.length_b)
+
+
+def test_placements_are_turned_and_mirrored(qvco):
+    couple, tank_i, tank_q = find_coils(qvco, "qvco")
+    assert couple.trans.angle == 0 and not couple.trans.is_mirror()
+    assert tank_i.trans.angle == 90 and not tank_i.trans.is_mirror()
+    assert tank_q.trans.is_mirror()
+    assert tank_i.centre.x == -tank_q.centre.x and tank_i.centre.y == tank_q.centre.y
+
+
+def test_metal1_across_tank_i_break(tmp_path, coils, gap):
+    shapes = CoilShapes(coils["tank_coil"].geometry)
+
+    def edit(layout, top, placements):
+        bridge = db.DBox(-GUARD_GAP / 2 - 1.0, shapes.guard_inner, GUARD_GAP / 2 + 1.0, shapes.guard_outer)
+        top.shapes(_layer(layout, "Metal1")).insert(bridge.transformed(placements["tank_i"].trans))
+
+    couple, tank_i, tank_q = check_layout(_qvco_with(tmp_path, coils, gap, "bridged", edit), "qvco")
+    assert tank_i.loop_layers == ["Metal1"]
+    assert "closed loop round the coil through Metal1" in tank_i.failures
+    assert "Metal1 over the guard ring is closed across the break" in tank_i.failures
+    assert couple.passed and tank_q.passed
+
+
+def test_strip_from_core_ring_round_the_break_of_the_coupling_ring(tmp_path, coils, gap):
+    """The coupling ring, the GND strip to core I's ring, core I's ring and one more strip from its top to the
+    coupling ring beyond the break enclose the coupling coil; no ring is closed on its own."""
+    ring = CoilShapes(coils["couple_coil"].geometry)
+    core_x = -(coil_side(coils["couple_coil"].geometry) + gap) / 2
+    over = ring.guard_outer + 10.0
+
+    def edit(layout, top, placements):
+        metal1 = top.shapes(_layer(layout, "Metal1"))
+        metal1.insert(_box(GUARD_GAP / 2 + 5.0, ring.guard_inner, GUARD_GAP / 2 + 8.0, over + 3.0))
+        metal1.insert(_box(core_x, over, GUARD_GAP / 2 + 8.0, over + 3.0))
+        metal1.insert(_box(core_x, CORE_HALF_HEIGHT - 1.0, core_x + 3.0, over + 3.0))
+
+    couple, tank_i, tank_q = check_layout(_qvco_with(tmp_path, coils, gap, "round", edit), "qvco")
+    assert couple.loop_layers == ["Metal1"]
+    assert "closed loop round the coil through Metal1" in couple.failures
+    assert tank_i.passed and tank_q.passed
+
+
+def test_via_stack_across_tank_q_break(tmp_path, coils, gap):
+    shapes = CoilShapes(coils["tank_coil"].geometry)
+
+    def edit(layout, top, placements):
+        trans = placements["tank_q"].trans
+        strap = db.DBox(-GUARD_GAP / 2 - 2.0, shapes.guard_inner, GUARD_GAP / 2 + 2.0, shapes.guard_outer)
+        top.shapes(_layer(layout, "Metal2")).insert(strap.transformed(trans))
+        for x in (-GUARD_GAP / 2 - 1.5, GUARD_GAP / 2 + 0.5):
+            via = db.DBox(x, shapes.guard_inner + 0.5, x + 1.0, shapes.guard_inner + 1.5)
+            top.shapes(_layer(layout, "Via1")).insert(via.transformed(trans))
+
+    couple, tank_i, tank_q = check_layout(_qvco_with(tmp_path, coils, gap, "strapped", edit), "qvco")
+    assert tank_q.loop_layers == ["Metal1", "Via1", "Metal2"]
+    assert couple.passed and tank_i.passed
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="each coil is compared with its own mirror image, and a tank turned -90 degrees is as "
+                          "symmetric as its mirror image; only a comparison of the two tank placements would see it")
+def test_tank_q_turned_instead_of_mirrored(tmp_path, coils, gap):
+    layout, _, _ = _qvco(coils, gap, turned_q=True)
+    gds = tmp_path / "turned.gds"
+    layout.write(str(gds))
+    assert not all(result.passed for result in check_layout(gds, "qvco"))
+
+
+def test_missing_qvco_layout_or_cell(tmp_path, qvco, coils):
+    with pytest.raises(LayoutError, match="no layout at"):
+        check_layout(tmp_path / "qvco.gds", "qvco")
+    with pytest.raises(LayoutError, match="holds no cell qvco"):
+        check_layout(_draw(tmp_path, coils["tank_coil"]), "qvco")
+    with pytest.raises(LayoutError, match="holds no cell qvco_top"):
+        check_layout(qvco, "qvco_top")
+
+
 # COMMAND
-def test_check_command_prints_one_line_per_coil(project, capsys):
+def _built_qvco(project, coils, gap):
+    layout, _, _ = _qvco(coils, gap)
+    layout.write(str(project / "build" / "gds" / "qvco.gds"))
+
+
+def test_check_command_prints_one_line_per_coil(project, capsys, coils, gap):
     from micqo.cli import main
 
     assert main(["layout", "qvco"]) == 0
+    _built_qvco(project, coils, gap)
     capsys.readouterr()
     assert main(["check", "qvco"]) == 0
     lines = capsys.readouterr().out.strip().splitlines()
-    assert [line.split(":")[0] for line in lines] == ["tank_coil", "couple_coil"]
+    assert [line.split(":")[0].split(" at ")[0] for line in lines] == [
+        "tank_coil", "couple_coil", "qvco/couple_coil", "qvco/tank_coil", "qvco/tank_coil"]
     assert all(": PASS " in line for line in lines)
 
 
-def test_check_command_fails_on_a_bridged_ring(project, capsys):
+def test_check_command_fails_on_a_bridged_ring(project, capsys, coils, gap):
     from micqo.cli import main
 
     assert main(["layout", "qvco"]) == 0
-    coils, _ = load(project / "designs" / "qvco.json")
+    _built_qvco(project, coils, gap)
     gds = project / "build" / "gds" / "couple_coil.gds"
     layout = db.Layout()
     layout.read(str(gds))
@@ -547,7 +708,8 @@ def test_check_command_fails_on_a_bridged_ring(project, capsys):
     capsys.readouterr()
     assert main(["check", "qvco"]) == 1
     out = capsys.readouterr().out
-    assert "tank_coil: PASS" in out and "couple_coil: FAIL" in out
+    assert "\ntank_coil: PASS" in "\n" + out and "\ncouple_coil: FAIL" in "\n" + out
+    assert "qvco/couple_coil: PASS" in out
 
 
 def test_check_command_without_layout_fails(project, capsys):
@@ -555,3 +717,59 @@ def test_check_command_without_layout_fails(project, capsys):
 
     assert main(["check", "qvco"]) == 2
     assert "no layout" in capsys.readouterr().err
+
+
+def test_check_command_without_the_qvco_layout_fails(project, capsys):
+    from micqo.cli import main
+
+    assert main(["layout", "qvco"]) == 0
+    (project / "build" / "gds" / "qvco.gds").unlink(missing_ok=True)
+    capsys.readouterr()
+    assert main(["check", "qvco"]) == 2
+    captured = capsys.readouterr()
+    assert "tank_coil: PASS" in captured.out and "couple_coil: PASS" in captured.out
+    assert "no layout at build/gds/qvco.gds" in captured.err
+
+
+def test_layout_then_check_passes(project, capsys):
+    from micqo.cli import main
+
+    assert main(["layout", "qvco"]) == 0
+    # Listed as a miss, not skipped, while micqo layout draws the coil cells only.
+    if not (project / "build" / "gds" / "qvco.gds").is_file():
+        pytest.xfail("micqo layout wrote no build/gds/qvco.gds")
+    capsys.readouterr()
+    assert main(["check", "qvco"]) == 0, capsys.readouterr()
+
+
+# RENDER
+def _drawn_fraction(png):
+    import matplotlib.image
+
+    pixels = matplotlib.image.imread(str(png))[:, :, :3]
+    return pixels.shape[1], float((pixels.min(axis=2) < 0.9).mean())
+
+
+@pytest.mark.parametrize("kit", [True, False])
+def test_render_draws_the_coil(tank, tmp_path, monkeypatch, kit):
+    from micqo.layout.render import render
+
+    if not kit:
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    path, colours = render(tank, "tank_coil", tmp_path / "tank.png")
+    assert (colours == "plain") != kit
+    width, drawn = _drawn_fraction(path)
+    assert width == 1200
+    assert 0.02 < drawn < 0.6
+
+
+def test_render_command(tank, tmp_path, capsys):
+    from micqo.cli import main
+
+    out = tmp_path / "views" / "tank.png"
+    assert main(["render", str(tank), "tank_coil", str(out)]) == 0
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert main(["render", str(tank), "nocell", str(tmp_path / "none.png")]) == 2
+    assert "holds no cell nocell" in capsys.readouterr().err
+    assert main(["render", str(tmp_path / "absent.gds"), "tank_coil", str(tmp_path / "none.png")]) == 2
+    assert not (tmp_path / "none.png").exists()

@@ -12,7 +12,7 @@ from micqo.equations.limits import worst_by_name
 from micqo.size import Evaluator, SizingError, Specification, point_of
 
 ROOT = Path(__file__).resolve().parents[1]
-SPEC = ROOT / "specs" / "qvco_c_band.toml"
+SPEC = ROOT / "tests" / "cases" / "mode" / "spec_pass7.toml"  # the allowances the fits were taken with
 CASES = ROOT / "tests" / "cases" / "mode"
 PASS5 = CASES / "pass5.json"  # the design the maps and fits varied, written by micqo size before this pass
 COIL_LEVER = ("base", "d230", "d215", "d200", "d180", "d160", "d120")  # the coupling coil at w 12 um

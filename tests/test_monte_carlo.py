@@ -14,7 +14,7 @@ from micqo.size import Evaluator, Specification, point_of
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "monte_carlo"
-SPEC = ROOT / "specs" / "qvco_c_band.toml"
+SPEC = ROOT / "tests" / "cases" / "mode" / "spec_pass7.toml"  # the allowances the fits were taken with
 SIGMA_ACCURACY = 0.30  # the equation's stated accuracy on the sigma of the error
 WORST_ACCURACY = 0.15  # and on the worst of 40
 LOCK_ACCURACY = 0.12  # the lock range over VCTRL against the detuning fits

@@ -368,12 +368,13 @@ def _has_loop(flat, centre, names):
     # SLIT CROSSINGS
     edges = []
     for name in names:
+        # Clip the pieces to the bands once: a full layout holds some 10^5 of them.
+        near = {shift: pieces[name] & band for band, shift in ((below, -1), (above, 1))}
         for sliver in slivers[name].each():
             node = _net(l2n, sliver_layers[name], _interior(sliver), name)
             footprint = db.Region(sliver)
-            for band, shift, weight in ((below, -1, 0), (above, 1, 1)):
-                for touch in (pieces[name] & footprint.moved(0, shift) & band).each():
-                    y = bottom - 1 if shift < 0 else bottom + width + 1
+            for shift, weight, y in ((-1, 0, bottom - 1), (1, 1, bottom + width + 1)):
+                for touch in (near[shift] & footprint.moved(0, shift)).each():
                     other = _net(l2n, piece_layers[name], db.Point(touch.bbox().center().x, y), name)
                     edges.append((other, node, weight))
 
@@ -535,13 +536,19 @@ class CoilResult:
         return f"{self.name}: {verdict} " + ", ".join(phrase for phrase, _ in parts)
 
 
-def check_coil(gds: Path, coil: Coil) -> CoilResult:
+def check_coil(gds: Path, coil: Coil, traced=None) -> CoilResult:
+    """traced: lengths or trace error by cell, shared by the placements of one cell."""
     result = CoilResult(coil.name, symmetry_xor(coil))
-    trace_error = _trace_error()
-    try:
-        result.length_a, result.length_b = path_lengths(gds, coil)
-    except trace_error as error:
-        result.trace_error = str(error)
+    traced = {} if traced is None else traced
+    # The halves are traced in the coil's own cell: a placement turns or mirrors them but keeps their lengths,
+    # and metal added round a placement inside the marker shows in the symmetry and the loops.
+    if coil.cell not in traced:
+        trace_error = _trace_error()
+        try:
+            traced[coil.cell] = (path_lengths(gds, coil), None)
+        except trace_error as error:
+            traced[coil.cell] = ((None, None), str(error))
+    (result.length_a, result.length_b), result.trace_error = traced[coil.cell]
     result.ring = guard_ring(coil)
     result.loop_layers = loop_layers(coil)
     return result
@@ -549,4 +556,5 @@ def check_coil(gds: Path, coil: Coil) -> CoilResult:
 
 def check_layout(gds: Path, top_cell: str) -> list:
     """One result per coil under the top cell, by cell name and then position."""
-    return [check_coil(gds, coil) for coil in find_coils(gds, top_cell)]
+    traced = {}
+    return [check_coil(gds, coil, traced) for coil in find_coils(gds, top_cell)]

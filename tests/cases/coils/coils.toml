@@ -1,18 +1,32 @@
 # Coil geometries for the partial-inductance sum, in um; the first two are the design coils
-# of designs/qvco.json, the others span the sizer's range (the two named pass5 and pass6 are the designs of the fifth and sixth
+# of designs/qvco.json, the others span the sizer's range (the pairs named pass5, pass6 and pass7 are the designs of those
 # sizing passes, the two named 3d26b41 the design of that commit, tank_w8 and couple_w6 the first cut before
 # the sizing equations, the next two the first cut of the model before its resistance and capacitance were
 # reworked).
 
 [[coil]]
 name = "tank"
-w = 8.0
+w = 9.0
 s = 2.1
 d = 250.0
 nr_r = 2
 
 [[coil]]
 name = "couple"
+w = 6.0
+s = 2.1
+d = 170.0
+nr_r = 2
+
+[[coil]]
+name = "tank_pass7"
+w = 8.0
+s = 2.1
+d = 250.0
+nr_r = 2
+
+[[coil]]
+name = "couple_pass7"
 w = 6.0
 s = 2.1
 d = 174.0

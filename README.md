@@ -2,13 +2,13 @@
 
 micqo sizes, draws and signs off a superharmonic-coupled LC quadrature VCO on IHP SG13G2 at a 1.2 V supply, choosing the smallest tank coil and coupling transformer that still meet the specification. A quadrature down-conversion mixer is the second block.
 
-This release sizes the whole QVCO from its specification by equations and an area search over tables characterised from the kit, checks the sized design against its schematic benches and sizes again with what they measured. It holds the two coil cells of the chosen design, drawn by our own klayout.db code, extracted by the kit's LVS deck as its three-terminal inductor, modelled from their geometry and checked against a partial-inductance sum over the drawn layout, and the transistor-level schematics of `vco_core` and `qvco`, written by Hdl21 generators. signoff holds the QVCO schematic to every row of the specification at every corner until its layout exists. Everything not built yet, and every row not met, stands in `signoff/pending`, which CI prints.
+This release sizes the whole QVCO from its specification by equations and an area search over tables characterised from the kit, checks the sized design against its schematic benches and sizes again with what they measured. It holds the two coil cells of the chosen design, drawn by our own klayout.db code, extracted by the kit's LVS deck as its three-terminal inductor, modelled from their geometry and checked against a partial-inductance sum over the drawn layout, and the transistor-level schematics of `vco_core` and `qvco`, written by Hdl21 generators. `vco_core` and `qvco` are laid out from the kit's PCells with our own wiring, and signoff holds the extracted QVCO to every row of the specification at every corner. Everything not built yet, and every row not met, stands in `signoff/pending`, which CI prints.
 
 ## Set-up
 
 ```
-make demo    # size the default specification, draw and extract both coils and run the sign-off
-make test    # draw both coils, check their layout, write the netlists and run the tests
+make demo    # size the default specification, draw and extract the coils and the QVCO, and run the sign-off
+make test    # draw the layouts, check the coils in them, write the netlists and run the tests
 ```
 
 The machine must provide these tools:
@@ -40,9 +40,11 @@ The last line of `signoff run signoff/qvco.toml` decides. Only SIGNOFF PASS is s
 | `micqo map mode --variant NAME:couple_d=200` | start maps of design variants from starts a few degrees off in phase, on the study view, into `build/map/mode.json` |
 | `micqo map lock --variant NAME: --vctrl 0.6,0.9` | the lock range of design variants fitted from detuned iq runs at each VCTRL, on the study view, into `build/map/lock.json` |
 | `micqo map spread --variant NAME: --devices hbt` | the iq deck's error over mismatch samples from seed 101 on, drawn from the named device classes (mos, res, cap, hbt; all by default), into `build/map/spread.json` |
-| `micqo layout qvco` | layouts in `build/gds/` |
-| `micqo extract qvco` | extracted netlists in `build/extracted/`, with the winding traced and a broken half carried as `open_a` or `open_b` |
-| `micqo check qvco` | one line per coil of the built layouts: symmetry, equal halves, guard ring, no loop round a coil |
+| `micqo layout qvco` | layouts in `build/gds/`: both coil cells, `vco_core`, `qvco` and its coil-free copy `qvco_nocoil` |
+| `micqo extract qvco` | extracted netlists in `build/extracted/`: each coil cell with its winding traced and a broken half carried as `open_a` or `open_b`, and `qvco` joined by net name from Magic's netlist of `qvco_nocoil` (through `signoff extract signoff/qvco_parts.toml`, a configuration that is never signed off) and the kit deck's coils |
+| `micqo check qvco` | one line per coil of the coil cells and of `qvco`: symmetry, equal halves, guard ring, no loop round a coil |
+| `micqo floorplan` | the blocks of the drawn `qvco` with their size and place, as a table |
+| `micqo render GDS CELL OUT.png` | a picture of a cell, drawn by KLayout |
 | `micqo coupling` | mutual inductance between two placed coils against their gap |
 | `micqo signoff qvco` | brings the extraction up to date, then runs `signoff run signoff/qvco.toml` |
 
@@ -59,5 +61,6 @@ The last line of `signoff run signoff/qvco.toml` decides. Only SIGNOFF PASS is s
 - `doc/sizing.md`: the kit tables, the sizing equations, the search, its allowances, the sizing passes against the schematic benches and the chosen point with its predicted figures.
 - `doc/benches.md`: the QVCO schematic, its benches, the project's own rows and their reasons, and the figures by corner.
 - `doc/coils.md`: the coil cells, the lumped model and its accuracy, the layout checks and the coupling between coils.
+- `doc/layout.md`: the floorplan of `qvco` and `vco_core`, the extraction, and the extracted figures against the schematic's.
 - `doc/design_review.rst`: the review of the plan and the cases that cover each finding.
 - `doc/benchmarks.md`: run times of the build and the sign-off.
