@@ -87,8 +87,12 @@ micqo architecture carries every fix. No limit was eased.
        run reads -18 nH instead of 1.0 nH without an ngspice error. In
        signoff the cut next to LB fails lvs of couple_coil and, through our
        extraction, the coupling coil's inductance row; the cross-under cut
-       passes lvs and fails the same row. The quadrature row waits for the
-       QVCO.
+       passes lvs and fails the same row. In qvco the same cut reaches the
+       quadrature row through the extracted coupling coil's ``open_b=1``
+       (fault entry ``secondary_opened_quadrature``), and
+       ``tests/test_broken_half.py`` runs the iq deck on the extracted qvco
+       with half B open: ngspice finishes, tank Q is dead and the error
+       prints 90 degrees, against 0.60 degree with the coil whole.
    * - DR-5
      - The superharmonic phase error is e = asin(df/f_L)/2, so a lock range
        of twice the mismatch still gives 15 degrees. The 2 degree row needs
@@ -267,8 +271,10 @@ exists we worked the case on our own design.
        on the smaller tank, A (1 - k Q), with k at 1.5 times the dipole
        estimate (doc/sizing.md). The schematic benches carry the filament
        sums of all three placed coils as K lines (CR-1); pass 1 measured the
-       mismatch they set up at twice f0 k (doc/sizing.md). Carrying them into
-       the extracted netlists waits for the QVCO layout.
+       mismatch they set up at twice f0 k (doc/sizing.md). The K lines now
+       come from the coils as the qvco layout places them, and the same
+       bench deck runs on the schematic and on the extracted qvco
+       (doc/layout.md).
 
 Review of the plan's changes
 ----------------------------
@@ -299,8 +305,11 @@ changed, against the requirements and signoff's help.
        ``tests/test_coupling_include.py`` runs an AC of the two tank coils
        through the generated lines and holds their mutual inductance within
        1 % of the filament sum, and a deck whose K line names a missing
-       inductor fails the run. Carrying the same coupling into the
-       extracted netlists waits for the qvco layout.
+       inductor fails the run. The extracted qvco names its coils
+       ``XTANK_I.XL1``, ``XTANK_Q.XL1`` and ``XCOUPLE.XL1``, which ngspice
+       flattens to the schematic's paths, so the same K lines reach them
+       (``tests/test_extract_join.py`` runs them on a joined netlist, and
+       fails when one coil loses its dotted name).
    * - CR-2
      - A fixed 80 mV floor for the R_E drop is wrong at the fast corner,
        where the threshold is about 120 mV and an rsil R_E falls to 0.68 of
@@ -323,7 +332,9 @@ changed, against the requirements and signoff's help.
      - signoff's pex accepts the netlist with the break, and the fault
        entries ``secondary_opened_coil_row`` and ``crossunder_cut`` fail the
        coupling coil's inductance row at -20.4 nH. ``tests/test_extract_breaks.py``
-       runs the broken netlists in ngspice.
+       runs the broken netlists in ngspice. The qvco extraction carries the
+       break the same way when the kit deck loses the coupling coil's device
+       (``secondary_opened_quadrature``, ``tests/test_broken_half.py``).
    * - CR-4
      - The tail-noise check tested only the pushing, at the VCTRL ends, while
        the mirror may be in triode at its operating point in oscillation.
@@ -336,12 +347,14 @@ changed, against the requirements and signoff's help.
      - medium
      - Stated allowances in the first search, a second sizing with the
        measured values, and a test holding each allowance.
-     - Partly. doc/sizing.md names every allowance and what will measure
-       it. ``tests/test_size.py`` holds the area model to the drawn coil
-       cells and the tank coupling allowance (0.0036) over the filament sum
-       of the two tank coils at the design's spacing (0.0029). The other
-       allowances wait for the parts that measure them, and the second
-       sizing for those measurements.
+     - ``micqo allowances`` measures each allowance on the extracted qvco
+       and its layout, and ``tests/test_allowances.py`` holds each one
+       against its measurement. Pass 7's layout measured 54.8 fF of wiring
+       per tank node (15 stated), 43.3 fF on the tail (20), under 0.01 fF
+       of I/Q asymmetry (1), 0.64 of the dipole coupling (1.5), and a
+       bounding box 10.8 % under the area model, because the cores sit in
+       the gaps. Pass 8 was sized with the measured wiring and the area of
+       the coil row (doc/sizing.md).
 
 Quadrature at the first sized design
 ------------------------------------

@@ -452,7 +452,8 @@ def spice_value(text):
 
 
 def join_extraction(cell: str, ports, magic: str, devices, coils, varactors: int, out: Path,
-                    control: str = "VCTRL", inner: str = "XL1", source: str = "", fingers: int = 1):
+                    control: str = "VCTRL", inner: str = "XL1", source: str = "", fingers: int = 1,
+                    schematic=None):
     """Our netlist of a cell holding coils: Magic's extraction of its coil-free copy, plus each coil.
 
     devices come from coil_devices on the kit deck's netlist of the cell, coils name the schematic's coil
@@ -531,6 +532,9 @@ def join_extraction(cell: str, ports, magic: str, devices, coils, varactors: int
         body.append(" ".join(tokens))
     for group in singles.values():
         body += _regrouped(group, fingers, cell)
+    if schematic is not None:
+        used = set(names)
+        body = [_named(line, schematic, used) for line in body]
     if found != varactors:
         raise ExtractionError(f"{cell}: {part} has {found} varactor fingers on {control}, the schematic has "
                               f"{varactors}")
@@ -626,6 +630,65 @@ def schematic_fingers(texts, cell: str, control: str = "VCTRL"):
     raise ExtractionError(f"the schematic holds no subcircuit {cell}")
 
 
+KIT_DEVICES = ("npn13g2", "sg13_lv_nmos", "cap_cmim", "rppd", "rhigh")
+UNPOLAR = ("rppd", "rhigh")  # two ends alike; the third terminal is the substrate
+
+
+def schematic_devices(texts, cell: str):
+    """The kit devices under cell by their schematic paths, keyed by model and flat nets as Magic names them.
+
+    A net inside an instance x1 is x1_net, as signoff extract writes it; nets are compared in lower case.
+    """
+    library = {}
+    for text in texts:
+        for name, body in _subcircuits(text, "schematic").items():
+            library[name.lower()] = body
+    if cell.lower() not in library:
+        raise ExtractionError(f"the schematic holds no subcircuit {cell}")
+    found = {}
+
+    def walk(name, mapping, path, depth):
+        if depth > 20:
+            raise ExtractionError(f"the schematic nests {name} too deep")
+        for element in library[name][1]:
+            nodes = [mapping.get(node.lower(), f"{path.replace('.', '_')}_{node}".lower() if path else node.lower())
+                     for node in element.nodes]
+            model = element.model.lower()
+            where = f"{path}.{element.name}" if path else element.name
+            if model in library and model not in KIT_DEVICES:
+                ports = [port.lower() for port in library[model][0]]
+                walk(model, dict(zip(ports, nodes)), where.lower(), depth + 1)
+            elif model in KIT_DEVICES:
+                found.setdefault((model, tuple(nodes)), []).append(where.upper())
+
+    walk(cell.lower(), {}, "", 0)
+    return found
+
+
+def _named(line: str, devices, used):
+    """A device line of Magic's part under its schematic path where one fits, so that bench probes reach it."""
+    element = _element(line, "the joined netlist")
+    model = element.model.lower()
+    if model not in KIT_DEVICES:
+        return line
+    # Magic splits a MOS into its fingers; a finger is not the schematic's device, so it keeps Magic's name
+    if model == "sg13_lv_nmos" and _parameter(element.tokens, "ng") is None:
+        return line
+    nodes = tuple(node.lower() for node in element.nodes)
+    keys = [(model, nodes)]
+    if model in UNPOLAR:
+        keys.append((model, (nodes[1], nodes[0], *nodes[2:])))
+    for key in keys:
+        paths = devices.get(key)
+        if paths:
+            name = paths.pop(0)
+            if name.lower() in used:
+                raise ExtractionError(f"the joined netlist already has an element {name}")
+            used.add(name.lower())
+            return " ".join([name, *element.tokens[1:]])
+    return line
+
+
 def _magic_part(parts: Path, cell: str, out: Path):
     """signoff extract on the coil-free copy; the netlist it writes."""
     if not shutil.which("signoff"):
@@ -678,5 +741,6 @@ def extract_qvco(build: Path, netlists: Path, parts: Path):
     varactors = schematic_varactors(texts, "qvco")
     out = build / "extracted" / "qvco.spice"
     fingers = schematic_fingers(texts, "vco_core")
-    join_extraction("qvco", QVCO_PORTS, magic, devices, coils, varactors, out, source=str(gds), fingers=fingers)
+    join_extraction("qvco", QVCO_PORTS, magic, devices, coils, varactors, out, source=str(gds), fingers=fingers,
+                    schematic=schematic_devices(texts, "qvco"))
     return out, notes

@@ -136,3 +136,22 @@ def test_extracted_varactors_without_rfmode_fail():
     with pytest.raises(ExtractionError):
         varactor_rfmode(text, VARACTOR_FINGERS)
 
+
+
+# DEVICE NAMES AFTER EXTRACTION
+def test_extracted_hbts_carry_schematic_names():
+    lines = [line.split() for line in EXTRACTED.read_text().splitlines() if "npn13g2" in line.lower()]
+    names = {words[0] for words in lines}
+    for core, nets in (("XCORE_I", ("IP", "xcore_i_bp", "xcore_i_ce")), ("XCORE_Q", ("QP", "xcore_q_bp", "xcore_q_ce"))):
+        assert f"{core}.XQP0" in names and f"{core}.XQN0" in names
+        line = next(words for words in lines if words[0] == f"{core}.XQP0")
+        assert tuple(line[1:4]) == nets
+
+
+def test_unmatched_device_keeps_its_name():
+    from micqo.extract import _named
+
+    line = "X7 tail gate GND GND sg13_lv_nmos w=5u l=0.3u ng=8"
+    assert _named(line, {("sg13_lv_nmos", ("tail", "gate", "gnd", "gnd")): []}, set()) == line
+    named = _named(line, {("sg13_lv_nmos", ("tail", "gate", "gnd", "gnd")): ["XMTAIL0"]}, set())
+    assert named.startswith("XMTAIL0 tail gate")

@@ -137,7 +137,21 @@ The same study on the design of pass 7 (`micqo study settle --starts 90,0,5,-5 -
 
 ## Figures
 
-`micqo bench qvco --short` on the chosen design (doc/sizing.md, pass 7), schematic with the K lines, on the decks of commit 6416f2f (5 ps, KLU, the lengths above), and signoff's run of the same decks in its working tree, which printed the same figures to the digits it reports.
+### After extraction
+
+signoff now runs every QVCO deck on our extracted qvco (doc/layout.md), with the same K lines as on the schematic. The vce deck reads the core HBTs' collector currents by device, and the extraction names those devices as the schematic does (`XCORE_I.XQP0`), so the same probes reach them. signoff's run on pass 8's design, in the working tree of commit fbdd7dc; the vce columns are `signoff sim signoff/qvco.toml vce` on the same netlist after the HBTs were named:
+
+| corner | f at VCTRL 0 / 1.2 V (GHz) | range (MHz) | core current (mA) | smaller amplitude, VCTRL 0 / 1.2 V (V) | Vce peak (V) | varactor VGS (V) | Ic per stripe (mA) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | 4.0294 / 4.2546 | 225.2 | 2.352 | 0.532 / 0.586 | 1.199 | 1.494 | 0.573 |
+| fast | 4.1730 / 4.4338 | 260.8 | 2.396 | 0.614 / 0.678 | 1.213 | 1.546 | 0.657 |
+| slow | 3.9018 / 4.0925 | 190.7 | 2.366 | 0.436 / 0.480 | 1.174 | 1.439 | 0.476 |
+
+The tuning range misses at slow (limit 200 MHz), and the span holds 4.17 GHz at typ. The quadrature error at typ reads 0.55 to 0.66 degree over the seven VCTRL points, and the largest error on the slow ramp 0.62 to 0.66 degree at the three corners. The Monte Carlo row misses by one sample at 0.9 V (3.02 degrees, sample 25; 2.30 at 0.6 V). The lock-mode row misses: from starts at 0 and 5 degrees either side of in phase the extracted pair stays in phase at slow, and from 0 degrees at typ, VCTRL 1.2 V, while every other start locks in quadrature within 0.82 degree.
+
+### Pass 7's schematic
+
+`micqo bench qvco --short` on the design of pass 7 (doc/sizing.md), schematic with the K lines, on the decks of commit 6416f2f (5 ps, KLU, the lengths above), and signoff's run of the same decks in its working tree, which printed the same figures to the digits it reports.
 
 | corner | f at VCTRL 0 / 1.2 V (GHz) | range (MHz) | core current (mA) | smaller amplitude, VCTRL 0 / 1.2 V (V) | Vce peak (V) | varactor VGS (V) | Ic per stripe (mA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -172,7 +186,7 @@ The lock mode row is met: from every start, the in-phase one and those 5 degrees
 
 ### Faults
 
-Both design faults are patches of the design file (`tests/faults/`), after which the netlists are written again; the qvco has no layout, so signoff judges the rows' schematic items.
+The design faults are patches of the design file (`tests/faults/`), after which the netlists, the layout and the extraction are built again. The tables below it are of pass 7's schematic; on pass 8's extracted netlist the varactor fault reads 116.9 MHz at slow, but the row misses without the fault too, so signoff counts no catch and the entry stands in `signoff/pending`, and the emitter fault reads 0.406 against 0.436 V at slow. The opened secondary fails the quadrature row of the extracted qvco, and the emitter fault planted in the layout generator alone fails lvs of qvco.
 
 | fault | row | result |
 | --- | --- | --- |

@@ -1,38 +1,38 @@
 # Sizing
 
-`micqo size specs/qvco_c_band.toml --objective area` chooses every sized part of the QVCO from the specification's rows and corners (`signoff/qvco.limits.toml`), the kit tables in `models/kit_tables.json` and the coil model, and writes `designs/qvco.json`. It minimises the drawn area under the equations below, evaluated at every corner and at both VCTRL ends, and keeps the worst of each. Before it writes the design it runs a start map of the winner where the mode margin is least, and a start that keeps the in-phase state stops it. Seven passes against the schematic benches set its measured inputs and five of its constraints (the end of this document). The point it writes has a 2.47 nH tank coil and a 1.71 nH coupling coil, draws each core HBT as four instances of one stripe, leaves the in-phase state at every corner within a few nanoseconds, and predicts both quadrature rows and the phase noise at the slow corner as unmet.
+`micqo size specs/qvco_c_band.toml --objective area` chooses every sized part of the QVCO from the specification's rows and corners (`signoff/qvco.limits.toml`), the kit tables in `models/kit_tables.json` and the coil model, and writes `designs/qvco.json`. It minimises the drawn area under the equations below, evaluated at every corner and at both VCTRL ends, and keeps the worst of each. Before it writes the design it runs a start map of the winner where the mode margin is least, and a start that keeps the in-phase state stops it. Seven passes against the schematic benches set its measured inputs and five of its constraints, and the eighth took the wiring and the floorplan that pass 7's layout measured (the end of this document). The point it writes has a 2.43 nH tank coil and a 1.65 nH coupling coil, draws each core HBT as five instances of one stripe, leaves the in-phase state at every corner within a few nanoseconds, and predicts both quadrature rows and the phase noise at the slow corner as unmet.
 
 ## The chosen point
 
-`micqo size specs/qvco_c_band.toml --objective area` took 500 trials (250 TPE and 250 of pattern search) and 236 s in this working tree under `taskset -c 4-7`, with other runs sharing those cores. It is the seventh pass against the schematic benches (see the end of this document). `micqo table` prints the tables below from the design file it wrote.
+`micqo size specs/qvco_c_band.toml --objective area` took 500 trials (250 TPE and 250 of pattern search) and 204 s in this working tree under `taskset -c 0,1`, with other runs on the other cores. It is the eighth pass (see the end of this document). `micqo table` prints the tables below from the design file it wrote.
 
-- The varactor gate binds the tail current at the fast corner, VCTRL 1.2 V (1.565 V against 1.57 V), at 2.32 mA, and the start-up gain at slow is 2.24 against its margin of 2.2.
-- The mode constraint binds the coupling coil at the slow corner, VCTRL 1.2 V (20.0 degrees over the boundary against 20). It takes a 1.71 nH coupling coil (w 6 um, d 174 um), and the winner's start map there left the in-phase state in 4.5 and 4.0 ns from 5 and -5 degrees.
-- The split binds R_E at the fast corner, VCTRL 1.2 V (221 Ohm).
-- Each core HBT is four instances of one stripe (Nx 4), so that its area draw averages over four (pass 7).
-- The drawn area comes to 0.498 mm2, inside the 0.5 mm2 stretch row.
-- Three estimated rows are predicted unmet: the quadrature error (2.44 degrees at 0.9 V, with 1 fF of layout asymmetry), the Monte Carlo worst of 40 (4.20 degrees at 0.9 V against the row less its margin, 2.7) and the phase noise at the slow corner (-104.9 dBc/Hz against the row's -105 less the 1 dB margin). The search ranks these after the required constraints and before the area.
+- The varactor gate binds the tail current at the fast corner, VCTRL 1.2 V (1.564 V against 1.57 V), at 2.2 mA, and the start-up gain at slow is 2.29 against its margin of 2.2.
+- The mode constraint binds the coupling coil at the slow corner, VCTRL 1.2 V (20.2 degrees over the boundary against 20). It takes a 1.65 nH coupling coil (w 6 um, d 170 um).
+- The split binds R_E at the fast corner, VCTRL 1.2 V (240 Ohm).
+- Each core HBT is five instances of one stripe (Nx 5).
+- The drawn area is the coil row's, 0.450 mm2, because the layout puts the cores in the gaps (doc/layout.md). The drawn bounding box is 0.1 % larger.
+- Three estimated rows are predicted unmet: the quadrature error (3.06 degrees at 0.9 V, with 1 fF of layout asymmetry), the Monte Carlo worst of 40 (5.35 degrees at 0.9 V against the row less its margin, 2.7) and the phase noise at the slow corner (-105.3 dBc/Hz against the row's -105 less the 1 dB margin). The search ranks these after the required constraints and before the area.
 
 | parameter | value | set by |
 | --- | --- | --- |
-| tank_coil w | 8.0 | search, least area |
+| tank_coil w | 9.0 | search, least area |
 | tank_coil s | 2.1 | the coil form |
 | tank_coil d | 250.0 | search, least area |
 | tank_coil nr_r | 2 | the coil form |
 | couple_coil w | 6.0 | search, least area |
 | couple_coil s | 2.1 | the coil form |
-| couple_coil d | 174.0 | search, least area |
+| couple_coil d | 170.0 | search, least area |
 | couple_coil nr_r | 2 | the coil form |
 | hbt | npn13G2 | the plan |
-| hbt_nx | 4 | search |
-| hbt_instances | 4 | one for each stripe of the specification's instance stripes |
-| c1_ff | 365.5 | search (divider ratio and sum) |
-| c2_ff | 27.5 | search (divider ratio and sum) |
+| hbt_nx | 5 | search |
+| hbt_instances | 5 | one for each stripe of the specification's instance stripes |
+| c1_ff | 366.7 | search (divider ratio and sum) |
+| c2_ff | 19.3 | search (divider ratio and sum) |
 | vref_v | 1.17 | search |
-| r_top_ohm | 581.0 | solved: the base reference at typ |
-| r_b_ohm | 560 | solved: the largest R_B inside the squegging limit |
-| r_e_ohm | 221.0 | solved: the least R_E that holds the split |
-| c_e_pf | 1.01 | solved: the largest C_E that leaves the split to R_E |
+| r_top_ohm | 607.0 | solved: the base reference at typ |
+| r_b_ohm | 600 | solved: the largest R_B inside the squegging limit |
+| r_e_ohm | 240.0 | solved: the least R_E that holds the split |
+| c_e_pf | 0.99 | solved: the largest C_E that leaves the split to R_E |
 | varactor | sg13_lv_nmos | DR-9: the emitter-base junction cannot tune |
 | varactor_unit | w5_l0.25_ng2 | the only unit with Q of 10 at 4.17 GHz |
 | varactor_w_um | 5.0 | the unit's drawn width |
@@ -40,9 +40,9 @@
 | varactor_ng | 2 | the unit's gate fingers |
 | varactor_instances | 11 | solved: as many instances as allowed |
 | varactor_m | 1 | solved: the fewest units that tune |
-| c_fixed_ff | 458.1 | solved: centres the typical span on 4.17 GHz |
-| tail_ma | 2.32 | solved: the core current limit less its margin |
-| iref_ua | 290.0 | tail over the mirror ratio |
+| c_fixed_ff | 446.5 | solved: centres the typical span on 4.17 GHz |
+| tail_ma | 2.2 | solved: the core current limit less its margin |
+| iref_ua | 275.0 | tail over the mirror ratio |
 | mirror_ratio | 8 | the specification |
 | bias_fingers | 1 | the specification |
 | mirror_scale | w2l1 | search |
@@ -51,70 +51,70 @@
 
 | constraint | corner | VCTRL (V) | predicted | limit | unit | margin |
 | --- | --- | --- | --- | --- | --- | --- |
-| startup_gain | typ | 0 | 3.845 | at least 2.2 |  | +74.8% |
-| startup_gain | fast | 0 | 5.426 | at least 2.2 |  | +146.6% |
-| startup_gain | slow | 0 | 2.238 | at least 2.2 |  | +1.7% |
-| tank_amplitude | typ | 0 | 0.4844 | at least 0.3 | V | +61.5% |
-| tank_amplitude | fast | 0 | 0.5423 | at least 0.3 | V | +80.8% |
-| tank_amplitude | slow | 0 | 0.4006 | at least 0.3 | V | +33.5% |
-| vce_peak | typ | 1.2 | 0.9595 | at most 1.45 | V | +33.8% |
-| vce_peak | fast | 1.2 | 1.01 | at most 1.45 | V | +30.3% |
-| vce_peak | slow | 1.2 | 0.8716 | at most 1.45 | V | +39.9% |
-| varactor_gate | typ | 1.2 | 1.526 | at most 1.57 | V | +2.8% |
-| varactor_gate | fast | 1.2 | 1.565 | at most 1.57 | V | +0.3% |
-| varactor_gate | slow | 1.2 | 1.47 | at most 1.57 | V | +6.4% |
-| saturation | typ | 1.2 | 0.2778 | at least 0.1439 | V | +93.0% |
-| saturation | fast | 1.2 | 0.2539 | at least 0.1264 | V | +100.9% |
-| saturation | slow | 1.2 | 0.3 | at least 0.1693 | V | +77.2% |
-| headroom | typ | 0 | 0.06499 | at least 0.05 | V | +30.0% |
-| headroom | fast | 0 | 0.07231 | at least 0.06872 | V | +5.2% |
-| headroom | slow | 0 | 0.05231 | at least 0.05 | V | +4.6% |
-| peak_current | typ | 1.2 | 0.0002488 | at most 0.001269 | A | +80.4% |
-| peak_current | fast | 1.2 | 0.000248 | at most 0.001295 | A | +80.8% |
-| peak_current | slow | 1.2 | 0.000255 | at most 0.001123 | A | +77.3% |
-| split | typ | 1.2 | 0.2199 | at least 0.163 | V | +34.9% |
-| split | fast | 1.2 | 0.1954 | at least 0.1954 | V | +0.0% |
-| split | slow | 1.2 | 0.2531 | at least 0.1273 | V | +98.7% |
-| squegging | typ |  | 0.2284 | at most 0.3524 | ns | +35.2% |
-| squegging | fast |  | 0.183 | at most 0.3533 | ns | +48.2% |
-| squegging | slow |  | 0.2824 | at most 0.2888 | ns | +2.2% |
-| tuning_range | typ |  | 265.8 | at least 220 | MHz | +20.8% |
-| tuning_range | fast |  | 315 | at least 220 | MHz | +43.2% |
-| tuning_range | slow |  | 225.6 | at least 220 | MHz | +2.6% |
-| span_low | typ |  | 4.001 | at most 4.17 | GHz | +4.1% |
-| span_high | typ |  | 4.347 | at least 4.17 | GHz | +4.2% |
-| core_current | typ |  | 2.462 | at most 3.168 | mA | +22.3% |
-| coupling_mode | typ | 0 | 0.5472 | at least 0.5 |  | +9.4% |
-| coupling_mode | fast | 0 | 0.5339 | at least 0.5 |  | +6.8% |
-| coupling_mode | slow | 0 | 0.5559 | at least 0.5 |  | +11.2% |
-| in_phase_mode | typ | 1.2 | 26.67 | at least 20 | deg | +33.3% |
-| in_phase_mode | fast | 1.2 | 27.47 | at least 20 | deg | +37.4% |
-| in_phase_mode | slow | 1.2 | 20.01 | at least 20 | deg | +0.1% |
-| emitter_bypass | typ | 0 | 19.5 | at most 55.25 | Ohm | +64.7% |
-| emitter_bypass | fast | 0 | 20.93 | at most 49.25 | Ohm | +57.5% |
-| emitter_bypass | slow | 0 | 18.35 | at most 62.02 | Ohm | +70.4% |
-| split_bandwidth | typ | 1.2 | 678.7 | at least 442 | Ohm | +53.6% |
-| split_bandwidth | fast | 1.2 | 743.9 | at least 394 | Ohm | +88.8% |
-| split_bandwidth | slow | 1.2 | 512.7 | at least 496.2 | Ohm | +3.3% |
-| quadrature_error | typ | 0.9 | 2.435 | at most 2 | deg | -21.7% |
-| phase_noise | typ | 0.6 | -109.1 | at most -106 | dBc/Hz | +2.9% |
-| phase_noise | fast | 0.9 | -110 | at most -106 | dBc/Hz | +3.7% |
-| phase_noise | slow | 0.6 | -104.9 | at most -106 | dBc/Hz | -1.0% |
-| quadrature_error_mc | typ | 0.9 | 4.199 | at most 2.7 | deg | -55.5% |
-| tank_coil_q | typ |  | 15.8 | at least 10 |  | +58.0% |
-| tank_coil_q | fast |  | 19.01 | at least 10 |  | +90.1% |
-| tank_coil_q | slow |  | 12.68 | at least 10 |  | +26.8% |
-| couple_coil_q | typ |  | 17.54 | at least 8 |  | +119.2% |
-| couple_coil_q | fast |  | 20 | at least 8 |  | +150.0% |
-| couple_coil_q | slow |  | 14.86 | at least 8 |  | +85.7% |
-| tank_coil_srf | typ |  | 19.18 | at least 12.5 | GHz | +53.5% |
-| couple_coil_srf | typ |  | 28.81 | at least 16.7 | GHz | +72.5% |
+| startup_gain | typ | 0 | 3.927 | at least 2.2 |  | +78.5% |
+| startup_gain | fast | 0 | 5.529 | at least 2.2 |  | +151.3% |
+| startup_gain | slow | 0 | 2.285 | at least 2.2 |  | +3.9% |
+| tank_amplitude | typ | 0 | 0.4825 | at least 0.3 | V | +60.8% |
+| tank_amplitude | fast | 0 | 0.5381 | at least 0.3 | V | +79.4% |
+| tank_amplitude | slow | 0 | 0.4038 | at least 0.3 | V | +34.6% |
+| vce_peak | typ | 1.2 | 0.9432 | at most 1.45 | V | +34.9% |
+| vce_peak | fast | 1.2 | 0.995 | at most 1.45 | V | +31.4% |
+| vce_peak | slow | 1.2 | 0.8549 | at most 1.45 | V | +41.0% |
+| varactor_gate | typ | 1.2 | 1.525 | at most 1.57 | V | +2.8% |
+| varactor_gate | fast | 1.2 | 1.564 | at most 1.57 | V | +0.4% |
+| varactor_gate | slow | 1.2 | 1.472 | at most 1.57 | V | +6.2% |
+| saturation | typ | 1.2 | 0.2679 | at least 0.1439 | V | +86.1% |
+| saturation | fast | 1.2 | 0.2477 | at least 0.1264 | V | +96.0% |
+| saturation | slow | 1.2 | 0.2832 | at least 0.1685 | V | +68.1% |
+| headroom | typ | 0 | 0.07022 | at least 0.05 | V | +40.5% |
+| headroom | fast | 0 | 0.07637 | at least 0.07031 | V | +8.6% |
+| headroom | slow | 0 | 0.05894 | at least 0.05 | V | +17.9% |
+| peak_current | typ | 1.2 | 0.0001895 | at most 0.001267 | A | +85.0% |
+| peak_current | fast | 1.2 | 0.0001887 | at most 0.001293 | A | +85.4% |
+| peak_current | slow | 1.2 | 0.0001946 | at most 0.001119 | A | +82.6% |
+| split | typ | 1.2 | 0.2274 | at least 0.1694 | V | +34.2% |
+| split | fast | 1.2 | 0.2018 | at least 0.2017 | V | +0.1% |
+| split | slow | 1.2 | 0.2621 | at least 0.1336 | V | +96.1% |
+| squegging | typ |  | 0.2421 | at most 0.375 | ns | +35.4% |
+| squegging | fast |  | 0.1939 | at most 0.3764 | ns | +48.5% |
+| squegging | slow |  | 0.2994 | at most 0.3079 | ns | +2.8% |
+| tuning_range | typ |  | 260.9 | at least 220 | MHz | +18.6% |
+| tuning_range | fast |  | 307.8 | at least 220 | MHz | +39.9% |
+| tuning_range | slow |  | 222.3 | at least 220 | MHz | +1.0% |
+| span_low | typ |  | 4.003 | at most 4.17 | GHz | +4.0% |
+| span_high | typ |  | 4.344 | at least 4.17 | GHz | +4.2% |
+| core_current | typ |  | 2.344 | at most 3.168 | mA | +26.0% |
+| coupling_mode | typ | 0 | 0.5233 | at least 0.5 |  | +4.7% |
+| coupling_mode | fast | 0 | 0.5077 | at least 0.5 |  | +1.5% |
+| coupling_mode | slow | 0 | 0.5339 | at least 0.5 |  | +6.8% |
+| in_phase_mode | typ | 1.2 | 27.57 | at least 20 | deg | +37.8% |
+| in_phase_mode | fast | 1.2 | 28.97 | at least 20 | deg | +44.9% |
+| in_phase_mode | slow | 1.2 | 20.2 | at least 20 | deg | +1.0% |
+| emitter_bypass | typ | 0 | 19.89 | at most 60 | Ohm | +66.9% |
+| emitter_bypass | fast | 0 | 21.37 | at most 53.48 | Ohm | +60.0% |
+| emitter_bypass | slow | 0 | 18.69 | at most 67.35 | Ohm | +72.3% |
+| split_bandwidth | typ | 1.2 | 739.4 | at least 480 | Ohm | +54.0% |
+| split_bandwidth | fast | 1.2 | 812.5 | at least 427.9 | Ohm | +89.9% |
+| split_bandwidth | slow | 1.2 | 558.6 | at least 538.8 | Ohm | +3.7% |
+| quadrature_error | typ | 0.9 | 3.057 | at most 2 | deg | -52.8% |
+| phase_noise | typ | 0.6 | -109.4 | at most -106 | dBc/Hz | +3.2% |
+| phase_noise | fast | 0.9 | -110.3 | at most -106 | dBc/Hz | +4.0% |
+| phase_noise | slow | 0.6 | -105.3 | at most -106 | dBc/Hz | -0.7% |
+| quadrature_error_mc | typ | 0.9 | 5.348 | at most 2.7 | deg | -98.1% |
+| tank_coil_q | typ |  | 16.75 | at least 10 |  | +67.5% |
+| tank_coil_q | fast |  | 20.08 | at least 10 |  | +100.8% |
+| tank_coil_q | slow |  | 13.47 | at least 10 |  | +34.7% |
+| couple_coil_q | typ |  | 17.45 | at least 8 |  | +118.1% |
+| couple_coil_q | fast |  | 19.89 | at least 8 |  | +148.6% |
+| couple_coil_q | slow |  | 14.79 | at least 8 |  | +84.8% |
+| tank_coil_srf | typ |  | 19.12 | at least 12.5 | GHz | +52.9% |
+| couple_coil_srf | typ |  | 29.56 | at least 16.7 | GHz | +77.0% |
 
 | area | um2 |
 | --- | --- |
-| coil_row_um2 | 443560 |
-| core_um2 | 54230 |
-| total_um2 | 497790 |
+| coil_row_um2 | 450050 |
+| core_um2 | 54143 |
+| total_um2 | 450050 |
 
 The margin is the distance to the limit over the limit, positive when met. The Vce, saturation, varactor gate and headroom limits include the margins named in the equations table, the amplitude, Vce and varactor gate figures include the accuracy and the overshoot, and the mode figure is the angle less the boundary.
 
@@ -196,16 +196,17 @@ The search uses Optuna's TPE sampler, seed 7, with 250 trials, then a pattern se
 
 A trial's cost is mostly its operating points, the coil models and the study's commits. The evaluator keeps the operating points and coil rows it has solved, reads the kit tables without `np.interp`'s per-call overhead but to the same bits, solves a coil's response only at the grid points that a tank reads, and opens the fresh SQLite file without waiting for the disk on each commit. The 500 trials are the same to the bit, and the design file is unchanged. The search took 4 min 30 s and now takes 1 min 35 s under `taskset -c 6,7` with the same 500 trials (the limits of commit 59fa3f1's parent, before the Monte Carlo row gained 0.9 V), and 1 min 45 s on the current limits under `taskset -c 2,3`.
 
-The objective is the coil row (tank I, coupling coil, tank Q, with the gap between cells) plus a core estimate, 30,000 um2 and the MIMs, varactors and mirror over a fill of 0.7. `tests/test_size.py` holds the coil cell area to the drawn cells' bounding box within 2 %.
+The objective is the coil row (tank I, coupling coil, tank Q, with the gap between cells). The layout puts each core in a gap and the mirror, bias and decoupling in the gaps and under the coupling coil, so they add no area while the gap is at least 139.2 um (the core cell and 5 um to each coil). A narrower gap adds a core estimate beside the row, 30,000 um2 and the MIMs, varactors and mirror over a fill of 0.7. `tests/test_size.py` holds the coil cell area to the drawn cells' bounding box within 2 %, and `tests/test_allowances.py` the design's area to the drawn qvco's (450,050 against 450,697 um2).
 
 ## Allowances
 
 | allowance | value | held later against |
 | --- | --- | --- |
-| wiring per tank node | 15 fF | the extraction's wiring capacitance |
-| I/Q tank asymmetry | 1 fF | the extracted I and Q tank capacitance |
-| tank-to-tank coupling | 1.5 times the dipole estimate | the filament sum of the two tank coils at the design's spacing, which `tests/test_size.py` holds under it (0.0029 against 0.0036), and later the drawn qvco layout |
-| core area | 30,000 um2 plus devices over 0.7 | the layout's bounding box |
+| wiring per tank node | 57 fF, from pass 7's extraction (54.8 fF with the 3.2 fF across the tank on both nodes) | `micqo allowances` on the extracted qvco: 57.5 fF on pass 8's layout, a listed miss of 0.9 % |
+| tail wiring | 45 fF, from pass 7's extraction (43.3 fF) | `micqo allowances`: 43.5 fF on pass 8's layout |
+| I/Q tank asymmetry | 1 fF | the extracted I and Q tank capacitance: under 0.01 fF, the layout being a mirror image |
+| tank-to-tank coupling | 1.5 times the dipole estimate | the filament sum of the two tank coils at the design's spacing, which `tests/test_size.py` holds under it (0.0029 against 0.0036), and of the coils as the qvco layout places them: 0.61 of the dipole estimate on pass 8's layout |
+| core area | none while the gap holds a core cell (139.2 um), else 30,000 um2 plus devices over 0.7 | the drawn qvco's bounding box: 0.1 % over the design's area on pass 8's layout |
 | lock range | f0/(2Q) (180 Ohm/R_E)^0.82 (0.333 + 0.0217 \|Z_anti \|\| Z_e\|), fitted to detuning runs of seventeen coupling networks (pass 6) | `micqo winner`'s detuning fit: 116.8 against 112.6 MHz on pass 6's design, 129.5 against 143.4 MHz (-9.7 %) on the chosen one |
 | mode boundary | -78, -84.5 and -66.5 degrees at typ, fast and slow, from the start maps of pass 6 | the winner's start map in `micqo size` |
 | in-phase frequency | 3.4 % over the quadrature one | the start maps of pass 5's design |
@@ -421,3 +422,33 @@ Each row is one sizing, with its winner's Monte Carlo figures from signoff's 40 
 The second sizing kept pass 6's coils and currents; the third, with the lock range at 0.9 V read 9 % higher, found a design with R_E at 221 Ohm (the split floor moved with the tail current, 2.32 mA) and a lock range 11 % above pass 6's, and its estimate ranks it ahead of pass 6's design because the estimated rows rank before the area. The row is met on the schematic at both points, 0 of 40 over the limit at each. The spread fell from 1.13 and 2.66 to 0.48 and 0.87 degrees, and the equation read it as 0.55 and 0.80 (+15 and -8 %) and the worst of 40, with the benches' nominal error, as 2.16 and 2.36 against 2.19 and 2.63 degrees (`tests/test_monte_carlo.py` holds both designs). The estimate the sizer holds stays over the row (4.20 degrees at 0.9 V) because it carries the 1 fF of layout asymmetry: that allowance alone is 1.4 of the 2.4 degrees of nominal error at 0.9 V. Whether the layout keeps the row is for the extraction to show.
 
 The chosen design against its schematic benches at typ (`micqo winner`): f0 0.4 and 0.5 % low at the VCTRL ends, tuning range 2.1 % low, the smaller amplitude 1.1 and 2.2 % over the equations, core current 1.0 % over, and a lock range of 129.5 against 143.4 MHz (-9.7 %), with 4.43 MHz of mismatch at no detuning. The lock-mode row holds from all seven starts at every corner and VCTRL end (0.97 degrees at the worst), and the winner's start map at slow, VCTRL 1.2 V, left the in-phase state in 4.5 and 4.0 ns. The slow corner keeps 9 % on the tuning range (217.9 against 200 MHz) and 2 % on the start-up gain (2.24 against 2.2), and the phase noise estimate at slow, -104.9 dBc/Hz, now reads over the row; the pn bench is not built yet.
+
+### Pass 8
+
+The layout of pass 7 (doc/layout.md) measured what the sizer had taken as allowances (`micqo allowances` on the extracted qvco, in the working tree before commit fbdd7dc):
+
+| allowance | stated | measured on pass 7's layout | holds |
+| --- | --- | --- | --- |
+| wiring per tank node | 15 fF | 54.8 fF (IP and QP), 53.1 fF (IN and QN) | no |
+| tail wiring | 20 fF | 43.3 fF | no |
+| I/Q tank asymmetry | 1 fF | under 0.01 fF | yes |
+| tank coupling over the dipole estimate | 1.5 | 0.64 | yes |
+| area | 497,790 um2 | bounding box 444,210 um2 (-10.8 %) | no |
+
+Most of the tank wiring is 38 fF to ground. It explains the move of the extracted span at typ, VCTRL 1.2 V, from the schematic's 4.285 to 4.187 GHz: with the coil's 2.477 nH the tank holds 557 fF across it at 4.285 GHz, and 27.6 fF more across it gives 4.184 GHz. The area model counted the cores beside the coil row, while the layout puts them in the gaps.
+
+Pass 8 was sized with 57 fF per tank node (the 3.2 fF across the tank counted on both nodes), 45 fF on the tail and the area of the coil row while the gap holds a core cell. It kept the gap at 150 um and chose a wider tank coil (w 9 um, 2.43 nH), a coupling coil of d 170 um (1.65 nH), five HBT instances per side, R_E of 240 Ohm, a 2.2 mA tail and 446.5 fF of fixed capacitance. Its layout measured 57.5 fF per tank node, 0.9 % over the allowance because of the fifth HBT, 43.5 fF on the tail, and a bounding box 0.1 % over the design's area.
+
+#### Tuning range after extraction
+
+The tuning range at slow is the row that the extraction misses. The sizer holds it with 10 % margin on the equations, which read the schematic within a few per cent, but the extracted netlist loses about 15 % at slow:
+
+| design | equations at slow | schematic at slow | extracted at slow | extracted at typ |
+| --- | --- | --- | --- | --- |
+| pass 7 | 225.6 MHz | 217.9 MHz | 185.3 MHz | 218.7 MHz |
+| pass 8 | 222.3 MHz | 225.9 MHz | 190.7 MHz | 225.2 MHz |
+
+On pass 8 at slow the extraction moves the VCTRL 1.2 V end from 4.184 to 4.092 GHz, which the wiring alone predicts (4.091 GHz), and the VCTRL 0 V end from 3.958 to 3.902 GHz, about 17 fF per node less than the wiring predicts. So the extracted MOS varactors hold less capacitance at full inversion. We did not separate the causes; the kit's `pre_layout=0`, which Magic writes on every MOS, shortens the gate overlap and drops a fringe term of the RF card that the schematic's default `pre_layout=1` estimates, which would act that way. Joining the fingers that Magic splits back into the schematic's two-finger devices moved nothing (190.65 against 190.69 MHz).
+
+A third sizing, in a scratch copy of this working tree, took the ratio of the extracted to the predicted range at slow (0.858) as a measured input on the tuning constraint. No design of the ranges met the specification in 500 trials: the start-up gain was missed by 486 of the 490 evaluated trials (by 3.1 % at the least), because the larger varactor that tunes 200 MHz after extraction loads the tank below the start-up margin at slow. The change was not kept. The row stays in `signoff/pending` with its best figure, 190.7 MHz on pass 8, and a layout with less wiring on the tank nodes (the 8 um buses and leads) is the next lever.
+
