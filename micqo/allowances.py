@@ -293,19 +293,11 @@ def tank_coupling(design, gds, stated_factor):
 # AREA
 def layout_box(gds, cell="qvco"):
     """Width and height in um of a cell's bounding box in a GDS."""
-    import klayout.db as db
+    from micqo.layout.gds import read_cell
 
     gds = Path(gds)
-    if not gds.is_file():
-        raise AllowanceError(f"no layout at {gds}: run micqo layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise AllowanceError(f"{gds} is not readable GDS: {error}") from None
-    if not layout.has_cell(cell):
-        raise AllowanceError(f"{gds} holds no cell {cell}")
-    box = layout.cell(cell).dbbox()
+    _, top = read_cell(gds, cell, AllowanceError, hint=": run micqo layout")
+    box = top.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         raise AllowanceError(f"cell {cell} of {gds} is empty")
     return box.width(), box.height()

@@ -14,6 +14,7 @@ from micqo.coil.neumann import PORT_NAMES, NeumannError, coil_coupling, mutual_i
 from micqo.equations.area import coil_side
 from micqo.layout.coil import write_coil
 from micqo.layout.floorplan import coil_placements
+from micqo.layout.gds import read_cell
 
 # K LINES BETWEEN THE PLACED COILS
 # signoff refuses a K element inside either netlist, and a K line inside a subcircuit cannot reach into an
@@ -82,14 +83,8 @@ def _winding(path, cell):
         raise CouplingError(f"no coil layout at {path}: run micqo layout")
     key = (hashlib.sha1(path.read_bytes()).hexdigest(), cell)
     if key not in _windings:
-        layout = db.Layout()
-        try:
-            layout.read(str(path))
-        except RuntimeError as error:
-            raise CouplingError(f"{path} is not readable GDS: {error}") from None
-        if not layout.has_cell(cell):
-            raise CouplingError(f"{path} holds no cell {cell}")
-        box = layout.cell(cell).dbbox()
+        layout, top = read_cell(path, cell, CouplingError, "coil layout", ": run micqo layout")
+        box = top.dbbox()
         try:
             winding = trace.read_winding(path, cell)
             halves = {name: tuple(bars) for name, bars in winding.halves().items()}

@@ -702,6 +702,11 @@ def _magic_part(parts: Path, cell: str, out: Path):
     return netlist.read_text()
 
 
+def _on_net(device: CoilDevice, net: str):
+    """Whether the deck's coil has its LA on net; the deck joins a net's labels with |."""
+    return net.lower() in {part.lower() for part in device.nets[0].split("|")}
+
+
 def extract_qvco(build: Path, netlists: Path, parts: Path):
     """Our netlist of qvco: Magic's part from the coil-free copy, the coils from the kit deck and our trace."""
     from micqo.coil.trace import TraceError, read_winding
@@ -731,9 +736,7 @@ def extract_qvco(build: Path, netlists: Path, parts: Path):
         coils.append(PlacedCoil(instance, nets, opened))
         for half in opened:
             notes.append(f"{instance}: half {half} of the drawn winding is open, carried as open_{half.lower()}=1")
-        lowered = {net.lower() for net in nets}
-        deck_nets = [{part.lower() for part in net.split("|")} for device in devices for net in device.nets]
-        if opened and not any(lowered & names for names in deck_nets[::4]):
+        if opened and not any(_on_net(device, nets[0]) for device in devices):
             measured = winding.geometry()
             devices.append(CoilDevice(nets, measured["w"], measured["s"], measured["d"], measured["nr_r"], "measured"))
             notes.append(f"{instance}: the kit's deck extracts no inductor3, because the break isolates a port; "

@@ -269,3 +269,11 @@ def test_odd_finger_count_fails(tmp_path):
     with pytest.raises(ExtractionError, match="don't group"):
         join_extraction("probe", PORTS, magic, coil_devices(DECK, "probe"), _coils(), 1, tmp_path / "x.spice",
                         fingers=2)
+
+
+def test_deck_coil_found_by_its_la_net():
+    from micqo.extract import _on_net
+
+    device = coil_devices(DECK, "probe")[2]
+    assert _on_net(device, "ei") and _on_net(device, "EI")
+    assert not _on_net(device, "EQ") and not _on_net(device, "TAIL")

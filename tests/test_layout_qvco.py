@@ -155,3 +155,21 @@ def test_unmatched_device_keeps_its_name():
     assert _named(line, {("sg13_lv_nmos", ("tail", "gate", "gnd", "gnd")): []}, set()) == line
     named = _named(line, {("sg13_lv_nmos", ("tail", "gate", "gnd", "gnd")): ["XMTAIL0"]}, set())
     assert named.startswith("XMTAIL0 tail gate")
+
+
+# COIL-FREE SCHEMATIC
+def test_coil_free_schematic_drops_the_coils_only():
+    from micqo.extract import QVCO_COILS, coil_free_schematic
+
+    text = (ROOT / "netlists" / "qvco.spice").read_text()
+    free = coil_free_schematic(text, "qvco", QVCO_COILS, "qvco_nocoil")
+    assert ".SUBCKT qvco_nocoil" in free and "tank_coil" not in free and "couple_coil" not in free
+    assert free.count("vco_core") == 2 and "xmtail0" in free
+
+
+def test_coil_free_schematic_fails_on_a_missing_coil():
+    from micqo.extract import QVCO_COILS, coil_free_schematic
+
+    text = (ROOT / "netlists" / "qvco.spice").read_text().replace("xcouple", "xother")
+    with pytest.raises(ExtractionError, match="xcouple"):
+        coil_free_schematic(text, "qvco", QVCO_COILS, "qvco_nocoil")

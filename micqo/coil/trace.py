@@ -8,6 +8,7 @@ import numpy as np
 
 from micqo.coil.model import TOP_METAL1, TOP_METAL2
 from micqo.kit import LAYERS
+from micqo.layout.gds import read_cell
 
 
 @dataclass(frozen=True)
@@ -150,16 +151,7 @@ def _strip_width(shapes):
 # READING
 def read_winding(gds, cell):
     path = Path(gds)
-    if not path.is_file():
-        raise TraceError(f"no layout at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TraceError(f"{path} is not readable GDS: {error}") from None
-    if not layout.has_cell(cell):
-        raise TraceError(f"{path} holds no cell {cell}")
-    top = layout.cell(cell)
+    layout, top = read_cell(path, cell, TraceError)
     dbu = layout.dbu
 
     def shapes_on(name):

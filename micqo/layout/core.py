@@ -46,7 +46,7 @@ def _check_slots(sizes):
 class CoreCells:
     """The kit's PCell variants that vco_core places."""
 
-    def __init__(self, layout, sizes, emitter_scale=1):
+    def __init__(self, layout, sizes):
         varactor = sizes["varactor"]
         self.hbt = pcell(layout, "npn13G2", Nx=sizes["hbt"]["nx"])
         self.varactor = pcell(layout, "nmos", w=f"{varactor['w']}u", l=f"{varactor['l']}u", ng=varactor["ng"])
@@ -139,7 +139,7 @@ def _half(canvas, cells):
 
 
 # CROSS-COUPLED PAIRS
-def _pair(canvas, cell, x, side, top_tab, bottom_stack, bottom_to):
+def _pair(canvas, cell, x, side, top_tab, bottom_stack):
     """The P element of a pair at x on y = 0: its top plate to the P bus, its bottom plate to bottom_to.
 
     The N element is the same drawing turned 180 degrees about the pair's centre.
@@ -150,12 +150,11 @@ def _pair(canvas, cell, x, side, top_tab, bottom_stack, bottom_to):
     canvas.box("TopMetal1", x + low, -STACK_HIGH, x + high, y + 0.5)
     # the varactor stacks share this part of the bus, so the vias stop short of theirs
     canvas.vias("TopVia2", x + low, -STACK_LOW + 0.3, x + high, -BUS_INNER)
+    # bottom plate across y = 0 into the N bus
     low, high = bottom_stack
-    if bottom_to == "bus":
-        # bottom plate across y = 0 into the N bus
-        canvas.box("Metal5", x + low, -y - 0.5, x + high, STACK_HIGH)
-        canvas.stack("Metal5", "TopMetal2", x + low, BUS_INNER + 1.0, x + high, STACK_LOW - 0.3)
-        canvas.box("TopMetal1", x + low, BUS_INNER + 1.0, x + high, STACK_HIGH)
+    canvas.box("Metal5", x + low, -y - 0.5, x + high, STACK_HIGH)
+    canvas.stack("Metal5", "TopMetal2", x + low, BUS_INNER + 1.0, x + high, STACK_LOW - 0.3)
+    canvas.box("TopMetal1", x + low, BUS_INNER + 1.0, x + high, STACK_HIGH)
     return y
 
 
@@ -168,7 +167,7 @@ def _cross_pairs(canvas, cells):
         for half in (canvas, turned):
             if name == "c_fixed":
                 # top plate P, bottom plate N
-                _pair(half, cell, x, side, (1.0, 6.0), (9.0, 11.2), "bus")
+                _pair(half, cell, x, side, (1.0, 6.0), (9.0, 11.2))
             else:
                 # top plate N, bottom plate the P base: C1p is drawn with its top plate to the N bus
                 _c1(half, cell, x, side)

@@ -77,25 +77,26 @@ class Canvas:
         self.box(f"{metal}.pin", x1, y1, x2, y2)
         self.label(metal, text, (x1 + x2) / 2, (y1 + y2) / 2)
 
-    def vias(self, via, x1, y1, x2, y2):
-        """Array of via centred in a landing, the enclosure of both metals kept."""
-        size, space, below, above = VIA_RULES[via]
-        margin = max(below, above)
+    def array(self, name, x1, y1, x2, y2, size, space, margin):
+        """Square cuts of one layer centred in a landing, margin kept to its edges."""
         counts = []
         for low, high in ((min(x1, x2), max(x1, x2)), (min(y1, y2), max(y1, y2))):
             count = int((high - low - 2 * margin + space) // (size + space) + 1e-9)
             if count < 1:
-                raise DrawError(f"{via}: landing {high - low:.3f} um holds no via")
+                raise DrawError(f"{name}: landing {high - low:.3f} um holds no cut")
             counts.append(count)
-        span_x = counts[0] * (size + space) - space
-        span_y = counts[1] * (size + space) - space
-        x0 = snap((x1 + x2 - span_x) / 2)
-        y0 = snap((y1 + y2 - span_y) / 2)
+        x0 = snap((x1 + x2 - (counts[0] * (size + space) - space)) / 2)
+        y0 = snap((y1 + y2 - (counts[1] * (size + space) - space)) / 2)
         for i in range(counts[0]):
             for j in range(counts[1]):
                 x = x0 + i * (size + space)
                 y = y0 + j * (size + space)
-                self.box(via, x, y, x + size, y + size)
+                self.box(name, x, y, x + size, y + size)
+
+    def vias(self, via, x1, y1, x2, y2):
+        """Array of via centred in a landing, the enclosure of both metals kept."""
+        size, space, below, above = VIA_RULES[via]
+        self.array(via, x1, y1, x2, y2, size, space, max(below, above))
 
     def stack(self, low, high, x1, y1, x2, y2):
         """Pads on every metal from low to high over one landing, and the vias between them."""
@@ -110,30 +111,10 @@ class Canvas:
             if index > first:
                 self.vias(VIA_BETWEEN[(METALS[index - 1], metal)], x1, y1, x2, y2)
 
-    def wire(self, metal, points, width):
-        """Manhattan path of boxes through points, square ends half a width past each point."""
-        half = width / 2
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            if xa != xb and ya != yb:
-                raise DrawError(f"{metal} wire from ({xa}, {ya}) to ({xb}, {yb}) is not Manhattan")
-            self.box(metal, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
-
-def contacts(canvas, x1, y1, x2, y2, size=0.16, space=0.2, margin=0.08):
+def contacts(canvas, x1, y1, x2, y2):
     """Cont array over a landing on Activ or GatPoly."""
-    counts = []
-    for low, high in ((min(x1, x2), max(x1, x2)), (min(y1, y2), max(y1, y2))):
-        count = int((high - low - 2 * margin + space) // (size + space) + 1e-9)
-        if count < 1:
-            raise DrawError(f"Cont: landing {high - low:.3f} um holds no contact")
-        counts.append(count)
-    x0 = snap((x1 + x2 - (counts[0] * (size + space) - space)) / 2)
-    y0 = snap((y1 + y2 - (counts[1] * (size + space) - space)) / 2)
-    for i in range(counts[0]):
-        for j in range(counts[1]):
-            x = x0 + i * (size + space)
-            y = y0 + j * (size + space)
-            canvas.box("Cont", x, y, x + size, y + size)
+    canvas.array("Cont", x1, y1, x2, y2, 0.16, 0.2, 0.08)
 
 
 def substrate_tap(canvas, x1, y1, x2, y2):

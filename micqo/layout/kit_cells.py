@@ -55,13 +55,6 @@ def pcell(layout, name, **parameters):
     return cell
 
 
-def shapes_of(cell, layout, name):
-    """Merged shapes of a layer of a cell and its children, as boxes in um."""
-    region = db.Region(cell.begin_shapes_rec(layer(layout, name))).merged()
-    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
-
-
-
 def read_layout(path):
     """A GDS read with the kit's library in place, so its PCells come back as PCell variants."""
     layout = new_layout()

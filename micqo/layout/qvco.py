@@ -165,7 +165,7 @@ def _decoupling(canvas, cells, sizes, x_reference):
 
 
 # TAIL AND BIAS
-def _mirror_unit(canvas, cell, x, y, gate_net_bar=True):
+def _mirror_unit(canvas, cell, x, y):
     """One mirror unit of ng fingers: sources down to the ground bar, drains up on Metal2, gates joined on Metal1."""
     fingers = 8
     canvas.place(cell, x, y)
