@@ -2,7 +2,7 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from micqo.coil.geometry import CoilGeometry
@@ -412,6 +412,63 @@ def _part_net(name: str, nets, where: str):
     return found.pop()
 
 
+@dataclass
+class Transistor:
+    path: str  # schematic path, upper case: XMTAIL0
+    nodes: tuple  # drain, gate, source, bulk as Magic names the nets
+    w: float  # um, all fingers
+    l: float
+    ng: int
+
+
+def _finger_key(nodes, tokens):
+    """A MOS finger by its nets, drain and source alike, and its size in nm."""
+    drain, gate, source, bulk = (node.lower() for node in nodes)
+    size = tuple(round(spice_value(_parameter(tokens, name)) * 1e9) for name in ("w", "l"))
+    return frozenset((drain, source)), gate, bulk, size
+
+
+def _joined(members, transistor):
+    """The fingers of one schematic MOS that Magic split, as that device again, under its schematic name."""
+    first = members[0]
+    totals = {name: sum(spice_value(_parameter(element.tokens, name) or "0") for element in members)
+              for name in ("ad", "as", "pd", "ps")}
+    kept = [token for token in first.tokens[first.tokens.index(first.model) + 1:]
+            if token.partition("=")[0].lower() not in ("w", "l", "ng", "ad", "as", "pd", "ps", "m")]
+    return " ".join([transistor.path, *transistor.nodes, first.model, f"w={transistor.w:.6g}u",
+                     f"l={transistor.l:.6g}u", f"ng={transistor.ng}",
+                     *(f"{name}={value:.6g}" for name, value in totals.items()), *kept])
+
+
+def schematic_transistors(texts, cell: str, control: str = "VCTRL"):
+    """The schematic's multi-finger MOS under cell that are not varactors, with Magic's flat net names."""
+    library = {}
+    for text in texts:
+        for name, body in _subcircuits(text, "schematic").items():
+            library[name.lower()] = body
+    if cell.lower() not in library:
+        raise ExtractionError(f"the schematic holds no subcircuit {cell}")
+    found = []
+
+    def walk(name, mapping, path):
+        for element in library[name][1]:
+            nodes = [mapping.get(node.lower(), f"{path.replace('.', '_')}_{node}".lower() if path else node.lower())
+                     for node in element.nodes]
+            model = element.model.lower()
+            where = f"{path}.{element.name}" if path else element.name
+            if model in library and model not in KIT_DEVICES:
+                walk(model, dict(zip([port.lower() for port in library[model][0]], nodes)), where.lower())
+            elif model == VARACTOR_MODEL and not _is_varactor(element, control):
+                ng = int(float(_parameter(element.tokens, "ng") or 1))
+                if ng > 1:
+                    found.append(Transistor(where.upper(), tuple(nodes),
+                                            spice_value(_parameter(element.tokens, "w")) * 1e6,
+                                            spice_value(_parameter(element.tokens, "l")) * 1e6, ng))
+
+    walk(cell.lower(), {}, "")
+    return found
+
+
 def _regrouped(group, fingers, cell):
     """One-finger varactors that Magic split off, joined again into devices of the schematic's fingers.
 
@@ -453,7 +510,7 @@ def spice_value(text):
 
 def join_extraction(cell: str, ports, magic: str, devices, coils, varactors: int, out: Path,
                     control: str = "VCTRL", inner: str = "XL1", source: str = "", fingers: int = 1,
-                    schematic=None):
+                    schematic=None, transistors=()):
     """Our netlist of a cell holding coils: Magic's extraction of its coil-free copy, plus each coil.
 
     devices come from coil_devices on the kit deck's netlist of the cell, coils name the schematic's coil
@@ -519,8 +576,13 @@ def join_extraction(cell: str, ports, magic: str, devices, coils, varactors: int
     body = []
     found = 0
     singles = {}
+    split = {}
     for element in elements:
         tokens = element.tokens
+        if transistors and element.model.lower() == VARACTOR_MODEL and not _is_varactor(element, control) \
+                and _parameter(tokens, "ng") is None:
+            split.setdefault(_finger_key(element.nodes, tokens), []).append(element)
+            continue
         if _is_varactor(element, control):
             found += _fingers(element)
             if fingers > 1 and _fingers(element) == 1:
@@ -532,6 +594,17 @@ def join_extraction(cell: str, ports, magic: str, devices, coils, varactors: int
         body.append(" ".join(tokens))
     for group in singles.values():
         body += _regrouped(group, fingers, cell)
+    for transistor in transistors:
+        group = split.get(_finger_key(transistor.nodes, [f"w={transistor.w / transistor.ng}u",
+                                                         f"l={transistor.l}u"]), [])
+        if len(group) < transistor.ng:
+            raise ExtractionError(f"{cell}: Magic's part has {len(group)} fingers for {transistor.path}, "
+                                  f"which has {transistor.ng}")
+        members = [group.pop() for _ in range(transistor.ng)]
+        body.append(_joined(members, replace(transistor, nodes=tuple(nets.get(node, node)
+                                                                       for node in transistor.nodes))))
+    for group in split.values():
+        body += [" ".join(element.tokens) for element in group]
     if schematic is not None:
         used = set(names)
         body = [_named(line, schematic, used) for line in body]
@@ -745,5 +818,5 @@ def extract_qvco(build: Path, netlists: Path, parts: Path):
     out = build / "extracted" / "qvco.spice"
     fingers = schematic_fingers(texts, "vco_core")
     join_extraction("qvco", QVCO_PORTS, magic, devices, coils, varactors, out, source=str(gds), fingers=fingers,
-                    schematic=schematic_devices(texts, "qvco"))
+                    schematic=schematic_devices(texts, "qvco"), transistors=schematic_transistors(texts, "qvco"))
     return out, notes

@@ -277,3 +277,28 @@ def test_deck_coil_found_by_its_la_net():
     device = coil_devices(DECK, "probe")[2]
     assert _on_net(device, "ei") and _on_net(device, "EI")
     assert not _on_net(device, "EQ") and not _on_net(device, "TAIL")
+
+
+# SPLIT TRANSISTORS
+def test_split_mirror_fingers_join_under_the_schematic_name(tmp_path):
+    from micqo.extract import Transistor
+
+    magic = MAGIC.replace(_line(MAGIC, "X6"), "X6 tail VCTRL GND GND sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u "
+                          "w=1u l=0.13u pre_layout=0\nX60 GND VCTRL tail GND sg13_lv_nmos ad=0.2p pd=1u as=0.1p "
+                          "ps=1u w=1u l=0.13u pre_layout=0")
+    mirror = Transistor("XMTAIL0", ("tail", "vctrl", "gnd", "gnd"), 2.0, 0.13, 2)
+    path = join_extraction("probe", PORTS, magic, coil_devices(DECK, "probe"), _coils(), 2, tmp_path / "p.spice",
+                           transistors=[mirror])
+    (line,) = [line for line in path.read_text().splitlines() if line.startswith("XMTAIL0")]
+    assert line.startswith("XMTAIL0 tail VCTRL GND GND sg13_lv_nmos w=2u l=0.13u ng=2 ")
+    assert " ad=5.4e-13 " in line and " as=4.4e-13 " in line
+    assert not any(line.startswith(("X6 ", "X60 ")) for line in path.read_text().splitlines())
+
+
+def test_too_few_fingers_for_a_schematic_transistor_fail(tmp_path):
+    from micqo.extract import Transistor
+
+    mirror = Transistor("XMTAIL0", ("tail", "vctrl", "gnd", "gnd"), 2.0, 0.13, 2)
+    with pytest.raises(ExtractionError, match="1 fingers for XMTAIL0"):
+        join_extraction("probe", PORTS, MAGIC, coil_devices(DECK, "probe"), _coils(), 2, tmp_path / "p.spice",
+                        transistors=[mirror])

@@ -44,6 +44,7 @@ The last line of `signoff run signoff/qvco.toml` decides. Only SIGNOFF PASS is s
 | `micqo extract qvco` | extracted netlists in `build/extracted/`: each coil cell with its winding traced and a broken half carried as `open_a` or `open_b`, and `qvco` joined by net name from Magic's netlist of `qvco_nocoil` (through `signoff extract signoff/qvco_parts.toml`, a configuration that is never signed off) and the kit deck's coils |
 | `micqo check qvco` | one line per coil of the coil cells and of `qvco`: symmetry, equal halves, guard ring, no loop round a coil |
 | `micqo floorplan` | the blocks of the drawn `qvco` with their size and place, as a table |
+| `micqo allowances` | the sizer's allowances against the extracted `qvco` and its layout: wiring per tank node and on the tail, I/Q asymmetry, tank coupling, area |
 | `micqo render GDS CELL OUT.png` | a picture of a cell, drawn by KLayout |
 | `micqo coupling` | mutual inductance between two placed coils against their gap |
 | `micqo signoff qvco` | brings the extraction up to date, then runs `signoff run signoff/qvco.toml` |

@@ -139,15 +139,15 @@ The same study on the design of pass 7 (`micqo study settle --starts 90,0,5,-5 -
 
 ### After extraction
 
-signoff now runs every QVCO deck on our extracted qvco (doc/layout.md), with the same K lines as on the schematic. The vce deck reads the core HBTs' collector currents by device, and the extraction names those devices as the schematic does (`XCORE_I.XQP0`), so the same probes reach them. signoff's run on pass 8's design, in the working tree of commit fbdd7dc; the vce columns are `signoff sim signoff/qvco.toml vce` on the same netlist after the HBTs were named:
+signoff now runs every QVCO deck on our extracted qvco (doc/layout.md), with the same K lines as on the schematic. The vce deck reads the core HBTs' collector currents by device, and the extraction names those devices as the schematic does (`XCORE_I.XQP0`), so the same probes reach them. signoff's run on pass 8's design, in the working tree of commit 5f10c06:
 
 | corner | f at VCTRL 0 / 1.2 V (GHz) | range (MHz) | core current (mA) | smaller amplitude, VCTRL 0 / 1.2 V (V) | Vce peak (V) | varactor VGS (V) | Ic per stripe (mA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | 4.0294 / 4.2546 | 225.2 | 2.352 | 0.532 / 0.586 | 1.199 | 1.494 | 0.573 |
-| fast | 4.1730 / 4.4338 | 260.8 | 2.396 | 0.614 / 0.678 | 1.213 | 1.546 | 0.657 |
-| slow | 3.9018 / 4.0925 | 190.7 | 2.366 | 0.436 / 0.480 | 1.174 | 1.439 | 0.476 |
+| typ | 4.0297 / 4.2552 | 225.6 | 2.346 | 0.531 / 0.586 | 1.199 | 1.494 | 0.567 |
+| fast | 4.1736 / 4.4357 | 262.1 | 2.386 | 0.611 / 0.678 | 1.213 | 1.547 | 0.649 |
+| slow | 3.9018 / 4.0925 | 190.7 | 2.363 | 0.436 / 0.479 | 1.174 | 1.438 | 0.472 |
 
-The tuning range misses at slow (limit 200 MHz), and the span holds 4.17 GHz at typ. The quadrature error at typ reads 0.55 to 0.66 degree over the seven VCTRL points, and the largest error on the slow ramp 0.62 to 0.66 degree at the three corners. The Monte Carlo row misses by one sample at 0.9 V (3.02 degrees, sample 25; 2.30 at 0.6 V). The lock-mode row misses: from starts at 0 and 5 degrees either side of in phase the extracted pair stays in phase at slow, and from 0 degrees at typ, VCTRL 1.2 V, while every other start locks in quadrature within 0.82 degree.
+The tuning range misses at slow (limit 200 MHz), and the span holds 4.17 GHz at typ. The quadrature error at typ reads 0.50 to 0.63 degree over the seven VCTRL points, and the largest error on the slow ramp 0.58 to 0.64 degree at the three corners. The Monte Carlo row misses by one sample at 0.9 V (3.03 degrees, sample 19, the next 2.60; 2.00 at 0.6 V). The lock-mode row misses at slow: from starts at 0 and 5 degrees either side of in phase the extracted pair stays in phase at both VCTRL ends, while every other start, at every corner, locks in quadrature within 0.77 degree.
 
 ### Pass 7's schematic
 
@@ -186,7 +186,7 @@ The lock mode row is met: from every start, the in-phase one and those 5 degrees
 
 ### Faults
 
-The design faults are patches of the design file (`tests/faults/`), after which the netlists, the layout and the extraction are built again. The tables below it are of pass 7's schematic; on pass 8's extracted netlist the varactor fault reads 116.9 MHz at slow, but the row misses without the fault too, so signoff counts no catch and the entry stands in `signoff/pending`, and the emitter fault reads 0.406 against 0.436 V at slow. The opened secondary fails the quadrature row of the extracted qvco, and the emitter fault planted in the layout generator alone fails lvs of qvco.
+The design faults are patches of the design file (`tests/faults/`), after which the netlists, the layout and the extraction are built again. The tables below it are of pass 7's schematic; on pass 8's extracted netlist the varactor fault reads 117.0 MHz at slow, but the row misses without the fault too, so signoff counts no catch and the entry stands in `signoff/pending`, and the emitter fault reads 0.406 V against 0.436 V at slow. The opened secondary fails the quadrature row of the extracted qvco, and the emitter fault planted in the layout generator alone fails lvs of qvco.
 
 | fault | row | result |
 | --- | --- | --- |

@@ -60,6 +60,7 @@ Magic cannot extract the coils, so `micqo extract` joins two parts by net name u
 - `signoff extract signoff/qvco_parts.toml qvco_nocoil` runs Magic on the coil-free copy. That copy is qvco with every shape inside the coil markers removed, so the guard rings and the lead stubs outside the markers stay, with their labels. Its schematic is qvco's without the three coil instances. `signoff/qvco_parts.toml` is never signed off.
 - The coils are written as `XTANK_I.XL1`, `XTANK_Q.XL1` and `XCOUPLE.XL1`, which ngspice flattens to the same names as the schematic's hierarchy. One bench deck, with the same top-level K lines, serves both netlists (design review CR-1).
 - Magic's netlist does not carry `rfmode`, so the join writes `rfmode=1` on every sg13_lv_nmos whose drain and source are on VCTRL, and fails if their finger count differs from the schematic's (88). With rfmode 0 the frequency moves by 1.7 % and the amplitude by 7.6 %.
+- Magic writes every MOS finger as a device of its own. The join puts the fingers back into the schematic's devices (the varactors' two fingers, the mirror's eight) under the schematic's names, and names the other kit devices after their schematic paths where one fits, so that the vce deck's probes (`@q.xdut.xcore_i.xqp0.qnpn13g2[ic]`) reach the same HBTs as on the schematic. Parallel fingers on the same nets are alike, so any grouping gives the same netlist. Each Monte Carlo draw then falls on the schematic's device count, and a transient runs about 40 % faster than with the 72 loose mirror fingers (10.1 against 16.4 s for the amplitude deck at typ on one core, with 0.17 % of amplitude between them).
 - The join fails on a coil net that is found on one side only.
 
 The K lines come from the filament sum of the drawn coils at the placement that the layout uses (`micqo/layout/floorplan.py`), the tank coils turned and tank Q mirrored. With the tank coils turned, the tank-to-tank mutual changes sign and falls from 2.0 to 1.2 pH in magnitude, and the coupling coil couples to tank Q with the opposite sign to tank I.
@@ -68,21 +69,21 @@ Neither part extracts the inductance of the wiring. The tank leads are about 20 
 
 ## Extracted against schematic
 
-The figures below are pass 8's design at typ. The schematic column is `signoff sim signoff/qvco.toml BENCH --schematic --corner typ --samples 0`, the extracted column the signoff run, both in the working tree of commit fbdd7dc (the vce bench on the extracted netlist with `signoff sim` after the join named the core HBTs as the schematic does).
+The figures below are pass 8's design at typ. The schematic column is `signoff sim signoff/qvco.toml BENCH --schematic --corner typ --samples 0` in the working tree of commit fbdd7dc, the extracted column the signoff run in the working tree of commit 5f10c06.
 
 | figure | schematic | extracted | change |
 | --- | --- | --- | --- |
-| frequency, VCTRL 0 V | 4.094 GHz | 4.029 GHz | -1.6 % |
+| frequency, VCTRL 0 V | 4.094 GHz | 4.030 GHz | -1.6 % |
 | frequency, VCTRL 1.2 V | 4.364 GHz | 4.255 GHz | -2.5 % |
-| tuning range | 270.2 MHz | 225.2 MHz | -16.7 % |
-| core current | 2.380 mA | 2.352 mA | -1.2 % |
-| differential amplitude, VCTRL 0 V | 0.529 V | 0.532 V | +0.6 % |
+| tuning range | 270.2 MHz | 225.6 MHz | -16.5 % |
+| core current | 2.380 mA | 2.346 mA | -1.4 % |
+| differential amplitude, VCTRL 0 V | 0.529 V | 0.531 V | +0.4 % |
 | differential amplitude, VCTRL 1.2 V | 0.604 V | 0.586 V | -3.0 % |
-| quadrature error, VCTRL 0.6 V | 0.51 deg | 0.66 deg | +0.15 deg |
-| quadrature error, VCTRL 0.9 V | 0.30 deg | 0.55 deg | +0.25 deg |
+| quadrature error, VCTRL 0.6 V | 0.51 deg | 0.63 deg | +0.12 deg |
+| quadrature error, VCTRL 0.9 V | 0.30 deg | 0.50 deg | +0.20 deg |
 | Vce peak | 1.198 V | 1.199 V | +0.1 % |
 | varactor gate voltage | 1.510 V | 1.494 V | -1.1 % |
-| collector current per stripe | 0.589 mA | 0.573 mA | -2.7 % |
+| collector current per stripe | 0.589 mA | 0.567 mA | -3.7 % |
 
 The wiring that Magic finds is 57.5 fF on IP and QP and 56.1 fF on IN and QN, 38 fF of it to ground, and 43.5 fF on the tail node (`micqo allowances`). The I and Q tanks carry the same capacitance to within 0.01 fF, because core Q and its wiring are the mirror image of core I. The extraction costs 17 % of the tuning range at typ and 16 % at slow, where the row misses (190.7 MHz against 200; doc/sizing.md, pass 8). From starts near in phase the extracted QVCO stays in phase at slow, where the schematic leaves that state, so the lock-mode row misses too (`signoff/pending`).
 

@@ -446,7 +446,7 @@ The tuning range at slow is the row that the extraction misses. The sizer holds 
 | design | equations at slow | schematic at slow | extracted at slow | extracted at typ |
 | --- | --- | --- | --- | --- |
 | pass 7 | 225.6 MHz | 217.9 MHz | 185.3 MHz | 218.7 MHz |
-| pass 8 | 222.3 MHz | 225.9 MHz | 190.7 MHz | 225.2 MHz |
+| pass 8 | 222.3 MHz | 225.9 MHz | 190.7 MHz | 225.6 MHz |
 
 On pass 8 at slow the extraction moves the VCTRL 1.2 V end from 4.184 to 4.092 GHz, which the wiring alone predicts (4.091 GHz), and the VCTRL 0 V end from 3.958 to 3.902 GHz, about 17 fF per node less than the wiring predicts. So the extracted MOS varactors hold less capacitance at full inversion. We did not separate the causes; the kit's `pre_layout=0`, which Magic writes on every MOS, shortens the gate overlap and drops a fringe term of the RF card that the schematic's default `pre_layout=1` estimates, which would act that way. Joining the fingers that Magic splits back into the schematic's two-finger devices moved nothing (190.65 against 190.69 MHz).
 
