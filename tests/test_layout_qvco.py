@@ -173,3 +173,17 @@ def test_coil_free_schematic_fails_on_a_missing_coil():
     text = (ROOT / "netlists" / "qvco.spice").read_text().replace("xcouple", "xother")
     with pytest.raises(ExtractionError, match="xcouple"):
         coil_free_schematic(text, "qvco", QVCO_COILS, "qvco_nocoil")
+
+
+# KIT LIBRARY
+def test_library_loads_side_by_side(tmp_path):
+    import subprocess
+    import sys
+
+    script = ("from micqo.layout.kit_cells import new_layout, pcell\n"
+              "layout = new_layout()\nprint(pcell(layout, 'cmim', w='5u', l='5u').name)")
+    runs = [subprocess.Popen([sys.executable, "-c", script], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.DEVNULL,
+                             text=True) for _ in range(4)]
+    outputs = [run.communicate(timeout=300)[0] for run in runs]
+    assert [run.returncode for run in runs] == [0, 0, 0, 0]
+    assert all(output.strip().endswith("cmim") for output in outputs)

@@ -1,6 +1,8 @@
 import contextlib
 import io
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -26,10 +28,23 @@ def load_library():
     for folder in (str(api), str(python)):
         if folder not in sys.path:
             sys.path.insert(0, folder)
-    # The library prints a warning for every PCell when psutil is missing; psutil only times its own runs.
-    with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
-        import pya  # noqa: F401  the library imports pya by that name
-        import sg13g2_pycell_lib  # noqa: F401
+    # The library writes each PCell's preprocessed source as <module>_pre.py into the temporary folder,
+    # runs it and deletes it, so two processes that load it at once (signoff builds its faults side by
+    # side) delete each other's files. Each load gets a folder of its own. The library reports a failure
+    # on stdout and exits, so its output is kept for the error.
+    output = io.StringIO()
+    private = tempfile.mkdtemp(prefix="micqo_pcells_")
+    saved = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            import pya  # noqa: F401  the library imports pya by that name
+            import sg13g2_pycell_lib  # noqa: F401
+    except SystemExit:
+        raise KitCellError(f"{KIT}: the PCell library {LIBRARY} failed to load: {output.getvalue().strip()}") from None
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
     if LIBRARY not in db.Library.library_names():
         raise KitCellError(f"{KIT}: the PCell library {LIBRARY} did not register")
 

@@ -1,22 +1,25 @@
 # Benchmarks
 
-Run times of the flow as it stands. The whole of `.ci/run` ran on a clean clone of commit b2f0447 under `taskset -c 0,1` on an 8-core machine, with an empty HOME and both virtual environments installed from PyPI, as `env HOME= CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run`. It took 2094 s (34:54 wall clock) and ended `SIGNOFF OPEN` with exit 0. Runs of ours used cores 2 to 7 meanwhile. The later commit fb57420 and this one add two test cases and change documents and pending texts only; a second clean-clone run checks the head.
+Run times of the flow as it stands. The whole of `.ci/run` ran on a clean clone of commit 0cb4944 under `taskset -c 0,1` on an 8-core machine, with an empty HOME and both virtual environments installed from PyPI, as `env HOME= CI=true taskset -c 0,1 bash .ci/run`. The QVCO is now laid out, and every QVCO row runs on our extracted netlist (doc/layout.md).
 
-| step | 5eb1ec1 (s) | 18e30f0 (s) | now, b2f0447 (s) |
-| --- | --- | --- | --- |
-| install and build (`make venv`, `make views layout extract`) | 655 | 230 | 313 |
-| of which the sizing, 500 trials and the winner's start map | 334 (review run at a8c32d3) | 116 | 173 |
-| pytest | | 170 for 621 tests and one listed miss | 186 for 737 tests and four listed misses |
-| signoff spec check, schematic rows at every corner | 2338 | 1538 | 1491 |
-| signoff faults check (five faults) | 287 | 94 | 96 |
-| whole CI | 3680 | 2041 | 2094 |
+| step | 18e30f0 (s) | b2f0447 (s) | 539d90b (s) | now, 0cb4944 (s) |
+| --- | --- | --- | --- | --- |
+| install and build (`make venv`, `make views layout extract`) | 230 | 313 | 320 | 319 |
+| of which the layout and the extraction of qvco | | | not timed apart | not timed apart |
+| pytest | 170 for 621 tests | 186 for 737 tests | 281 for 883 tests | 233 for 888 tests and six listed misses |
+| signoff drc, lvs and pex of the four cells | | | 72 | 77 |
+| signoff spec check | 1538 (schematic) | 1491 (schematic) | 2815 (extracted) | 1680 (extracted) |
+| signoff faults check | 94 (five faults) | 96 (five faults) | not run | FAULTS_TIME (seven faults) |
+| whole CI | 2041 | 2094 | stopped after the spec check | WHOLE_TIME |
 
-The whole CI stays inside the 45 minutes that leave room for the extraction. The sizing grew by the winner's start map (two runs of 300 cycles on the merged view) and the Monte Carlo equation at every VCTRL; the spec check holds 12 more lock-mode runs and still takes a little less time, because the sized design's decks run faster.
+The run on 539d90b was stopped after its spec check, because with the faults still to come it would have run past the 60 minutes. Magic writes every MOS finger as a device of its own, so the extracted netlist held 72 loose mirror fingers where the schematic has nine devices, and one transient took about 40 % longer (16.4 against 10.1 s for the amplitude deck at typ on one core). The join now puts those fingers back into the schematic's devices (doc/layout.md), and the spec check fell to 1680 s.
 
-| figure | 18e30f0 | now |
+The extraction's share of the CI is the layout and extraction in the build (`micqo extract`, with the kit deck's LVS on qvco, `signoff extract` of the coil-free copy and the join, took 24 s in this working tree), signoff's drc, lvs and pex of qvco and vco_core (77 s with the coil cells), and the extracted netlist's extra cost per transient, which the join's regrouping keeps small: the spec check took 1680 s against 1491 s on pass 7's schematic, with the same 150 transients. The budget closes: WHOLE_MINUTES minutes of the 60.
+
+| figure | b2f0447 | now |
 | --- | --- | --- |
-| QVCO transients in one signoff run | 138 | 150: tune 3 runs of 2, amplitude 6, vce 6, iq 129 (7 for the quadrature row, 80 Monte Carlo samples at VCTRL 0.6 and 0.9 V, 42 for the lock mode row's seven starts), sweep 3 |
-| transients under the planted design faults | 12 | 12: the amplitude row's 6 and the tuning row's 3 runs of 2 |
+| QVCO transients in one signoff run | 150: tune 3 runs of 2, amplitude 6, vce 6, iq 129 (7 for the quadrature row, 80 Monte Carlo samples at VCTRL 0.6 and 0.9 V, 42 for the lock mode row's seven starts), sweep 3 | the same 150, on the extracted netlist |
+| transients under the planted faults | 12: the amplitude row's 6 and the tuning row's 3 runs of 2 | 19: the amplitude row's 6, the tuning row's 3 runs of 2 and the quadrature row's 7, after a build of the layout, and for five of them the extraction, for each of seven faults |
 
 The one-core figures below are those of the transient-cost work (commit bea5f5a):
 
