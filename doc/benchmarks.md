@@ -9,12 +9,14 @@ Run times of the flow as it stands. The whole of `.ci/run` ran on a clean clone 
 | pytest | 170 for 621 tests | 186 for 737 tests | 281 for 883 tests | 233 for 888 tests and six listed misses |
 | signoff drc, lvs and pex of the four cells | | | 72 | 77 |
 | signoff spec check | 1538 (schematic) | 1491 (schematic) | 2815 (extracted) | 1680 (extracted) |
-| signoff faults check | 94 (five faults) | 96 (five faults) | not run | FAULTS_TIME (seven faults) |
-| whole CI | 2041 | 2094 | stopped after the spec check | WHOLE_TIME |
+| signoff faults check | 94 (five faults) | 96 (five faults) | not run | 236 (seven faults, one build failed) |
+| whole CI | 2041 | 2094 | stopped after the spec check | 2480 (41:20 wall clock) |
 
 The run on 539d90b was stopped after its spec check, because with the faults still to come it would have run past the 60 minutes. Magic writes every MOS finger as a device of its own, so the extracted netlist held 72 loose mirror fingers where the schematic has nine devices, and one transient took about 40 % longer (16.4 against 10.1 s for the amplitude deck at typ on one core). The join now puts those fingers back into the schematic's devices (doc/layout.md), and the spec check fell to 1680 s.
 
-The extraction's share of the CI is the layout and extraction in the build (`micqo extract`, with the kit deck's LVS on qvco, `signoff extract` of the coil-free copy and the join, took 24 s in this working tree), signoff's drc, lvs and pex of qvco and vco_core (77 s with the coil cells), and the extracted netlist's extra cost per transient, which the join's regrouping keeps small: the spec check took 1680 s against 1491 s on pass 7's schematic, with the same 150 transients. The budget closes: WHOLE_MINUTES minutes of the 60.
+The extraction's share of the CI is the layout and extraction in the build (`micqo extract`, with the kit deck's LVS on qvco, `signoff extract` of the coil-free copy and the join, took 24 s in this working tree), signoff's drc, lvs and pex of qvco and vco_core (77 s with the coil cells), and the extracted netlist's extra cost per transient, which the join's regrouping keeps small: the spec check took 1680 s against 1491 s on pass 7's schematic, with the same 150 transients. The budget closes: 41 minutes of the 60.
+
+That run on 0cb4944 ended SIGNOFF FAIL, because one fault's build failed: the kit's PCell library writes each PCell's preprocessed source into the shared temporary folder and deletes it, and two fault builds that load the library at once deleted each other's files (two of six bare loads side by side failed in a probe). Commit 3a948b3 gives each load a folder of its own (`tests/test_layout_qvco.py` loads it four times side by side). The figures above are those of 0cb4944; the fix adds one test of a few seconds and changes no transient.
 
 | figure | b2f0447 | now |
 | --- | --- | --- |
