@@ -460,6 +460,13 @@ followed.
        split is held to a spread of pass 6's design as five instances
        (``tests/test_monte_carlo.py``, ``test_hbt_split_into_one_instance_per_stripe``).
        The layout that places the instances waits for the layout issue.
+   * - QR-8
+     - The extracted pair stays in phase from starts near in phase at slow,
+       with slow transistors and fast passives, and at typ with the coupling
+       leads' estimated inductance.
+     - high
+     - None yet; the circuit is unchanged.
+     - Listed: ``lock_mode``, ``micqo:crossings``, ``micqo:extract``.
 
 Coil model against an electromagnetic simulation
 ------------------------------------------------

@@ -147,7 +147,9 @@ signoff now runs every QVCO deck on our extracted qvco (doc/layout.md), with the
 | fast | 4.1736 / 4.4357 | 262.1 | 2.386 | 0.611 / 0.678 | 1.213 | 1.547 | 0.649 |
 | slow | 3.9018 / 4.0925 | 190.7 | 2.363 | 0.436 / 0.479 | 1.174 | 1.438 | 0.472 |
 
-The tuning range misses at slow (limit 200 MHz), and the span holds 4.17 GHz at typ. The quadrature error at typ reads 0.50 to 0.63 degree over the seven VCTRL points, and the largest error on the slow ramp 0.58 to 0.64 degree at the three corners. The Monte Carlo row misses by one sample at 0.9 V (3.03 degrees, sample 19, the next 2.60; 2.00 at 0.6 V). The lock-mode row misses at slow: from starts at 0 and 5 degrees either side of in phase the extracted pair stays in phase at both VCTRL ends, while every other start, at every corner, locks in quadrature within 0.77 degree.
+The tuning range misses at slow (limit 200 MHz), and the span holds 4.17 GHz at typ. The quadrature error at typ reads 0.50 to 0.63 degree over the seven VCTRL points, and the largest error on the slow ramp 0.58 to 0.64 degree at the three corners. The Monte Carlo row misses by one sample at 0.9 V (3.03 degrees, sample 19, the next 2.60; 2.00 at 0.6 V). The lock-mode row misses at slow. There the extracted pair stays in phase from the in-phase start and from starts 5 degrees either side of it at both VCTRL ends, and a start 10 degrees off in phase also stays in phase. The in-phase state holds in the middle of the tuning range too. Every other start of the row, that is each start in steps of 45 degrees, locks in quadrature within 0.77 degree at every corner.
+
+These quadrature and lock-mode figures hold without the inductance of the coupling coil's leads, which the extraction leaves out. The lock mode depends on it (doc/layout.md, Extraction).
 
 ### Pass 7's schematic
 

@@ -65,7 +65,7 @@ Magic cannot extract the coils, so `micqo extract` joins two parts by net name u
 
 The K lines come from the filament sum of the drawn coils at the placement that the layout uses (`micqo/layout/floorplan.py`), the tank coils turned and tank Q mirrored. With the tank coils turned, the tank-to-tank mutual changes sign and falls from 2.0 to 1.2 pH in magnitude, and the coupling coil couples to tank Q with the opposite sign to tank I.
 
-Neither part extracts the inductance of the wiring. The tank leads are about 20 um of TopMetal1 and the coupling leads about 240 um of TopMetal1, which by a hand estimate of 1 nH/mm adds about 0.02 nH to each tank half (under 1 %) and about 0.24 nH to each coupling half, which is 28 % of the 0.85 nH half. The simulations do not see it.
+Neither part extracts the inductance of the wiring. The tank leads are about 20 um of TopMetal1 and the coupling leads about 240 um of TopMetal1, which by a hand estimate of 1 nH/mm adds about 0.02 nH to each tank half (under 1 %) and about 0.24 nH to each coupling half, which is 28 % of the 0.85 nH half. The simulations do not see it, and the lock mode depends on it. With about this inductance on each coupling lead, the pair stays in phase at typ from starts near in phase, and it does so with half of it too. With it, some starts from the tanks' noise alone also end in phase. The lock-mode and quadrature figures of the extracted QVCO therefore hold only without the leads' inductance.
 
 ## Extracted against schematic
 

@@ -1,6 +1,6 @@
 # Sizing
 
-`micqo size specs/qvco_c_band.toml --objective area` chooses every sized part of the QVCO from the specification's rows and corners (`signoff/qvco.limits.toml`), the kit tables in `models/kit_tables.json` and the coil model, and writes `designs/qvco.json`. It minimises the drawn area under the equations below, evaluated at every corner and at both VCTRL ends, and keeps the worst of each. Before it writes the design it runs a start map of the winner where the mode margin is least, and a start that keeps the in-phase state stops it. Seven passes against the schematic benches set its measured inputs and five of its constraints, and the eighth took the wiring and the floorplan that pass 7's layout measured (the end of this document). The point it writes has a 2.43 nH tank coil and a 1.65 nH coupling coil, draws each core HBT as five instances of one stripe, leaves the in-phase state at every corner within a few nanoseconds, and predicts both quadrature rows and the phase noise at the slow corner as unmet.
+`micqo size specs/qvco_c_band.toml --objective area` chooses every sized part of the QVCO from the specification's rows and corners (`signoff/qvco.limits.toml`), the kit tables in `models/kit_tables.json` and the coil model, and writes `designs/qvco.json`. It minimises the drawn area under the equations below, evaluated at every corner and at both VCTRL ends, and keeps the worst of each. Before it writes the design it runs a start map of the winner where the mode margin is least, and a start that keeps the in-phase state stops it. Seven passes against the schematic benches set its measured inputs and five of its constraints, and the eighth took the wiring and the floorplan that pass 7's layout measured (the end of this document). The point it writes has a 2.43 nH tank coil and a 1.65 nH coupling coil, draws each core HBT as five instances of one stripe, and predicts both quadrature rows and the phase noise at the slow corner as unmet. On the schematic it leaves the in-phase state at every corner within a few nanoseconds, but the extracted pair stays in phase at slow from starts near in phase (`signoff/pending`, lock_mode).
 
 ## The chosen point
 
@@ -322,7 +322,7 @@ It reads every fit within 16 % (`tests/test_mode_maps.py`). The smaller coupling
 
 #### Swing
 
-Smaller coupling coils and the fixed MIM across the tank raised the swing per milliampere by about a third. The first design of this pass at 3 mA read 0.72 V at typ, VCTRL 0 V, 56 % over the equations, drew 3.35 mA and put 1.676 V on the varactor gates at fast, VCTRL 1.2 V, over their 1.6 V. So the sizer gained the varactor gate constraint, the measured amplitude ratio became one for each corner, the accuracy left once it is measured became 5 %, and the overshoot became the 6 % that the vce bench measures (4.7 %). The tail then falls to about 2.1 mA, and so does the start-up gain at slow, where the coil takes its largest metal resistance: no design kept a gain of 3 there with the varactor gates under their limit, because both follow the tank's resistance times the current. The start-up margin is now 2.2. The start-up row (20 ns) is not benched yet; the map runs grow the oscillation in about 2 ns at every corner.
+Smaller coupling coils and the fixed MIM across the tank raised the swing per milliampere by about a third. The first design of this pass at 3 mA read 0.72 V at typ, VCTRL 0 V, 56 % over the equations, drew 3.35 mA and put 1.676 V on the varactor gates at fast, VCTRL 1.2 V, over their 1.6 V. So the sizer gained the varactor gate constraint, the measured amplitude ratio became one for each corner, the accuracy left once it is measured became 5 %, and the overshoot became the 6 % that the vce bench measures (4.7 %). The tail then falls to about 2.1 mA, and so does the start-up gain at slow, where the coil takes its largest metal resistance: no design kept a gain of 3 there with the varactor gates under their limit, because both follow the tank's resistance times the current. The start-up margin is now 2.2. The start-up row (20 ns) is missed. From power-up, the time constant of the tail mirror's gate filter (1 MOhm and 20 pF) sets start-up in tens of microseconds. From the row's own start with the bias settled, both tanks 1 mV off in the same sense, the pair first grows in phase, and at typ that takes longer than 20 ns. At slow it stays in phase. The row is a stretch row and gates nothing, so the circuit is not changed for it.
 
 #### What was tried
 
